@@ -1,0 +1,33 @@
+CORNER ?= typ
+TCLSH ?= tclsh
+
+.PHONY: all cosim core push push-null regnoise pn measure-test test clean
+
+all: cosim
+
+cosim:
+	$(TCLSH) scripts/build_cosim.tcl
+
+core:
+	$(TCLSH) scripts/bench.tcl core --sweep code 0 15
+
+push:
+	$(TCLSH) scripts/bench.tcl push --corners all
+
+push-null:
+	$(TCLSH) scripts/bench.tcl push --sweep null 1 1
+
+regnoise:
+	$(TCLSH) scripts/bench.tcl regnoise --corners all
+
+pn:
+	$(TCLSH) scripts/bench.tcl pn --corners all
+
+measure-test:
+	$(TCLSH) tests/all.tcl
+
+test: cosim measure-test
+	$(TCLSH) scripts/signoff_all.tcl
+
+clean:
+	$(TCLSH) scripts/clean.tcl

@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each note gives a failure met while the first cut was designed, its cause and its fix. Figures name the run that gave them. Block runs were made on scratch benches with ideal bench stand-ins for the neighbouring blocks, and whole-macro runs through ``signoff sim`` on the benches in tb/.
+
+Run time
+--------
+
+One core run (whole macro at typical, code 8, 300 ns at a 9 ps maximum step, 33 k time points) takes 2.0 min of CPU time on one thread (``signoff sim signoff/gaurix.toml core --corner typ``, first whole-macro run). The VCO core, coil and buffer alone take 22 to 37 s for the same 300 ns. The count bench takes 11 min, because every div_clk edge passes through the d_cosim bridges and breaks the time step (130 k points in 1.3 us). The edges bench takes 7.7 min for its three macros. The bench table and the CI estimate in the README are costed from these runs.
+
+Bench kick
+----------
+
+A differential .ic of 50 mV on the tank forces 43 mA of DC current through the coil's 1.15 ohm of series loss during the operating point. Released at time zero, that current threw the tank to a 1.34 V peak on a varactor gate within 0.3 ns, and lv_swing read the artefact. The kick is now a bench current pulse of 2 mA for 150 ps between the tank nodes (0.3 pC, about 50 mV on the 6 pF tank), so every oscillator bench starts from the true operating point.
+
+Bandgap
+-------
+
+Second stable state in the bias
+   Mismatch sample 22 of the rail bench stopped with 'timestep too small'. The start-up node stayed at vdd, because the NMOS mirror and the sink that set the cascode bias each needed the other to conduct. The sink was replaced by an rppd to ground.
+
+Start-up released too early
+   After that fix the cell locked at vbg of 0.2 V, because any bias current pulled the start-up node low while the Brokaw core was still off. The start-up device is now a PMOS that is released only by a copy of the core's own mirror current.
+
+Ringing with the bypass closed
+   At ff, 125 C and 3.6 V, closing the filter bypass put the 20 pF filter capacitor straight onto vbg and the bandgap loop's phase margin fell to zero. vbg collapsed to 0.4 V and rang for the whole bypass time. A 10 kohm rppd in series with the switch restores 77 degrees, and the bypass time constant is still about 0.25 us. bgstab measures the loop with the bypass open and closed.
+
+Line rejection
+   vbg moves 2.3 mV/V between 3.0 and 3.6 V, so the rail moves 2.65 mV/V (51.5 dB) against the 60 dB budget. The cause is channel-length modulation in the cell's 1:4 PMOS mirror, whose output side follows vdd. A 4 um mirror length reached only 1.5 mV/V. A low-voltage cascode on the mirror (about 0.7 V of headroom at slow_cold) is the intended fix and is not built yet. At the core's 3.4 MHz/V rail sensitivity this costs about 9 kHz/V of pushing.
+
+Regulator
+---------
+
+Power-up overshoot
+   With every node discharged the pass device's gate starts at 0 V. Without a hold, the 1 us ramp at fast_cold peaked at 1.362 V on the rail. A PMOS now holds the pass gate at vdd until the amplifier's bias current flows, and the peak is 1.192 V.
+
+.noise operating point
+   The regulator's .noise run failed its own operating point ('Too many iterations') until the input source was given an ac value.
+
+VCO core
+--------
+
+Bank pull-downs
+   With 100 kohm pull-downs the bank's bottom plates were pumped below ground at start-up and took about 300 ns to recover, longer when cold. This lowered the code 0 swing by 20 mV and put 1.305 V on a switch at slow_cold. The pull-downs are now 40 kohm (about 120 ns) with a 20 kohm gate resistor.
+
+Centring follower current
+   A 3 uA follower centred the C-V curve near 0.65 V and 12.5 uA near 0.55 V. The follower now carries 6.25 uA into 4u/0.5u, with a weak-inversion sink (40u/1u) that stays saturated at 0.2 V at slow_cold.
+
+Start-up gain
+   A 48 um pair gave a loop gain of 1.9 at slow_hot and code 15 once the pair's own output conductance is counted. Width gains slowly because gds grows with it. The pair is now 192 um (gm·Rp/2 of 3.3 with the tank alone, 2.7 with gds).
+
+Varactor coupling
+   3.0 pF of coupling with 480 um varactors put 1.284 V from gate to substrate at fast_cold. 2.76 pF with 600 um varactors keeps the 2.5 LSB range with less drive.
+
+Code input level
+   Code inputs at vdd_dig (1.32 V at fast_cold) would have reached an sg13_lv gate. The inputs now enter through sg13_hv inverters on the rail.
+
+Amplitude window (open)
+   At fast_cold and code 15 the tank reaches 0.52 V single-ended against the 0.45 V plan, and at slow_hot and code 0 it falls to 0.348 V. The tail follows the rppd corner by 10% and Rp at code 15 moves by 12% with the cap corner, a 1.45 spread against the window's 1.29. Amplitude regulation or a tail that follows the cap corner is needed.
+
+Bank switch gate (open)
+   An on switch's gate rides on the tank's second-harmonic ripple to 1.29 V at fast_cold, under the 1.32 V limit but over the 1.25 V plan. Driving the on-state gate from about 1.1 V is the candidate fix.
+
+LO buffer
+---------
+
+Input drive
+   Direct 0.5 pF coupling put 1.36 V from gate to substrate on the buffer's input at fast_cold. A 0.3 pF and 0.25 pF capacitive divider brings it to 1.20 V and loads each tank node with only 0.15 pF.
+
+Divider and converter
+---------------------
+
+Metastable start
+   From a symmetric operating point the divider's latches stayed balanced. One master load is 1% longer, so a run starts latched, as noise does in silicon.
+
+Starved latch stack
+   With the clock re-biased to 0.7 V the tail node fell to 0.08 V, and a 28 um mirror gave 17:1 instead of 14:1 because narrow and wide devices have different thresholds. The clock is re-biased near 0.97 V and each tail is 14 units of the reference device.
+
+Racing with slow edges
+   With equal track and hold pairs both latches were half transparent during a slow sine edge, so the loop failed at 800 MHz at slow_hot. The hold pair is now four times the track pair.
+
+Calibration logic
+-----------------
+
+Library name
+   vlnggen takes the library name from a .v source only, so with .sv sources it writes a file named ``.so``. scripts/build_cosim.tcl renames it.
+
+One instance a run
+   ngspice's Verilator wrapper keeps its state in shared static variables, so only one d_cosim instance of the library can be used in a run.

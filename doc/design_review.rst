@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as a later part is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A count bench started from the symmetric 3.0 V operating point oscillates only from solver residue, and with a short settle the window opens on a divider that is still free-running.
+     - high
+     - A differential kick of about 50 mV on the tank (a 0.3 pC bench current pulse, because an .ic across the coil forces a large DC current through it), settle 12 in the count bench, loop gain gm·Rp/2 of at least 3 at slow_hot and code 15.
+     - count row at every corner. The count bench prints the tank amplitude when the gate opens (count.amp_gate_v).
+   * - R2
+     - A model whose fixed capacitance leaves out the pair, buffer input and wiring reads 0.4 to 0.8% high, and filling the gap from the compared run makes the comparison circular.
+     - high
+     - Fixed capacitance from an .ac of the whole loaded tank, the pair's large-signal capacitance from a driven run, nothing fitted to the compared figure.
+     - model_agreement row (model, a later part).
+   * - R3
+     - Gear integration reads a tank low by (ωh)²/3, and two separate runs with different adaptive steps differ by as much as the pushing allowance.
+     - high
+     - Trapezoidal integration with a 9 ps maximum step, both push macros in one deck.
+     - tests/measure.test case ideal_tank (ideal 5 nH and 6 pF tank within 0.03%). The push bench run with both macros at 3.3 V (make push-null).
+   * - R4
+     - At slow_cold and 1.0 V tuning the replica node falls with the threshold and the varactor gate to source/drain voltage passes 1.32 V.
+     - high
+     - Coupling ratio sized for at most 1.25 V there, a third macro at code 0 and 1.0 V in the edges bench.
+     - lv_swing row at every corner. The fast-and-hot crossing run (a later part).
+   * - R5
+     - At the slow corners half a bank step, one count, target rounding and centring need about 45% overlap, more than the plan gave.
+     - high
+     - Varactor range of 2.5 LSB at typical and at least 2.0 LSB at every corner.
+     - cal_reach row (model with logic, a later part).
+   * - R6
+     - A Brokaw cell forced to 1.2 V with one HBT a side drifts and mismatches so far that about half of 30 samples leave the rail window.
+     - high
+     - vbg at the cell's own zero-TC value, a divider to 1.2 V in the regulator, a 1:8 emitter ratio from repeated single-emitter instances.
+     - rail and rail_mismatch rows, 30 samples at every corner.
+   * - R7
+     - With a PTAT tail the tank amplitude at code 0 and 1.0 V tuning overstresses the varactor at slow_hot and at the fast-and-hot crossing.
+     - high
+     - Near-ZTAT tail (vbg over rppd) scaled with the bank code, amplitude window 0.35 to 0.45 V single-ended.
+     - lv_swing row. The fast-and-hot crossing run (a later part).
+   * - R8
+     - No single filter time constant meets both the rail noise limit at the fast corner and the calibration deadline at slow_cold.
+     - high
+     - 2 us filter for noise, bypassed by an sg13_hv switch while fast_start is high.
+     - regulator_noise and startup rows. cal_time row (a later part).
+   * - R9
+     - With 9-bit unsigned differences the search keeps the wrong end code, a target below every band switches all bits, and an asynchronous reset release can split the search state.
+     - medium
+     - Pair clamped at codes 0 and 15, absolute differences, a tie rule, range_error, reset synchronised in each domain.
+     - Logic bench cases for targets 0 and 511, ties, and reset in every window (a later part). The Icarus reset test (a later part).
+   * - R10
+     - A symmetric core never starts without a kick, and the bandgap's HBT self-heating model stalls at zero current when cold.
+     - medium
+     - Kick in every run that starts the VCO, selft=0 on the bandgap HBTs.
+     - startup row at slow_cold and fast_cold from discharged nodes.
+   * - R11
+     - Separate push and drift runs at the step R3 needs push CI past its time limit on two cores.
+     - high
+     - Two macros in one deck, 300 ns runs after the kick, the CPU time of one core run recorded first.
+     - CI prints each bench's run time and the total wall time. doc/design_notes.rst records the core run.
+   * - R12
+     - A replica follower at 100 mV overdrive moves the C-V centre by 67 mV over temperature, 2 MHz of drift.
+     - medium
+     - Replica in weak inversion (overdrive under 20 mV).
+     - drift row (stretch) at every corner.
+   * - S1
+     - During a 1 us ramp to 3.6 V the pass device's gate starts at 0 V, so the rail follows vdd far above 1.32 V before the amplifier is biased. The startup row reads the rail only after the ramp.
+     - high
+     - The pass gate is held at vdd until the error amplifier is biased.
+     - Own row startup_peak (startup.vrail_peak_v at most 1.32 V) on both ramps at every corner.
+   * - S2
+     - The model oscillates at once, so calibration rows can pass while the transistors start too late for the first window, and a window that sees no edges drops its bit.
+     - high
+     - The cal command simulates the full transistor start-up at each corner and holds the model's div_clk off until that time, failing if it falls after the first window.
+     - cal_time and cal_reach rows (a later part).
+   * - S3
+     - A repeated count can differ by one, so the final pair no longer brackets the target and a false range_error with an end code results.
+     - medium
+     - The nearer code of the final pair is kept whether or not it brackets the target. range_error only at code 0 or 15 with the count on the wrong side.
+     - Logic bench case with a repeated count one higher (a later part).
+   * - S4
+     - With settle below 32 the fall of fast_start wraps in 8 bits, so the filter can stay bypassed after done.
+     - medium
+     - fast_start falls at cycle 0 when settle is 32 or less, and is always low after done.
+     - Logic bench cases for settle 0, 12, 32 and 96 (a later part). The count bench runs settle 12.

@@ -1,0 +1,139 @@
+* the follower gate is a port of its own, so the loop can be opened for a probe
+.subckt bandgap_cell vdd vss vbg ibn_vco ibp_buf ibp_div hz gate
+
+* brokaw core
+* 4 emitters at 40 uA against 32 at 10 uA: 4:1 currents and 1:8 areas give dvbe = vt*ln(32)
+* selft=0 on every hbt: self-heating is about 0.1 K here and its model stalls at zero current
+xqa1 ca vbg et vss npn13G2 Nx=1 selft=0
+xqa2 ca vbg et vss npn13G2 Nx=1 selft=0
+xqa3 ca vbg et vss npn13G2 Nx=1 selft=0
+xqa4 ca vbg et vss npn13G2 Nx=1 selft=0
+xqb1 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb2 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb3 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb4 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb5 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb6 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb7 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb8 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb9 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb10 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb11 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb12 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb13 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb14 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb15 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb16 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb17 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb18 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb19 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb20 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb21 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb22 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb23 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb24 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb25 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb26 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb27 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb28 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb29 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb30 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb31 cb vbg eb vss npn13G2 Nx=1 selft=0
+xqb32 cb vbg eb vss npn13G2 Nx=1 selft=0
+* dvbe over r1 sets 10 uA in the wide side
+xr1 eb et vss rppd w=2u l=68.6u
+* r2/r1 sets vbg at its own zero-tc value, about 1.047 V with this kit
+xr2 et vss vss rppd w=2u l=47.6u
+
+* collector cascodes
+* hold both collectors near vbg so vce stays at or below 1.0 V
+xmcb md vcas cb vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmca1 hz vcas ca vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmca2 hz vcas ca vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmca3 hz vcas ca vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmca4 hz vcas ca vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* error amplifier
+* 1:4 mirror compares the collector currents, hz is the high-impedance output
+xmpd md md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpo1 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpo2 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpo3 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpo4 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* dominant pole of the cell loop, 2 pF
+xcc hz vss cap_cmim w=36.5u l=36.5u
+
+* output follower and v-to-i
+* vbg over rvi sets the 50 uA bias, so the follower drain current is the near-ztat reference
+* wide follower keeps its vgs low, so hz stays 0.7 V below vdd at 3.0 V
+xmf pz gate vbg vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrvi vbg vss vss rppd w=1u l=80u
+
+* pmos bias mirror, 25 uA units
+xmz1 pz pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmz2 pz pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* cascode bias stack
+* a resistor sets the stack current, because a sink from the nmos mirror can hold the mirror off
+xmpb1 pb1 pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpb2 vpc vpc pb1 vdd sg13_hv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=6.68u pd=6.68u
+xrpc vpc vss vss rppd w=1u l=154u
+
+* ibp_buf source
+* cascoded outputs hold within 1% from 3.0 to 3.6 V
+xmbuf1 sbuf pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbuf2 sbuf pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbufc1 ibp_buf vpc sbuf vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbufc2 ibp_buf vpc sbuf vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* ibp_div source
+xmdiv1 sdiv pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmdiv2 sdiv pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmdivc1 ibp_div vpc sdiv vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmdivc2 ibp_div vpc sdiv vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* feed of the nmos mirror
+xmfd1 sfd pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmfd2 sfd pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmfdc1 nd vpc sfd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmfdc2 nd vpc sfd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* nmos mirror and ibn_vco sink
+* low overdrive keeps the sink saturated with ibn_vco down to 0.4 V
+xmnd1 nd nd vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmnd2 nd nd vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmvco1 ibn_vco nd vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmvco2 ibn_vco nd vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* collector cascode gate
+* 25 uA into twice rvi puts vcas one vgs above vbg, the diode runs at the density of xmca
+xmcs vcas pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcd vcas vcas rc vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrc1 rc rc2 vss rppd w=1u l=80u
+xrc2 rc2 vss vss rppd w=1u l=80u
+
+* start-up
+* the kick is released by a copy of the core's own current, because any bias current alone
+* can also flow in a state where the core is still off
+xmkp kick md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* about 2 uA against the 10 uA copy
+xmkn kick vdd vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsu hz kick vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire load estimates
+cw_vbg vbg vss 30f
+cw_hz hz vss 10f
+cw_md md vss 10f
+cw_pz pz vss 20f
+cw_nd nd vss 15f
+cw_vcas vcas vss 10f
+cw_kick kick vss 5f
+cw_ibn ibn_vco vss 20f
+cw_ibpb ibp_buf vss 20f
+cw_ibpd ibp_div vss 20f
+
+.ends bandgap_cell
+
+.subckt bandgap vdd vss vbg ibn_vco ibp_buf ibp_div
+xcell vdd vss vbg ibn_vco ibp_buf ibp_div hz hz bandgap_cell
+.ends bandgap

@@ -1,0 +1,19 @@
+.subckt gaurix vdd vdd_dig vss vtune fast_start code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk
+xbandgap vdd vss vbg ibn_vco ibp_buf ibp_div bandgap
+xregulator vdd vdd_dig vss vbg fast_start vreg regulator
+xcore vreg vss tank_p tank_n ct vtune code0 code1 code2 code3 ibn_vco vco_core
+xbuffer vreg vss tank_p tank_n lo_p lo_n ibp_buf lo_buffer
+xdivider vreg vss lo_p lo_n div_p div_n ibp_div div2
+xconverter vreg vdd_dig vss div_p div_n div_clk cml2cmos
+
+* estimated wire loads between blocks
+cw_vbg vbg vss 20f
+cw_vreg vreg vss 150f
+cw_bias_vco ibn_vco vss 15f
+cw_bias_buf ibp_buf vss 15f
+cw_bias_div ibp_div vss 15f
+cw_tank_p tank_p vss 25f
+cw_tank_n tank_n vss 25f
+cw_div_p div_p vss 10f
+cw_div_n div_n vss 10f
+.ends gaurix

@@ -1,0 +1,116 @@
+.subckt vco_core vreg vss p n ct vtune code0 code1 code2 code3 ibn
+
+* cross-coupled pair
+* 192u keeps gm*rp/2 above 3 at slow_hot and code 15
+xm1 p n vss vss sg13_lv_nmos w=192u l=0.13u ng=32 ad=36.5p as=38.3p pd=204.2u ps=216.8u
+xm2 n p vss vss sg13_lv_nmos w=192u l=0.13u ng=32 ad=36.5p as=38.3p pd=204.2u ps=216.8u
+
+* reference mirror
+* 8u/0.5u is the tail unit, 50 uA each
+xref ibn ibn vreg vreg sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* 20 kohm with 2 pF to the rail filters reference noise above 4 MHz
+xrbias ibn pb vss rppd w=1u l=76u
+xcbias pb vreg cap_cmim w=36.5u l=36.5u
+
+* tail
+* 42 units (2.1 mA) at code 0 and 0.75 unit a code step, so the swing
+* follows the loss that rises with the bank capacitance
+xtail0 ct pb vreg vreg sg13_lv_pmos w=336u l=0.5u ng=42 ad=63.8p as=66.2p pd=352u ps=368.6u
+xtail1 leg0 pb vreg vreg sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xlegsw0 ct codeb0 leg0 vreg sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xtail2 leg1 pb vreg vreg sg13_lv_pmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xlegsw1 ct codeb1 leg1 vreg sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xtail3 leg2 pb vreg vreg sg13_lv_pmos w=24u l=0.5u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
+xlegsw2 ct codeb2 leg2 vreg sg13_lv_pmos w=24u l=0.13u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
+xtail4 leg3 pb vreg vreg sg13_lv_pmos w=48u l=0.5u ng=6 ad=9.12p as=11.5p pd=50.28u ps=66.88u
+xlegsw3 ct codeb3 leg3 vreg sg13_lv_pmos w=48u l=0.13u ng=6 ad=9.12p as=11.5p pd=50.28u ps=66.88u
+
+* code level shift
+* hv input devices take the vdd_dig level, so no lv gate sees 1.32 V
+xinvn0 codeb0 code0 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xinvp0 codeb0 code0 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn0 sel0 codeb0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp0 sel0 codeb0 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xinvn1 codeb1 code1 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xinvp1 codeb1 code1 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn1 sel1 codeb1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp1 sel1 codeb1 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xinvn2 codeb2 code2 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xinvp2 codeb2 code2 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn2 sel2 codeb2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp2 sel2 codeb2 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xinvn3 codeb3 code3 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xinvp3 codeb3 code3 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn3 sel3 codeb3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp3 sel3 codeb3 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* capacitor bank
+* 0.37 pF a side for the lsb (0.18 pF differential), binary in area
+* switch width doubles with the bit, 32u keeps the lsb branch q near 50
+* the 20 kohm gate resistors let each switch gate follow its drain ripple
+* 40 kohm pull-downs settle the bottom plates within 120 ns, and larger
+* values left them pumped below ground during start-up
+xcbp0 p bp0 cap_cmim w=15.66u l=15.66u
+xcbn0 n bn0 cap_cmim w=15.66u l=15.66u
+xrsel0 sel0 gate0 vss rhigh w=0.5u l=7u
+xsw0 bp0 gate0 bn0 vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+xrbp0 bp0 vss vss rhigh w=0.5u l=14u
+xrbn0 bn0 vss vss rhigh w=0.5u l=14u
+xcbp1 p bp1 cap_cmim w=22.15u l=22.15u
+xcbn1 n bn1 cap_cmim w=22.15u l=22.15u
+xrsel1 sel1 gate1 vss rhigh w=0.5u l=7u
+xsw1 bp1 gate1 bn1 vss sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.2p as=14.6p pd=67.04u ps=83.64u
+xrbp1 bp1 vss vss rhigh w=0.5u l=14u
+xrbn1 bn1 vss vss rhigh w=0.5u l=14u
+xcbp2 p bp2 cap_cmim w=31.32u l=31.32u
+xcbn2 n bn2 cap_cmim w=31.32u l=31.32u
+xrsel2 sel2 gate2 vss rhigh w=0.5u l=7u
+xsw2 bp2 gate2 bn2 vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=24.3p as=26.7p pd=134.1u ps=150.7u
+xrbp2 bp2 vss vss rhigh w=0.5u l=14u
+xrbn2 bn2 vss vss rhigh w=0.5u l=14u
+xcbp3 p bp3 cap_cmim w=44.29u l=44.29u
+xcbn3 n bn3 cap_cmim w=44.29u l=44.29u
+xrsel3 sel3 gate3 vss rhigh w=0.5u l=7u
+xsw3 bp3 gate3 bn3 vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=48.6p as=51p pd=268.2u ps=284.8u
+xrbp3 bp3 vss vss rhigh w=0.5u l=14u
+xrbn3 bn3 vss vss rhigh w=0.5u l=14u
+
+* fixed tank capacitance
+* two plates in opposite directions keep the tank symmetric
+* set for 1015 MHz at code 0 and 0.2 V tuning at typ
+xcfix1 p n cap_cmim w=36.99u l=36.99u
+xcfix2 n p cap_cmim w=36.99u l=36.99u
+
+* varactor centring
+* 25 uA into 24 kohm of rppd gives 0.6 V that follows vbg, not the rail
+xvref vr6 pb vreg vreg sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrvref vr6 vss vss rppd w=1u l=92u
+xcvref vr6 vss cap_cmim w=25.8u l=25.8u
+* about 6 uA holds the follower at threshold, so vsd sits 0.6 V minus one
+* vth and the steep part of the c-v curve stays at 0.6 V tuning
+xfolbias fb pb vreg vreg sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsinkd fb fb vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xsink vsd fb vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xfol vreg vr6 vsd vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* vsd carries the second-harmonic current of both varactors
+xcvsd vsd vss cap_cmim w=44.7u l=44.7u
+
+* varactors
+* the 2.8 pF coupling caps keep the gate within 1.25 V of vss at
+* 1.0 V tuning and 0.5 V tank swing, and give 2.5 lsb of range
+xccp p gp cap_cmim w=42.9u l=42.9u
+xccn n gn cap_cmim w=42.9u l=42.9u
+xrgp vtune gp vss rhigh w=1u l=29u
+xrgn vtune gn vss rhigh w=1u l=29u
+xvarp vsd gp vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
+xvarn vsd gn vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
+
+* wire loads
+cw_p p vss 50f
+cw_n n vss 50f
+cw_ct ct vss 100f
+cw_gp gp vss 20f
+cw_gn gn vss 20f
+cw_pb pb vss 50f
+
+.ends vco_core

@@ -1,0 +1,16 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set plot [measure::plot core.raw]
+set time [rawfile::vector $plot time]
+set tank [rawfile::vector $plot tank]
+set settled 150e-9
+set stop [lindex $time end]
+
+set frequency [measure::frequency $time $tank $settled]
+set divided [measure::frequency $time [rawfile::vector $plot divided] $settled [expr {$::env(SIGNOFF_VDIG) / 2.0}]]
+
+measure::report f_mid_mhz [expr {$frequency / 1e6}]
+measure::report f_div_mhz [expr {$divided / 1e6}]
+measure::report amp_v [expr {[measure::amplitude $time $tank $settled] / 2.0}]
+measure::report vrail_v [measure::mean $time [rawfile::vector $plot rail] $settled $stop]
+measure::report idd_ma [expr {[measure::mean $time [rawfile::vector $plot supply] $settled $stop] * 1e3}]

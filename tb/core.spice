@@ -1,0 +1,21 @@
+gaurix whole macro at one band code
+.include ip/gaurix.spice
+.include tb/mixer_load.spice
+.include tb/macro_bench.spice
+.param code=8 tune=0.6
+
+xbench tank_p tank_n macro_bench code={code} tune={tune} supply={vdd} digital={vdig}
+
+.option method=trap
+
+.control
+set num_threads=1
+save tank_p tank_n xbench.xmacro.vreg xbench.div_clk v.xbench.vsupply#branch
+tran 9p 300n 0 9p
+let tank = v(tank_p) - v(tank_n)
+let rail = v(xbench.xmacro.vreg)
+let supply = -i(v.xbench.vsupply)
+let divided = v(xbench.div_clk)
+write core.raw tank rail supply divided
+.endc
+.end

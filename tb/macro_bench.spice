@@ -1,0 +1,32 @@
+.subckt macro_bench tank_p tank_n params: code=8 tune=0.6 supply=3.3 digital=1.2
+* supplies through their own source resistance
+vsupply supply_source 0 {supply}
+rsupply supply_source vdd 0.5
+vdigital digital_source 0 {digital}
+rdigital digital_source vdd_dig 1
+
+* loop filter output and static control lines
+vtune_source tune_source 0 {tune}
+rtune tune_source vtune 1k
+rfast fast_start 0 1k
+vcode0 code0_source 0 {digital*(code-2*floor(code/2))}
+vcode1 code1_source 0 {digital*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_source 0 {digital*(floor(code/4)-2*floor(code/8))}
+vcode3 code3_source 0 {digital*(floor(code/8)-2*floor(code/16))}
+rcode0 code0_source code0 1k
+rcode1 code1_source code1 1k
+rcode2 code2_source code2 1k
+rcode3 code3_source code3 1k
+
+xmacro vdd vdd_dig 0 vtune fast_start code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk gaurix
+xcoil tank_p tank_n coil_tap coil
+
+* differential kick, 0.3 pC into the tank once the run starts
+ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
+
+* tail current probe at the coil centre tap
+vtail ct coil_tap 0
+xmixer lo_p lo_n 0 mixer_lo_load
+xlogic div_clk vdd_dig 0 logic_clock_load
+
+.ends macro_bench

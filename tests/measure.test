@@ -1,0 +1,178 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+source [file join $root tests cases make_raw.tcl]
+
+set work [file join $root build tests]
+file mkdir $work
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# known sines
+set columns [sine_columns 915e6 0.4 0.0 200e-9 7.3e-12]
+write_binary_raw [file join $work sine.raw] {time v(tank)} $columns
+write_ascii_raw [file join $work sine_ascii.raw] {time v(tank)} $columns
+
+test sine_binary {binary raw sine reads 915 MHz within 0.01%} -body {
+    set plot [rawfile::read [file join $work sine.raw]]
+    set f [measure::frequency [rawfile::vector $plot time] [rawfile::vector $plot v(tank)] 10e-9]
+    near $f 915e6 1e-4
+} -result 1
+
+test sine_ascii {ascii raw sine reads 915 MHz within 0.01%} -body {
+    set plot [rawfile::read [file join $work sine_ascii.raw]]
+    set f [measure::frequency [rawfile::vector $plot time] [rawfile::vector $plot v(tank)] 10e-9]
+    near $f 915e6 1e-4
+} -result 1
+
+test sine_not_half {a divided-by-two reading is refused by the bound} -body {
+    set plot [rawfile::read [file join $work sine.raw]]
+    set f [measure::frequency [rawfile::vector $plot time] [rawfile::vector $plot v(tank)] 10e-9]
+    list [near [expr {$f / 2}] 915e6 1e-4] [near [expr {$f * 2}] 915e6 1e-4]
+} -result {0 0}
+
+test sine_amplitude {amplitude of a 0.4 V sine} -body {
+    set plot [rawfile::read [file join $work sine.raw]]
+    near [measure::amplitude [rawfile::vector $plot time] [rawfile::vector $plot v(tank)] 10e-9] 0.4 2e-3
+} -result 1
+
+test sine_offset_level {frequency at a level other than zero} -body {
+    lassign [sine_columns 457.5e6 0.3 0.6 100e-9 11e-12] time values
+    near [measure::frequency $time $values 5e-9 0.6] 457.5e6 1e-4
+} -result 1
+
+# edges and signs
+test edge_rise_fall {rising and falling crossings of a pulse are told apart} -body {
+    set time {0 1 2 3 4 5}
+    set values {0 0 1 1 0 0}
+    list [measure::crossings $time $values 0.5 rise] [measure::crossings $time $values 0.5 fall]
+} -result {1.5 3.5}
+
+test edge_both {both edges in order} -body {
+    measure::crossings {0 1 2 3 4 5} {0 0 1 1 0 0} 0.5 both
+} -result {1.5 3.5}
+
+test edge_bad_name {an unknown edge is an error} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {edge must be*}
+
+test difference_sign {p minus n keeps its sign} -body {
+    measure::difference {0.6 0.5} {0.4 0.5}
+} -match glob -result {0.19999999999999996 0.0}
+
+test difference_sign_reversed {n minus p is the negative} -body {
+    lindex [measure::difference {0.4} {0.6}] 0
+} -result -0.19999999999999996
+
+test mean_ramp {time-weighted mean of a ramp} -body {
+    measure::mean {0 1 2 4} {0 1 2 4} 0 4
+} -result 2.0
+
+test peak_after {peak only after the start time} -body {
+    measure::peak {0 1 2 3} {5 1 2 1} 1
+} -result 2
+
+# worst-case picks over unequal values, both orders
+test worst_max_forward {largest of unequal values} -body {
+    measure::worst {1.0 5.0 3.0 2.0} max
+} -result {1 5.0}
+
+test worst_max_reversed {largest of the same values reversed} -body {
+    measure::worst {2.0 3.0 5.0 1.0} max
+} -result {2 5.0}
+
+test worst_min_forward {smallest of unequal values} -body {
+    measure::worst {4.0 -1.0 3.0} min
+} -result {1 -1.0}
+
+test worst_min_reversed {smallest of the same values reversed} -body {
+    measure::worst {3.0 -1.0 4.0} min
+} -result {1 -1.0}
+
+test worst_first_last {worst at either end} -body {
+    list [measure::worst {9 1 2} max] [measure::worst {1 2 9} max]
+} -result {{0 9} {2 9}}
+
+test worst_empty {no values is an error} -body {
+    measure::worst {} max
+} -returnCodes error -result {no values to pick from}
+
+test worst_garbled {a value that is not a number is an error} -body {
+    measure::worst {1 x 2} max
+} -returnCodes error -result {x is not a number}
+
+# missing and garbled inputs
+test raw_missing {a missing raw file fails} -body {
+    rawfile::read [file join $work no_such.raw]
+} -returnCodes error -match glob -result {raw file * is missing}
+
+test raw_truncated {a binary raw file cut short fails} -body {
+    set channel [open [file join $work sine.raw] rb]
+    set content [read $channel]
+    close $channel
+    set channel [open [file join $work cut.raw] wb]
+    puts -nonewline $channel [string range $content 0 end-100]
+    close $channel
+    rawfile::read [file join $work cut.raw]
+} -returnCodes error -match glob -result {*data bytes*}
+
+test raw_no_header {a file without a header fails} -body {
+    set channel [open [file join $work text.raw] w]
+    puts $channel "this is not a raw file"
+    close $channel
+    rawfile::read [file join $work text.raw]
+} -returnCodes error -match glob -result {*ends inside its header*}
+
+test raw_bad_value {an ascii raw file with a word for a value fails} -body {
+    set channel [open [file join $work sine_ascii.raw] r]
+    set content [read $channel]
+    close $channel
+    regsub {\t[0-9.e+-]+\n\n 3\t} $content "\tgarbage\n\n 3\t" content
+    set channel [open [file join $work bad_value.raw] w]
+    puts -nonewline $channel $content
+    close $channel
+    rawfile::read [file join $work bad_value.raw]
+} -returnCodes error -match glob -result {*unreadable value*}
+
+test raw_bad_count {a header that miscounts its variables fails} -body {
+    set channel [open [file join $work sine_ascii.raw] r]
+    set content [read $channel]
+    close $channel
+    regsub {No. Variables: 2} $content {No. Variables: 3} content
+    set channel [open [file join $work bad_count.raw] w]
+    puts -nonewline $channel $content
+    close $channel
+    rawfile::read [file join $work bad_count.raw]
+} -returnCodes error -match glob -result {*lists 2 variables, not 3}
+
+test raw_nan {a value that is not finite fails} -body {
+    write_binary_raw [file join $work nan.raw] {time v(x)} [list {0 1 2} [list 0.0 NaN 1.0]]
+    rawfile::read [file join $work nan.raw]
+} -returnCodes error -match glob -result {*not finite*}
+
+test raw_missing_vector {asking for a vector the file lacks fails} -body {
+    rawfile::vector [rawfile::read [file join $work sine.raw]] v(other)
+} -returnCodes error -match glob -result {*has no vector v(other)*}
+
+test too_few_edges {a flat signal has no frequency} -body {
+    measure::frequency {0 1 2 3} {0 0 0 0} 0
+} -returnCodes error -match glob -result {too few rising crossings*}
+
+# an ideal tank at the oscillator bench settings (trapezoidal, 9 ps maximum step)
+test ideal_tank {ideal 5 nH and 6 pF tank reads within 0.03%} -body {
+    set deck [file join $root tests cases ideal_tank.spice]
+    set here [pwd]
+    cd $work
+    exec ngspice -b $deck > ideal_tank.log 2>@1
+    cd $here
+    set plot [rawfile::read [file join $work ideal_tank.raw]]
+    set f [measure::frequency [rawfile::vector $plot time] [rawfile::vector $plot tank] 150e-9]
+    set ideal [expr {1.0 / (2 * acos(-1) * sqrt(5e-9 * 6e-12))}]
+    near $f $ideal 3e-4
+} -result 1
+
+cleanupTests

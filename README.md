@@ -1,0 +1,58 @@
+# Gaurix
+
+Gaurix is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the 868 and 915 MHz receiver of an automotive tyre-pressure and keyless-entry chip. A Brokaw bandgap and a series regulator of its own make a 1.2 V rail from the 3.0 to 3.6 V supply, so supply steps reach the tank only through the regulator's line rejection. At power-up the calibration logic counts the divided output against the 26 MHz reference and sets a 4-bit capacitor bank, after which the PLL drives only the varactors over 0.2 to 1.0 V.
+
+```
+ vdd ──► bandgap ──vbg──► regulator (rhigh and cap_cmim filter, bypass while fast_start) ──vreg 1.2 V──┐
+            │ bias currents                                                                          │
+            └──────────► vco_core ◄── vtune, code[3:0]     coil (bench part, Q 25) ═ tank_p, ct, tank_n
+                            │
+                        lo_buffer ──► lo_p, lo_n (mixer)
+                            │
+                          div2 ──► cml2cmos (vdd_dig) ──► div_clk ──► gaurix_cal ──► code[3:0], done,
+                                                                          ▲            range_error, fast_start
+                                              clk_ref 26 MHz, rst_n, target, settle
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Supply | Design |
+|---|---|---|---|
+| bandgap | ip/bandgap.spice | vdd | Brokaw cell on npn13G2, 4:1 collector current ratio and 1:8 emitter ratio, sg13_hv cascodes, own amplifier and start-up, bias currents from vbg over rppd |
+| regulator | ip/regulator.spice | vdd | rhigh and cap_cmim filter with a start-up bypass, sg13_hv folded-cascode amplifier, sg13_hv_pmos pass device, rppd divider to 1.2 V |
+| vco_core | ip/vco_core.spice | rail | NMOS cross-coupled sg13_lv pair, code-scaled PMOS tail into the centre tap, AC-coupled MOS varactors with replica bias, 4-bit cap_cmim bank |
+| lo_buffer | ip/lo_buffer.spice | rail | AC-coupled NMOS differential pair with rppd loads |
+| div2 | ip/div2.spice | rail | two CML latches in a loop |
+| cml2cmos | ip/cml2cmos.spice | rail, vdd_dig | AC-coupled self-biased inverter and inverter chain |
+| gaurix_cal | rtl/gaurix_cal.sv | vdd_dig | window counter and successive-approximation band search |
+| coil | ip/coil.spice | | lumped 5 nH differential coil with centre tap, Q 25 at 915 MHz, bench part |
+| gaurix | ip/gaurix.spice | | top level of the analog blocks |
+
+## Tools
+
+The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout, Tcl with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Use
+
+```
+make core        # whole macro at typical: frequency for every band code, rail and supply current
+make test        # measurement tests, then signoff run on each configuration in signoff/
+```
+
+`make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone. `CORNER=slow_hot` selects a corner for the single-corner targets.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block |
+| rtl/ | calibration logic and its d_cosim wrapper |
+| tb/ | ngspice benches |
+| scripts/ | Tcl measurement code, bench runners and the cosim build |
+| signoff/ | gaurix.toml, the locked limits, pending |
+| tests/ | tcltest files, cases/ |
+| doc/ | design review, design notes |
