@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set plot [measure::plot count.raw]
 set time [rawfile::vector $plot time]
 set tank [rawfile::vector $plot tank]
-set gate [rawfile::vector $plot gate]
+set gate [rawfile::vector $plot window]
 
 set reference [measure::frequency $time [rawfile::vector $plot reference] 0 [expr {$::env(SIGNOFF_VDIG) / 2.0}]]
 set open [lindex [measure::crossings $time $gate 0.5 rise] 0]
@@ -12,10 +12,10 @@ if {$open eq "" || $close eq ""} {
     error "the calibration window never opened and closed"
 }
 
-# the logic's count, read once the counter has stopped
-set read_time [expr {$close + 20e-9}]
+# the count as the reference domain captures it, one cycle after the window
+set read_time [expr {$close + 60e-9}]
 set count ""
-foreach t $time value [rawfile::vector $plot count] {
+foreach t $time value [rawfile::vector $plot count_value] {
     if {$t >= $read_time} {
         set count [expr {round($value)}]
         break

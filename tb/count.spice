@@ -1,6 +1,7 @@
 gaurix one calibration window, whole macro with the logic in d_cosim
 .include ip/gaurix.spice
 .include tb/mixer_load.spice
+.param tune=0.6
 
 * the macro starts from its 3.0 V operating point at every corner
 vsupply supply_source 0 3.0
@@ -54,8 +55,8 @@ save tank_p tank_n ref_pin count_level gate_level
 tran 18p 1.3u 0 18p
 let tank = v(tank_p) - v(tank_n)
 let reference = v(ref_pin)
-let count = v(count_level)
-let gate = v(gate_level)
-write count.raw tank reference count gate
+let count_value = v(count_level)
+let window = v(gate_level)
+write count.raw tank reference count_value window
 .endc
 .end

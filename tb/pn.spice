@@ -22,12 +22,15 @@ write pn_tran.raw tank tail
 meas tran first_edge when tank=0 rise=130
 meas tran last_edge when tank=0 rise=230
 let offset = 100 / (last_edge - first_edge) + 1e6
+set offset_hz = $&offset
 
 * small signal at the operating point, 1 MHz from the carrier
-noise v(tank_p,tank_n) v.xbench.vtune_source lin 1 $&offset $&offset
+* reset first, because the operating point does not converge from the oscillating state
+reset
+noise v(tank_p,tank_n) itest lin 1 $offset_hz $offset_hz
 let density = onoise_spectrum
 write pn_noise.raw density
-ac lin 1 $&offset $&offset
+ac lin 1 $offset_hz $offset_hz
 let impedance = mag(v(tank_p) - v(tank_n))
 write pn_ac.raw impedance
 .endc

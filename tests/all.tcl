@@ -8,5 +8,5 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::passed $numTests(Passed)
 }
 runAllTests
-puts "measurement tests: $::passed passed, $::failed failed"
+puts "tests: $::passed passed, $::failed failed"
 exit [expr {$::failed > 0 || $::passed == 0}]
