@@ -6,12 +6,22 @@ Each note gives a failure met while the first cut was designed, its cause and it
 Run time
 --------
 
-One core run (whole macro at typical, code 8, 300 ns at a 9 ps maximum step, 33 k time points) takes 2.0 min of CPU time on one thread (``signoff sim signoff/gaurix.toml core --corner typ``, first whole-macro run). The VCO core, coil and buffer alone take 22 to 37 s for the same 300 ns. The count bench takes 11 min, because every div_clk edge passes through the d_cosim bridges and breaks the time step (130 k points in 1.3 us). The edges bench takes 7.7 min for its three macros. The bench table and the CI estimate in the README are costed from these runs.
+One core run (whole macro at typical, code 8, 300 ns at a 9 ps maximum step, 33 k time points) takes 2.0 min of CPU time on one thread (``signoff sim signoff/gaurix.toml core --corner typ``, the first whole-macro run, and 126 s in the sign-off run). The VCO core, coil and buffer alone take 22 to 37 s for the same 300 ns. A count run takes about 10.4 min, because every div_clk edge passes through the d_cosim bridges and breaks the time step (130 k points in 1.3 us). An edges run takes 7.9 min for its three macros and a push run 4.8 min for two. The sign-off run of the first cut used 126 CPU minutes in all and 17.6 min of wall time on 8 cores, so two cores need about 65 min, inside the 100 min budget.
 
-Bench kick
-----------
+Benches
+-------
 
-A differential .ic of 50 mV on the tank forces 43 mA of DC current through the coil's 1.15 ohm of series loss during the operating point. Released at time zero, that current threw the tank to a 1.34 V peak on a varactor gate within 0.3 ns, and lv_swing read the artefact. The kick is now a bench current pulse of 2 mA for 150 ps between the tank nodes (0.3 pC, about 50 mV on the 6 pF tank), so every oscillator bench starts from the true operating point.
+Tank kick
+   A differential .ic of 50 mV on the tank forces 43 mA of DC current through the coil's 1.15 ohm of series loss during the operating point. Released at time zero, that current threw the tank to a 1.34 V peak on a varactor gate within 0.3 ns, and lv_swing read the artefact. The kick is now a bench current pulse of 2 mA for 150 ps between the tank nodes (0.3 pC, about 50 mV on the 6 pF tank), so every oscillator bench starts from the true operating point.
+
+Two runs in one deck
+   The drift bench runs -40 and 125 C one after the other in one ngspice session. Without a reset between them, the second run at fast_cold read 1560 MHz, while a fresh run at the same temperature reads 909 MHz. The deck now resets the circuit before the second run.
+
+Whole macro
+-----------
+
+Pushing (open)
+   The first cut pushes by 132 to 249 kHz/V over the corners, inside the specification's 400 kHz/V but far above the 10 kHz/V that the rail alone explains (2.65 mV/V of rail times 3.4 MHz/V). The other path is not traced yet. The bias currents move by 0.9%/V with the supply, which changes the tail current and so the amplitude, and is the first suspect.
 
 Bandgap
 -------
@@ -59,7 +69,7 @@ Amplitude window (open)
    At fast_cold and code 15 the tank reaches 0.52 V single-ended against the 0.45 V plan, and at slow_hot and code 0 it falls to 0.348 V. The tail follows the rppd corner by 10% and Rp at code 15 moves by 12% with the cap corner, a 1.45 spread against the window's 1.29. Amplitude regulation or a tail that follows the cap corner is needed.
 
 Bank switch gate (open)
-   An on switch's gate rides on the tank's second-harmonic ripple to 1.29 V at fast_cold, under the 1.32 V limit but over the 1.25 V plan. Driving the on-state gate from about 1.1 V is the candidate fix.
+   An on switch's gate rides on the tank's second-harmonic ripple above its 1.2 V level. In the sign-off run of the whole macro the largest sg13_lv terminal-pair voltage is 1.314 V (gate to drain of the bit-2 switch at code 15, slow_cold), inside the 1.32 V limit by only 6 mV and over the 1.25 V plan. Driving the on-state gate from about 1.1 V is the candidate fix.
 
 LO buffer
 ---------

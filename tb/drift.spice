@@ -18,6 +18,8 @@ let tank = v(tank_p) - v(tank_n)
 write drift_cold.raw tank
 
 * hot end
+* reset first: without it the second run at fast_cold read 1560 MHz where a fresh run reads 909 MHz
+reset
 option temp=125
 tran 9p 300n 0 9p
 let tank = v(tank_p) - v(tank_n)

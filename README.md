@@ -16,7 +16,31 @@ Gaurix is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the 8
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of .ci/run (`signoff run signoff/gaurix.toml`, 2026-12-24), on the schematics of every block with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and, for the rail, over 30 mismatch samples at each.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Frequency at code 8, 0.6 V tuning | 850 to 960 MHz | 875.8 MHz | typ | schematic, whole macro | met |
+| Supply current, oscillating | at most 10 mA | 6.40 mA | typ | schematic, whole macro | met |
+| Lowest frequency, code 15 | at most 850 MHz | 825.7 MHz | fast_cold | schematic, whole macro | met |
+| Highest frequency, code 0 | at least 960 MHz | 971.7 MHz | slow_cold | schematic, whole macro | met |
+| sg13_lv terminal-pair voltage in the core | at most 1.32 V | 1.314 V | slow_cold | schematic, whole macro | met |
+| Calibration window count error | at most 2 counts | 0.75 | typ | schematic, whole macro with the logic | met |
+| Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 249 kHz/V | slow_hot | schematic, whole macro | met |
+| Rail, untrimmed, full load | 1.15 to 1.25 V | 1.192 V | fast_cold | schematic | met |
+| Rail under mismatch | 1.15 to 1.25 V | 1.181 to 1.223 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
+| Rail noise at 1 MHz | at most 50 nV/rtHz | 42.0 nV/rtHz | slow_hot | schematic, .noise | met |
+| Bandgap loop phase margin | at least 45 deg | 77.6 deg | slow_hot | schematic | met |
+| Regulator loop phase margin, 1 and 8 mA | at least 45 deg | 69.6 deg | fast_cold, 1 mA | schematic | met |
+| Rail after a 1 us or 1 ms ramp | 1.15 to 1.25 V | 1.191 V | fast_cold, 1 ms | schematic | met |
+| Rail peak during the ramp (own row) | at most 1.32 V | 1.204 V | slow_hot, 1 ms | schematic | met |
+| Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0.00004 kHz/V | typ | schematic, whole macro | met |
+| Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -133.4 dBc/Hz | slow_hot | Leeson estimate from .noise | met |
+| Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 649 MHz | fast_cold | schematic, whole macro | missed, see signoff/pending |
+| Band overlap, model agreement, calibration time and reach | | | | model | not built |
+| Logic bench, reset test, setup and hold slack, routing | | | | logic | not built |
+
+The run took 17.6 min of wall time on 8 cores and 126 CPU minutes in all, of which the count bench takes 42 and the edges bench 32.
 
 ## Blocks
 
