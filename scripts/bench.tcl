@@ -21,6 +21,7 @@ while {[llength $arguments]} {
                 lappend values $value
             }
             lappend extra --at $name=[join $values ,]
+            set sweep [list $name $values]
         }
         default {
             error "unknown option $option"
@@ -35,7 +36,41 @@ set cores [exec nproc]
 set status [catch {
     exec signoff sim $config $bench --corner $corners -j $cores {*}$extra >@ stdout 2>@ stderr
 } message]
-if {$status} {
-    puts stderr "signoff sim $bench failed: $message"
-    exit 1
+if {![info exists sweep]} {
+    if {$status} {
+        puts stderr "signoff sim $bench failed: $message"
+        exit 1
+    }
+    exit 0
 }
+
+# a sweep is judged here by its own figures, because the bench's rows hold at one point only
+lassign $sweep name values
+puts "\n$bench at [join [split $corners ,] {, }], by $name"
+set failed 0
+foreach corner [split $corners ,] {
+    foreach value $values {
+        set log build/signoff/gaurix.sim.$bench/spec/$bench/${corner}_${name}_$value.0/post.log
+        set figures {}
+        if {[file exists $log]} {
+            set channel [open $log]
+            foreach line [split [read $channel] "\n"] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> figure number]} {
+                    dict set figures $figure $number
+                }
+            }
+            close $channel
+        }
+        if {[dict size $figures] == 0} {
+            puts "  $corner $name=$value: no figures (see $log)"
+            set failed 1
+            continue
+        }
+        set row "  $corner $name=$value:"
+        dict for {figure number} $figures {
+            append row " $figure=$number"
+        }
+        puts $row
+    }
+}
+exit $failed

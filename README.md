@@ -36,11 +36,17 @@ Figures from the sign-off run of .ci/run (`signoff run signoff/gaurix.toml`, 202
 | Rail peak during the ramp (own row) | at most 1.32 V | 1.204 V | slow_hot, 1 ms | schematic | met |
 | Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0.00004 kHz/V | typ | schematic, whole macro | met |
 | Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -133.4 dBc/Hz | slow_hot | Leeson estimate from .noise | met |
-| Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 649 MHz | fast_cold | schematic, whole macro | missed, see signoff/pending |
+| Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.28 MHz | slow_hot | schematic, whole macro | met |
 | Band overlap, model agreement, calibration time and reach | | | | model | not built |
 | Logic bench, reset test, setup and hold slack, routing | | | | logic | not built |
 
-The run took 17.6 min of wall time on 8 cores and 126 CPU minutes in all, of which the count bench takes 42 and the edges bench 32.
+The run took 18.0 min of wall time on 8 cores and 128 CPU minutes in all, of which the count bench takes 43 and the edges bench 32. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing.
+
+Frequency by band code at typical, 0.6 V tuning, from `make core` (whole macro on the schematics, 2026-12-24). The rail reads 1.197 V and the supply current rises from 6.10 mA at code 0 to 6.65 mA at code 15 with the code-scaled tail.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| MHz | 986.7 | 970.8 | 955.5 | 941.0 | 927.0 | 913.6 | 900.9 | 888.6 | 875.8 | 864.4 | 853.4 | 842.8 | 832.4 | 822.5 | 812.8 | 803.4 |
 
 ## Blocks
 
