@@ -1,4 +1,3 @@
-# runs one bench through signoff sim while designing: make core, push, regnoise, pn
 set config signoff/gaurix.toml
 set corners typ
 set extra {}

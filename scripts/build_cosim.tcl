@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Builds build/cosim/gaurix_cal_cosim.so for the d_cosim code model.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build cosim]

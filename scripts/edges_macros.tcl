@@ -1,4 +1,4 @@
-# the three macros of the edges bench and the path to their vco_core
+# edges bench macros and the path to their vco_core
 foreach file {ip/vco_core.spice ip/gaurix.spice tb/macro_bench.spice} {
     netlist::load $file
 }

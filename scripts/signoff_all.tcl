@@ -1,4 +1,3 @@
-# signoff run, whole, on each configuration in signoff/, then the run time of every bench and the pending list
 set start [clock milliseconds]
 set failed 0
 

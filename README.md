@@ -73,7 +73,7 @@ make core        # whole macro at typical: frequency for every band code, rail a
 make test        # measurement tests, then signoff run on each configuration in signoff/
 ```
 
-`make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone. `CORNER=slow_hot` selects a corner for the single-corner targets.
+`make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone, at typical unless `CORNER` names another corner.
 
 ## Layout of the project
 
