@@ -40,7 +40,7 @@ Figures from the sign-off run of .ci/run (`signoff run signoff/gaurix.toml`, 202
 | Band overlap, model agreement, calibration time and reach | | | | model | not built |
 | Logic bench, reset test, setup and hold slack, routing | | | | logic | not built |
 
-The run took 18.0 min of wall time on 8 cores and 128 CPU minutes in all, of which the count bench takes 43 and the edges bench 32. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing.
+The run took 18.3 min of wall time on 8 cores and 132 CPU minutes in all, of which the count bench takes about 43 and the edges bench 32. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing.
 
 Frequency by band code at typical, 0.6 V tuning, from `make core` (whole macro on the schematics, 2026-12-24). The rail reads 1.197 V and the supply current rises from 6.10 mA at code 0 to 6.65 mA at code 15 with the code-scaled tail.
 
