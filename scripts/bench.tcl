@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
 set config signoff/gaurix.toml
 set corners typ
 set extra {}
@@ -53,11 +55,7 @@ foreach corner [split $corners ,] {
         set figures {}
         if {[file exists $log]} {
             set channel [open $log]
-            foreach line [split [read $channel] "\n"] {
-                if {[regexp {^(\w+) = (\S+)$} $line -> figure number]} {
-                    dict set figures $figure $number
-                }
-            }
+            set figures [measure::figures [read $channel]]
             close $channel
         }
         if {[dict size $figures] == 0} {

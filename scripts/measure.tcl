@@ -138,6 +138,17 @@ proc measure::plot {name} {
     return [rawfile::read [file join $directory $name]]
 }
 
+# the figures that a run printed as "name = number" lines
+proc measure::figures {text} {
+    set figures {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
 proc measure::report {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
 
 # the logic through d_cosim with bench clocks: div_clk 457.04 MHz, target 282, settle 96 then 12
 proc smoke_figures {} {
@@ -13,12 +14,7 @@ proc smoke_figures {} {
     if {$status} {
         error "the smoke deck failed: [string range $output end-400 end]"
     }
-    set figures {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
+    set figures [measure::figures $output]
     foreach name {first_count_1 fast_fall_1_us done_1_us first_count_2 fast_fall_2_us done_2_us range_error_1 range_error_2} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
             error "the smoke deck printed no number for $name"

@@ -105,6 +105,10 @@ test worst_garbled {a value that is not a number is an error} -body {
     measure::worst {1 x 2} max
 } -returnCodes error -result {x is not a number}
 
+test figures_printed {figures are read from name = number lines only} -body {
+    measure::figures "first_edge = 1.5e-07\nnote: a line of words\nvrail_v = 1.197\nbad line = \nx=1"
+} -result {first_edge 1.5e-07 vrail_v 1.197}
+
 # missing and garbled inputs
 test raw_missing {a missing raw file fails} -body {
     rawfile::read [file join $work no_such.raw]
