@@ -1,7 +1,8 @@
 CORNER ?= typ
+GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn measure-test test clean
+.PHONY: all cosim core push push-null regnoise pn rules measure-test test clean
 
 all: cosim
 
@@ -22,6 +23,9 @@ regnoise:
 
 pn:
 	$(TCLSH) scripts/bench.tcl pn --corners all
+
+rules:
+	$(TCLSH) layout/check_rules.tcl $(GDS)
 
 measure-test:
 	$(TCLSH) tests/all.tcl

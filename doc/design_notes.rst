@@ -97,3 +97,107 @@ Library name
 
 One instance a run
    ngspice's Verilator wrapper keeps its state in shared static variables, so only one d_cosim instance of the library can be used in a run.
+
+Own rule checks
+---------------
+
+Beside the kit's deck, which stays the sign-off, two of the kit's rules are measured by the project's own script, layout/own_rules.py (KLayout's Python module under ``$PYTHON_EXE``). ``make rules`` runs it through layout/check_rules.tcl on ``GDS`` (build/layout/vco_core.gds unless named), prints ``lu_b_violations = N`` and ``wide_space_violations = N`` with one line a violation giving its box in um, and writes the markers to build/rules/NAME.lyrdb for KLayout's marker browser. It exits with 1 when a count is above zero and with 2 when the check cannot run (missing GDS, unreadable stream, more than one top cell, script failure, or a report that lacks a rule's section). The top cell is flattened, so shapes in subcells count.
+
+LU.b requires every part of an N+ area outside a well to lie within 20 um of a substrate tie. N+ is Activ (1/0) outside pSD (14/0), nSD:block (7/21), NWell (31/0) and PWell:block (46/21). A tie is Activ under pSD outside NWell and PWell:block. Resistor and MIM markers are not subtracted, because the kit's resistors are poly on field oxide and the MIM lies between Metal5 and TopMetal1, so neither covers Activ. The ties are grown by a 256-sided disc whose vertices are rounded toward the centre, so the reach is Euclidean and never overstated (it is short by 2 nm at most). Each separate piece of N+ left outside the reach is one violation.
+
+The wide-line spacing rules are checked on the drawing layers only, as in the kit's deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layers
+     - Space at least
+     - Line wider than
+     - Parallel run above
+   * - Metal1 (8/0)
+     - 0.22 um
+     - 0.3 um
+     - 1 um
+   * - Metal2 to Metal5 (10/0, 30/0, 50/0, 67/0)
+     - 0.24 um
+     - 0.39 um
+     - 1 um
+   * - Metal1 to Metal5
+     - 0.6 um
+     - 10 um
+     - 10 um
+   * - TopMetal2 (134/0)
+     - 5 um
+     - 5 um
+     - 50 um
+
+The wide part of a layer is found by shrinking and regrowing it by half the width, which keeps only what is strictly wider. Every gap below the space that faces a neighbour over more than the run is taken from a plain space check in the projection metric, and it counts when its side along the wide part is longer than the run. TopMetal2 under the inductor marker (27/0) is not taken as a wide line, as in the kit's deck.
+
+Wide line beside a wide line
+   A two-layer separation check of a metal layer against its own wide part, with shielding on, reports nothing between two wide lines. The kit's deck is built that way, and its M1.e found no error on two 0.5 um Metal1 lines 0.20 um apart over 5 um (rules_m1_wide_pair), in deep and in flat mode. The same miss was seen on Metal3 at 0.22 um, on two 10.5 um Metal2 lines at 0.5 um and on two 6 um TopMetal2 lines at 4 um. The own check starts from a single-layer space check instead.
+
+Partial reach
+   The kit's LU.b flags only an N+ shape that lies wholly beyond the reach. An N+ strip running from 9 to 39 um away from a tie (rules_lu_strip) passes the kit's deck and fails the own check, which flags the 19 um beyond the reach.
+
+Start-up time
+   ``klayout -b -r`` takes about 2 s to start on this machine, against 0.2 s for the Python module, so the check is a Python script and the test file stays near 8 s.
+
+Edge filter overload
+   ``Edges.with_length(min, None)`` in KLayout's Python module selects edges of exactly ``min`` in length, because the two-argument form is another overload. The inverse flag is passed as a third argument.
+
+Magic's n diffusion
+   Magic writes ndiff as Activ without nSD, so N+ is taken as Activ without pSD rather than Activ under nSD.
+
+The cases in tests/cases/ were drawn by tests/layout_rules.test and run through the kit's deck (run_drc.py with the latchup, metal1, metaln and topmetal2 tables, one thread, density off). The VCO core is not drawn yet, so ``make rules`` has not been run on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Own count
+     - Kit's deck
+   * - rules_lu_near (Magic, tie in a subcell)
+     - 0
+     - 0
+   * - rules_lu_far (Magic)
+     - 2
+     - 2 LU.b
+   * - rules_lu_diagonal
+     - 1
+     - 1 LU.b
+   * - rules_lu_strip
+     - 1
+     - 0
+   * - rules_lu_wells
+     - 1
+     - 1 LU.b
+   * - rules_lu_ring
+     - 1
+     - 1 LU.b
+   * - rules_m1_break
+     - 2
+     - 2 M1.e
+   * - rules_m1_wide_pair
+     - 1
+     - 0
+   * - rules_m1_keep
+     - 0
+     - 0
+   * - rules_m3_break
+     - 2
+     - 2 M3.e
+   * - rules_m3_keep
+     - 0
+     - 0
+   * - rules_wide10_break
+     - 3
+     - M1.f, M2.f and M5.f, 1 each
+   * - rules_wide10_keep
+     - 0
+     - 0
+   * - rules_tm2_break
+     - 1
+     - 1 TM2.bR
+   * - rules_tm2_keep
+     - 0
+     - 0
