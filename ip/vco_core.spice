@@ -13,67 +13,88 @@ xrbias ibn pb vss rppd w=1u l=76u
 xcbias pb vreg cap_cmim w=36.5u l=36.5u
 
 * tail
-* 42 units (2.1 mA) at code 0 and 0.75 unit a code step, so the swing
+* 34 units (1.7 mA) at code 0 and 1.25 units a code step, so the swing
 * follows the loss that rises with the bank capacitance
-xtail0 ct pb vreg vreg sg13_lv_pmos w=336u l=0.5u ng=42 ad=63.8p as=66.2p pd=352u ps=368.6u
-xtail1 leg0 pb vreg vreg sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xlegsw0 ct codeb0 leg0 vreg sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xtail2 leg1 pb vreg vreg sg13_lv_pmos w=12u l=0.5u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xlegsw1 ct codeb1 leg1 vreg sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xtail3 leg2 pb vreg vreg sg13_lv_pmos w=24u l=0.5u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
-xlegsw2 ct codeb2 leg2 vreg sg13_lv_pmos w=24u l=0.13u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
-xtail4 leg3 pb vreg vreg sg13_lv_pmos w=48u l=0.5u ng=6 ad=9.12p as=11.5p pd=50.28u ps=66.88u
-xlegsw3 ct codeb3 leg3 vreg sg13_lv_pmos w=48u l=0.13u ng=6 ad=9.12p as=11.5p pd=50.28u ps=66.88u
+* hv leg switches, because their gates sit on codeb
+xtail0 ct pb vreg vreg sg13_lv_pmos w=272u l=0.5u ng=34 ad=51.7p as=54.1p pd=285.3u ps=301.9u
+xtail1 leg0 pb vreg vreg sg13_lv_pmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xlegsw0 ct codeb0 leg0 vreg sg13_hv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xtail2 leg1 pb vreg vreg sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xlegsw1 ct codeb1 leg1 vreg sg13_hv_pmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xtail3 leg2 pb vreg vreg sg13_lv_pmos w=40u l=0.5u ng=4 ad=7.6p as=10.2p pd=41.52u ps=62.12u
+xlegsw2 ct codeb2 leg2 vreg sg13_hv_pmos w=40u l=0.45u ng=4 ad=7.6p as=10.2p pd=41.52u ps=62.12u
+xtail4 leg3 pb vreg vreg sg13_lv_pmos w=80u l=0.5u ng=10 ad=15.2p as=17.6p pd=83.04u ps=99.64u
+xlegsw3 ct codeb3 leg3 vreg sg13_hv_pmos w=80u l=0.45u ng=10 ad=15.2p as=17.6p pd=83.04u ps=99.64u
+
+* switch gate level
+* 25 uA into 38 kohm of rppd puts the on-state gates at 0.95 V, a ratio of vbg
+* over rppd, so they stay well below the rail's 1.25 V top plus its ripple
+xlevel vsw pb vreg vreg sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrsw vsw vss vss rppd w=1u l=146u
+xcsw vsw vss cap_cmim w=20u l=20u
 
 * code level shift
-* hv input devices take the vdd_dig level, so no lv gate sees 1.32 V
+* hv devices wherever a gate sees codeb, because ct's ripple lifts codeb
+* above the rail through the leg switches
 xinvn0 codeb0 code0 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp0 codeb0 code0 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbufn0 sel0 codeb0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp0 sel0 codeb0 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn0 sel0 codeb0 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp0 sel0 codeb0 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xinvn1 codeb1 code1 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp1 codeb1 code1 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbufn1 sel1 codeb1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp1 sel1 codeb1 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn1 sel1 codeb1 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp1 sel1 codeb1 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xinvn2 codeb2 code2 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp2 codeb2 code2 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbufn2 sel2 codeb2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp2 sel2 codeb2 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn2 sel2 codeb2 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp2 sel2 codeb2 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xinvn3 codeb3 code3 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp3 codeb3 code3 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbufn3 sel3 codeb3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp3 sel3 codeb3 vreg vreg sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbufn3 sel3 codeb3 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbufp3 sel3 codeb3 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* off-state plate bias
+* half of codeb, so an off bit's plates sit near 0.6 V and an on bit's at 0 V
+xrtop0 codeb0 plate0 vss rhigh w=0.5u l=37u
+xrbot0 plate0 vss vss rhigh w=0.5u l=37u
+xrtop1 codeb1 plate1 vss rhigh w=0.5u l=37u
+xrbot1 plate1 vss vss rhigh w=0.5u l=37u
+xrtop2 codeb2 plate2 vss rhigh w=0.5u l=37u
+xrbot2 plate2 vss vss rhigh w=0.5u l=37u
+xrtop3 codeb3 plate3 vss rhigh w=0.5u l=37u
+xrbot3 plate3 vss vss rhigh w=0.5u l=37u
 
 * capacitor bank
 * 0.37 pF a side for the lsb (0.18 pF differential), binary in area
 * switch width doubles with the bit, 32u keeps the lsb branch q near 50
 * the 20 kohm gate resistors let each switch gate follow its drain ripple
-* 40 kohm pull-downs settle the bottom plates within 120 ns, and larger
-* values left them pumped below ground during start-up
+* 40 kohm plate resistors settle the bottom plates within 120 ns
+* an off bit's plates ride on 0.6 V, so its switch never sees a positive vgs
+* or a forward junction at the negative peak
 xcbp0 p bp0 cap_cmim w=15.66u l=15.66u
 xcbn0 n bn0 cap_cmim w=15.66u l=15.66u
 xrsel0 sel0 gate0 vss rhigh w=0.5u l=7u
 xsw0 bp0 gate0 bn0 vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
-xrbp0 bp0 vss vss rhigh w=0.5u l=14u
-xrbn0 bn0 vss vss rhigh w=0.5u l=14u
+xrbp0 bp0 plate0 vss rhigh w=0.5u l=14u
+xrbn0 bn0 plate0 vss rhigh w=0.5u l=14u
 xcbp1 p bp1 cap_cmim w=22.15u l=22.15u
 xcbn1 n bn1 cap_cmim w=22.15u l=22.15u
 xrsel1 sel1 gate1 vss rhigh w=0.5u l=7u
 xsw1 bp1 gate1 bn1 vss sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.2p as=14.6p pd=67.04u ps=83.64u
-xrbp1 bp1 vss vss rhigh w=0.5u l=14u
-xrbn1 bn1 vss vss rhigh w=0.5u l=14u
+xrbp1 bp1 plate1 vss rhigh w=0.5u l=14u
+xrbn1 bn1 plate1 vss rhigh w=0.5u l=14u
 xcbp2 p bp2 cap_cmim w=31.32u l=31.32u
 xcbn2 n bn2 cap_cmim w=31.32u l=31.32u
 xrsel2 sel2 gate2 vss rhigh w=0.5u l=7u
 xsw2 bp2 gate2 bn2 vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=24.3p as=26.7p pd=134.1u ps=150.7u
-xrbp2 bp2 vss vss rhigh w=0.5u l=14u
-xrbn2 bn2 vss vss rhigh w=0.5u l=14u
+xrbp2 bp2 plate2 vss rhigh w=0.5u l=14u
+xrbn2 bn2 plate2 vss rhigh w=0.5u l=14u
 xcbp3 p bp3 cap_cmim w=44.29u l=44.29u
 xcbn3 n bn3 cap_cmim w=44.29u l=44.29u
 xrsel3 sel3 gate3 vss rhigh w=0.5u l=7u
 xsw3 bp3 gate3 bn3 vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=48.6p as=51p pd=268.2u ps=284.8u
-xrbp3 bp3 vss vss rhigh w=0.5u l=14u
-xrbn3 bn3 vss vss rhigh w=0.5u l=14u
+xrbp3 bp3 plate3 vss rhigh w=0.5u l=14u
+xrbn3 bn3 plate3 vss rhigh w=0.5u l=14u
 
 * fixed tank capacitance
 * two plates in opposite directions keep the tank symmetric
@@ -104,13 +125,5 @@ xrgp vtune gp vss rhigh w=1u l=29u
 xrgn vtune gn vss rhigh w=1u l=29u
 xvarp vsd gp vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
 xvarn vsd gn vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
-
-* wire loads
-cw_p p vss 50f
-cw_n n vss 50f
-cw_ct ct vss 100f
-cw_gp gp vss 20f
-cw_gn gn vss 20f
-cw_pb pb vss 50f
 
 .ends vco_core
