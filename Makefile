@@ -27,7 +27,7 @@ pn:
 rules:
 	$(TCLSH) layout/check_rules.tcl $(GDS)
 
-measure-test:
+measure-test: cosim
 	$(TCLSH) tests/all.tcl
 
 test: cosim measure-test

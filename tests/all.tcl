@@ -7,6 +7,7 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
     set ::passed $numTests(Passed)
 }
-runAllTests
+# a test file that stops with an error counts as a failure, whatever its tests did
+set file_errors [runAllTests]
 puts "tests: $::passed passed, $::failed failed"
-exit [expr {$::failed > 0 || $::passed == 0}]
+exit [expr {$file_errors || $::failed > 0 || $::passed == 0}]
