@@ -55,32 +55,46 @@ xmca4 hz vcas ca vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * error amplifier
 * 1:4 mirror compares the collector currents, hz is the high-impedance output
-xmpd md md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpo1 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpo2 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpo3 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpo4 hz md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* low-voltage cascodes hold both sides at one vds, because the output side alone used to follow vdd
+xmpd ad md vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpdc md vpm ad vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpo1 ao md vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpo2 ao md vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpo3 ao md vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpo4 ao md vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpoc1 hz vpm ao vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpoc2 hz vpm ao vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpoc3 hz vpm ao vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpoc4 hz vpm ao vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* mirror cascode gate
+* a resistor-fed diode from vdd, so the gate is there before the cell runs and cannot hold it off
+xmpm vpm vpm vdd vdd sg13_hv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xrpm vpm vss vss rhigh w=1u l=250u
+
 * dominant pole of the cell loop, 2 pF
 xcc hz vss cap_cmim w=36.5u l=36.5u
 
 * output follower and v-to-i
 * vbg over rvi sets the 50 uA bias, so the follower drain current is the near-ztat reference
-* wide follower keeps its vgs low, so hz stays 0.7 V below vdd at 3.0 V
-xmf pz gate vbg vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* wide follower keeps its vgs low, so hz stays 0.78 V below vdd at 3.0 V for the mirror and its cascode
+xmf pz gate vbg vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xrvi vbg vss vss rppd w=1u l=80u
 
 * pmos bias mirror, 25 uA units
 xmz1 pz pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmz2 pz pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* cascode bias stack
-* a resistor sets the stack current, because a sink from the nmos mirror can hold the mirror off
-xmpb1 pb1 pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpb2 vpc vpc pb1 vdd sg13_hv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=6.68u pd=6.68u
-xrpc vpc vss vss rppd w=1u l=154u
+* cascode bias
+* vpc hangs one weak diode below vdd, so the output mirrors keep one vds at any supply.
+* its sink is a plain copy of pz, never a cascoded branch, which could hold the bias off
+xmpb1 pb pz vdd vdd sg13_hv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmnb pb pb vss vss sg13_hv_nmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmsk vpc pb vss vss sg13_hv_nmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmpc vpc vpc vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ibp_buf source
-* cascoded outputs hold within 1% from 3.0 to 3.6 V
+* cascoded outputs hold within 0.03%/V from 3.0 to 3.6 V
 xmbuf1 sbuf pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmbuf2 sbuf pz vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmbufc1 ibp_buf vpc sbuf vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -115,7 +129,7 @@ xrc2 rc2 vss vss rppd w=1u l=80u
 * start-up
 * the kick is released by a copy of the core's own current, because any bias current alone
 * can also flow in a state where the core is still off
-xmkp kick md vdd vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmkp kick md vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * about 2 uA against the 10 uA copy
 xmkn kick vdd vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsu hz kick vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -127,6 +141,11 @@ cw_md md vss 10f
 cw_pz pz vss 20f
 cw_nd nd vss 15f
 cw_vcas vcas vss 10f
+cw_ad ad vss 10f
+cw_ao ao vss 15f
+cw_vpm vpm vss 15f
+cw_vpc vpc vss 20f
+cw_pb pb vss 5f
 cw_kick kick vss 5f
 cw_ibn ibn_vco vss 20f
 cw_ibpb ibp_buf vss 20f

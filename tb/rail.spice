@@ -16,25 +16,37 @@ xreg vdd vdd_dig 0 vbg fast_start vreg regulator
 * full load, about 150 ohm
 xload vreg 0 0 rppd w=20u l=11.3u
 
-* next stages of the bias outputs
-xvco ibn_vco ibn_vco vreg vreg sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbuf ibp_buf ibp_buf 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xdiv ibp_div ibp_div 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* next stages of the bias outputs, each through an ammeter
+vmvco vreg vco_src 0
+xvco ibn_vco ibn_vco vco_src vco_src sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+vmbuf ibp_buf buf_in 0
+xbuf buf_in buf_in 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+vmdiv ibp_div div_in 0
+xdiv div_in div_in 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .control
 set num_threads=1
 option method=gear
-save v(vreg) v(vbg) i(vsup)
+save v(vreg) v(vbg) i(vsup) i(vmvco) i(vmbuf) i(vmdiv)
 * the filter settles to 0.1 mV within 30 us at slow_cold
 tran 20n 40u 0 100n
 meas tran vrail avg v(vreg) from=38u to=40u
 meas tran vref avg v(vbg) from=38u to=40u
 meas tran isup avg i(vsup) from=38u to=40u
+meas tran ivco avg i(vmvco) from=38u to=40u
+meas tran ibuf avg i(vmbuf) from=38u to=40u
+meas tran idiv avg i(vmdiv) from=38u to=40u
 let idd = -isup*1e3
+let ivco_ua = ivco*1e6
+let ibuf_ua = ibuf*1e6
+let idiv_ua = idiv*1e6
 if vrail > 0
   echo "vrail_v = $&vrail"
   echo "vbg_v = $&vref"
   echo "idd_ma = $&idd"
+  echo "ibn_vco_ua = $&ivco_ua"
+  echo "ibp_buf_ua = $&ibuf_ua"
+  echo "ibp_div_ua = $&idiv_ua"
 else
   echo "rail measure failed"
 end

@@ -30,6 +30,7 @@ xdiv ibp_div ibp_div 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=1
 * every node discharged
 .ic v(vdd)=0 v(vreg)=0 v(vbg)=0 v(ibn_vco)=0 v(ibp_buf)=0 v(ibp_div)=0
 .ic v(xbg.hz)=0 v(xbg.xcell.md)=0 v(xbg.xcell.pz)=0 v(xbg.xcell.kick)=0 v(xbg.xcell.vcas)=0 v(xbg.xcell.nd)=0
+.ic v(xbg.xcell.ad)=0 v(xbg.xcell.ao)=0 v(xbg.xcell.vpm)=0 v(xbg.xcell.vpc)=0 v(xbg.xcell.pb)=0
 .ic v(xreg.fb)=0 v(xreg.xcell.pg)=0 v(xreg.xcell.vref)=0 v(xreg.xcell.ok)=0 v(xreg.xcell.pb)=0 v(xreg.xcell.swon)=0
 
 * step limited to a five-hundredth of the ramp, and 2 ns at most on the fast ramp
