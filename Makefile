@@ -1,7 +1,7 @@
 CORNER ?= typ
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn measure-test test clean
+.PHONY: all cosim core push push-null regnoise pn crossings measure-test test clean
 
 all: cosim
 
@@ -22,6 +22,9 @@ regnoise:
 
 pn:
 	$(TCLSH) scripts/bench.tcl pn --corners all
+
+crossings:
+	$(TCLSH) scripts/crossings.tcl $(BENCHES)
 
 measure-test:
 	$(TCLSH) tests/all.tcl

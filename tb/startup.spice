@@ -19,8 +19,9 @@ rfs fs_src fast_start 1k
 xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
 xreg vdd vdd_dig 0 vbg fast_start vreg regulator
 
-* full load, about 150 ohm
-xload vreg 0 0 rppd w=20u l=11.3u
+* load, full (about 150 ohm) or 1 mA (about 1.2 kohm)
+.param load_length=11.3u
+xload vreg 0 0 rppd w=20u l={load_length}
 
 * next stages of the bias outputs
 xvco ibn_vco ibn_vco vreg vreg sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -40,18 +41,31 @@ xdiv ibp_div ibp_div 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=1
 set num_threads=1
 option method=gear
 save v(vreg) v(vbg)
-run
-let tend = time[length(time)-1]
-let tavg = tend - 4u
-meas tran vrail avg v(vreg) from=$&tavg to=$&tend
-meas tran vpeak max v(vreg)
-meas tran vbg_end avg v(vbg) from=$&tavg to=$&tend
-if vrail > 0
-  echo "vrail_v = $&vrail"
-  echo "vrail_peak_v = $&vpeak"
-  echo "vbg_v = $&vbg_end"
-else
-  echo "rail measure failed"
+
+* full load, then 1 mA
+* the light load matters most: in the macro the core draws its current only once its bias has come up,
+* and a full-load resistor from time zero holds the rail down while the pass gate is still uncontrolled
+foreach length 11.3u 92.3u
+  alterparam load_length = $length
+  reset
+  run
+  let tend = time[length(time)-1]
+  let tavg = tend - 4u
+  let vrail = 0
+  let vpeak = 0
+  let vbg_end = 0
+  meas tran vrail avg v(vreg) from=$&tavg to=$&tend
+  meas tran vpeak max v(vreg)
+  meas tran vbg_end avg v(vbg) from=$&tavg to=$&tend
+  echo "load length $length:"
+  if vrail > 0
+    echo "vrail_v = $&vrail"
+    echo "vrail_peak_v = $&vpeak"
+    echo "vbg_v = $&vbg_end"
+  else
+    echo "rail measure failed"
+  end
+  destroy all
 end
 .endc
 
