@@ -36,7 +36,16 @@ Ringing with the bypass closed
    At ff, 125 C and 3.6 V, closing the filter bypass put the 20 pF filter capacitor straight onto vbg and the bandgap loop's phase margin fell to zero. vbg collapsed to 0.4 V and rang for the whole bypass time. A 10 kohm rppd in series with the switch restores 77 degrees, and the bypass time constant is still about 0.25 us. bgstab measures the loop with the bypass open and closed.
 
 Line rejection
-   vbg moves 2.3 mV/V between 3.0 and 3.6 V, so the rail moves 2.65 mV/V (51.5 dB) against the 60 dB budget. The cause is channel-length modulation in the cell's 1:4 PMOS mirror, whose output side follows vdd. A 4 um mirror length reached only 1.5 mV/V. A low-voltage cascode on the mirror (about 0.7 V of headroom at slow_cold) is the intended fix and is not built yet. At the core's 3.4 MHz/V rail sensitivity this costs about 9 kHz/V of pushing.
+   In the first cut vbg moved 2.3 mV/V between 3.0 and 3.6 V, so the rail moved 2.65 mV/V (51.5 dB) against the 60 dB budget. The cause was channel-length modulation in the cell's 1:4 PMOS mirror, whose output side followed vdd while the diode side did not. A 4 um mirror length reached only 1.5 mV/V. Both sides of the mirror now have a low-voltage cascode (xmpdc and xmpoc1 to xmpoc4). Their gate vpm hangs one resistor-fed diode below vdd, so both mirror devices sit at one Vds at any supply, and the gate is there before the cell runs. The mirror devices were widened to 16 um to lower their saturation voltage, and the follower to 20 um, which lowers hz and leaves 0.79 V from hz to vdd at slow_cold and 3.0 V (0.70 V before). The line bench (tb/line.spice, full load, operating points at 3.0 and 3.6 V) reads the rail at 0.021 to 0.092 mV/V over the corners, worst at slow_hot, which is over 80 dB (``signoff sim signoff/gaurix.toml line --corner typ,slow_hot,slow_cold,fast_cold``). Both collectors' Vce stay between 0.45 and 0.83 V at both supply ends, at the corners and the crossings. The bandgap loop's phase margin is at least 78.4 degrees (slow_hot, 77.6 before), the regulator's at least 69.6 degrees (fast_cold, 1 mA), and the rail noise at 1 MHz is at most 42.0 nV/rtHz (slow_hot), all unchanged in effect. The bandgap draws 301 uA at typical with its bias outputs loaded, against 309 uA before.
+
+Mirror cascodes and the kick
+   When the Brokaw mirror was first widened to 16 um, the kick's release device xmkp stayed at 8 um, so its copy of the core current fell to about 5 uA. At -40 C the long pull-down xmkn takes more than that, so the kick stayed partly on. vbg read 1.077 V at fast_cold and 3.0 V, and 1.376 V (slow_cold) and 1.403 V (fast_cold) at 3.6 V in the line bench. xmkp is now 16 um, again a copy of the 10 uA diode side.
+
+Bias currents against the supply
+   The three bias currents moved by 0.77 to 1.16%/V with the supply (line bench, first cut). A run with the cascode gate vpc replaced by an ideal source that follows vdd left 0.235%/V at typical, which is vbg's own 0.22%/V through rvi. The other three quarters came from the output mirrors. vpc was held against ground, so each mirror device's Vds followed vdd, from 0.68 V at 3.0 V (0.29 V above saturation, where its output conductance was 1.8% of its current per volt) to 1.10 V at 3.6 V. The step was 0.42 V rather than 0.6 V, because the cascodes' bodies sit at vdd. vpc now hangs one weak diode (xmpc) below vdd, so the mirror devices keep one Vds at any supply. The diode's current comes from xmsk, an NMOS mirror fed by xmpb1, a plain copy of pz. Neither passes through a vpc cascode, so the second stable state above cannot come back: pz conducts as soon as the follower does, and the follower is started by the kick. Every one of the 30 mismatch samples at each corner of the rail bench ends with all three bias currents within 3% of nominal. With the Brokaw line fixed too, the bias currents move by 0.017 to 0.020%/V over the corners (line bench) and by at most 0.019%/V at the crossings. In the clean run of ``signoff run signoff/gaurix.toml --only faults`` the whole-macro push bench read 3.0 to 4.5 kHz/V over the corners, against 132 to 249 kHz/V in the first cut.
+
+Reference cascode out of saturation
+   The first attempt cascoded the reference side of the bias mirror with the ground-referenced vpc, so that every mirror device shared one Vds. At 3.6 V the reference cascode's drain (pz, one Vsg below vdd) came within 0.16 V of its source and the cascode left saturation, so the outputs still moved by 0.068%/V at fast_cold. A first vpc diode of 1u/4u at 12 uA then set vpc only 0.25 V above ground at slow_hot and 3.0 V, the sink xmsk left saturation, and the outputs moved by 0.088%/V. The diode now runs at half that current, xmsk is 6 um long, and the outputs' Vds sits 0.21 to 0.33 V above saturation at 3.0 V over the corners and crossings.
 
 Regulator
 ---------
@@ -46,6 +55,9 @@ Power-up overshoot
 
 .noise operating point
    The regulator's .noise run failed its own operating point ('Too many iterations') until the input source was given an ac value.
+
+Start-up bench at full load
+   The planted fault that drops the pass-gate hold (tests/faults/regulator_no_hold.patch) first left startup_peak unmoved. With every node discharged, the 150 ohm load held the rail down while the pass gate was uncontrolled, and the 1 us ramp peaked at 1.192 V at fast_cold, as it does with the hold. In the macro the core draws its current only once its bias has come up, so at power-up the rail is lightly loaded. The start-up bench now ramps at full load and then at 1 mA, the regulator's light-load case, and prints both. Without the hold the 1 us ramp at 1 mA peaks at 1.451 V at slow_hot, and ``signoff run signoff/gaurix.toml --only faults`` reports the fault caught by startup_peak. With the hold the highest peak is 1.207 V (slow_hot, 1 ms ramp).
 
 VCO core
 --------
@@ -97,3 +109,156 @@ Library name
 
 One instance a run
    ngspice's Verilator wrapper keeps its state in shared static variables, so only one d_cosim instance of the library can be used in a run.
+
+Crossings
+---------
+
+Before the corners count as closed, each block's shortest benches run once at four crossings that the specification's ranges allow, beyond the four sign-off corners. tb/crossings.toml includes signoff/gaurix.toml and adds the crossings as corners, so CI, which runs the configurations in signoff/, never sees them. ``make crossings`` runs each bench at each crossing through ``signoff sim tb/crossings.toml BENCH --corner NAME --samples 0 -j 2`` and prints signoff's verdict on every row of that bench. The benches and their blocks are listed at the top of scripts/crossings.tcl, and ``make crossings BENCHES="..."`` runs others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Supply
+     - Temperature
+     - res, cap, hbt
+     - vdig
+   * - cross_slow_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - typical
+     - 1.08 V
+   * - cross_fast_hot
+     - ff
+     - 3.0 V
+     - 125 C
+     - bcs
+     - 1.32 V
+   * - cross_ss_bcs
+     - ss
+     - 3.3 V
+     - 27 C
+     - bcs
+     - 1.08 V
+   * - cross_ff_wcs
+     - ff
+     - 3.3 V
+     - 27 C
+     - wcs
+     - 1.32 V
+
+The bandgap and regulator benches were run with ``make crossings`` on the cascoded bandgap. Every row is met at every crossing. The oscillator blocks' benches are not run at the crossings yet, and regnoise is not in the list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Block
+     - Figure
+     - Result
+     - Run
+   * - cross_slow_cold
+     - bandgap
+     - bgstab.pm_deg (bandgap_stability)
+     - 80.3 deg, met
+     - ``signoff sim tb/crossings.toml bgstab --corner cross_slow_cold``
+   * - cross_slow_cold
+     - bandgap, regulator
+     - startup.vrail_v (startup), startup.vrail_peak_v (startup_peak)
+     - 1.194 V, 1.195 V, met
+     - ``signoff sim tb/crossings.toml startup --corner cross_slow_cold``
+   * - cross_slow_cold
+     - bandgap, regulator
+     - rail.vrail_v (rail)
+     - 1.195 V, met
+     - ``signoff sim tb/crossings.toml rail --corner cross_slow_cold``
+   * - cross_slow_cold
+     - bandgap, regulator
+     - line.rail_line_mv_v (rail_line), line.bias_line_pct_v (bias_line)
+     - 0.025 mV/V, 0.018%/V, met
+     - ``signoff sim tb/crossings.toml line --corner cross_slow_cold``
+   * - cross_slow_cold
+     - regulator
+     - regstab.pm_deg (regulator_stability)
+     - 72.9 deg, met
+     - ``signoff sim tb/crossings.toml regstab --corner cross_slow_cold``
+   * - cross_fast_hot
+     - bandgap
+     - bgstab.pm_deg (bandgap_stability)
+     - 80.5 deg, met
+     - ``signoff sim tb/crossings.toml bgstab --corner cross_fast_hot``
+   * - cross_fast_hot
+     - bandgap, regulator
+     - startup.vrail_v (startup), startup.vrail_peak_v (startup_peak)
+     - 1.192 V, 1.194 V, met
+     - ``signoff sim tb/crossings.toml startup --corner cross_fast_hot``
+   * - cross_fast_hot
+     - bandgap, regulator
+     - rail.vrail_v (rail)
+     - 1.192 V, met
+     - ``signoff sim tb/crossings.toml rail --corner cross_fast_hot``
+   * - cross_fast_hot
+     - bandgap, regulator
+     - line.rail_line_mv_v (rail_line), line.bias_line_pct_v (bias_line)
+     - 0.089 mV/V, 0.019%/V, met
+     - ``signoff sim tb/crossings.toml line --corner cross_fast_hot``
+   * - cross_fast_hot
+     - regulator
+     - regstab.pm_deg (regulator_stability)
+     - 68.8 deg, met
+     - ``signoff sim tb/crossings.toml regstab --corner cross_fast_hot``
+   * - cross_ss_bcs
+     - bandgap
+     - bgstab.pm_deg (bandgap_stability)
+     - 80.8 deg, met
+     - ``signoff sim tb/crossings.toml bgstab --corner cross_ss_bcs``
+   * - cross_ss_bcs
+     - bandgap, regulator
+     - startup.vrail_v (startup), startup.vrail_peak_v (startup_peak)
+     - 1.193 V, 1.194 V, met
+     - ``signoff sim tb/crossings.toml startup --corner cross_ss_bcs``
+   * - cross_ss_bcs
+     - bandgap, regulator
+     - rail.vrail_v (rail)
+     - 1.193 V, met
+     - ``signoff sim tb/crossings.toml rail --corner cross_ss_bcs``
+   * - cross_ss_bcs
+     - bandgap, regulator
+     - line.rail_line_mv_v (rail_line), line.bias_line_pct_v (bias_line)
+     - 0.047 mV/V, 0.018%/V, met
+     - ``signoff sim tb/crossings.toml line --corner cross_ss_bcs``
+   * - cross_ss_bcs
+     - regulator
+     - regstab.pm_deg (regulator_stability)
+     - 71.6 deg, met
+     - ``signoff sim tb/crossings.toml regstab --corner cross_ss_bcs``
+   * - cross_ff_wcs
+     - bandgap
+     - bgstab.pm_deg (bandgap_stability)
+     - 78.4 deg, met
+     - ``signoff sim tb/crossings.toml bgstab --corner cross_ff_wcs``
+   * - cross_ff_wcs
+     - bandgap, regulator
+     - startup.vrail_v (startup), startup.vrail_peak_v (startup_peak)
+     - 1.204 V, 1.205 V, met
+     - ``signoff sim tb/crossings.toml startup --corner cross_ff_wcs``
+   * - cross_ff_wcs
+     - bandgap, regulator
+     - rail.vrail_v (rail)
+     - 1.203 V, met
+     - ``signoff sim tb/crossings.toml rail --corner cross_ff_wcs``
+   * - cross_ff_wcs
+     - bandgap, regulator
+     - line.rail_line_mv_v (rail_line), line.bias_line_pct_v (bias_line)
+     - 0.031 mV/V, 0.016%/V, met
+     - ``signoff sim tb/crossings.toml line --corner cross_ff_wcs``
+   * - cross_ff_wcs
+     - regulator
+     - regstab.pm_deg (regulator_stability)
+     - 71.1 deg, met
+     - ``signoff sim tb/crossings.toml regstab --corner cross_ff_wcs``
+
+Each result is the worst value that signoff reports for the row at that crossing, over both ramps and both start-up loads, both bypass states, and 1 and 8 mA. The run took 1.2 min of wall time.
+

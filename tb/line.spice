@@ -50,6 +50,7 @@ else
     let buf_high = i(vmbuf)[1]*1e6
     let div_low = i(vmdiv)[0]*1e6
     let div_high = i(vmdiv)[1]*1e6
+    * each current's change in %/V of the mean of its two ends
     let vco_line = abs(200*(vco_high - vco_low)/(vco_high + vco_low)/dv)
     let buf_line = abs(200*(buf_high - buf_low)/(buf_high + buf_low)/dv)
     let div_line = abs(200*(div_high - div_low)/(div_high + div_low)/dv)
