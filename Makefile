@@ -2,7 +2,7 @@ CORNER ?= typ
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn rules measure-test test clean
+.PHONY: all cosim core push push-null regnoise pn crossings rules measure-test test clean
 
 all: cosim
 
@@ -23,6 +23,9 @@ regnoise:
 
 pn:
 	$(TCLSH) scripts/bench.tcl pn --corners all
+
+crossings:
+	$(TCLSH) scripts/crossings.tcl $(BENCHES)
 
 rules:
 	$(TCLSH) layout/check_rules.tcl $(GDS)
