@@ -20,8 +20,34 @@ Two runs in one deck
 Whole macro
 -----------
 
-Pushing (open)
-   The first cut pushes by 132 to 249 kHz/V over the corners, inside the specification's 400 kHz/V but far above the 10 kHz/V that the rail alone explains (2.65 mV/V of rail times 3.4 MHz/V). The other path is not traced yet. The bias currents move by 0.9%/V with the supply, which changes the tail current and so the amplitude, and is the first suspect.
+Pushing budget
+   The first cut pushed by 132 to 249 kHz/V, while the rail alone explained about 9 kHz/V. The paths were traced at slow_hot, code 8 and 0.6 V tuning in one scratch deck that holds five copies of the core with its coil, buffer and own bandgap, each perturbed in one way, so all share one time grid (a scratch deck that is not kept in the project, because each perturbed core is an edited copy of ip/vco_core.spice). The rail was stepped by 50 mV with the bias fixed, the bias currents were taken from a bandgap at 3.6 V against one at 3.0 V with the rail fixed, the tail alone was raised by 5% with a parallel device (which raises the amplitude by 2.8%), and the varactor centring level vr6 alone was raised by 5% with a longer resistor. Each share below is the measured sensitivity times the supply sensitivity of its cause from the line bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Path
+        - Sensitivity (trace)
+        - First cut
+        - Now
+      * - rail into the core
+        - 1.77 MHz per V of rail
+        - 2.65 mV/V of rail, about 5 kHz/V
+        - 0.092 mV/V, 0.2 kHz/V
+      * - bias into the tail, so the amplitude
+        - -101 kHz per % of tail current (-178 kHz per % of amplitude)
+        - 0.9%/V, about -91 kHz/V
+        - 0.020%/V, -2.0 kHz/V
+      * - bias into the varactor centring level
+        - +353 kHz per % of vr6 (63 MHz per V of vr6)
+        - 0.9%/V, about +318 kHz/V
+        - 0.020%/V, +7.1 kHz/V
+      * - sum
+        -
+        - about +232 kHz/V
+        - about +5.3 kHz/V
+
+   The largest share was the centring level, because vr6 is the bias current through a resistor and the bias currents moved 0.9%/V. It was cut at its cause, the bias mirrors (see "Bias currents against the supply"). The same step in the deck, bandgap at 3.6 V against 3.0 V, moved the frequency by less than the deck's own resolution (about 20 kHz between decks with other perturbations). The whole-macro push bench now reads 3.0 to 4.5 kHz/V over the corners on the schematic core (the clean run of ``signoff run signoff/gaurix.toml --only faults``).
 
 Bandgap
 -------
@@ -77,11 +103,20 @@ Varactor coupling
 Code input level
    Code inputs at vdd_dig (1.32 V at fast_cold) would have reached an sg13_lv gate. The inputs now enter through sg13_hv inverters on the rail.
 
-Amplitude window (open)
-   At fast_cold and code 15 the tank reaches 0.52 V single-ended against the 0.45 V plan, and at slow_hot and code 0 it falls to 0.348 V. The tail follows the rppd corner by 10% and Rp at code 15 moves by 12% with the cap corner, a 1.45 spread against the window's 1.29. Amplitude regulation or a tail that follows the cap corner is needed.
+Bank switch gate
+   An on switch's gate rode on the tank's second-harmonic ripple above its 1.2 V level. In the first cut's sign-off run the largest sg13_lv terminal-pair voltage was 1.314 V (gate to drain of the bit-2 switch at code 15, slow_cold), and a 1.25 V rail would have put the same device over 1.32 V. The on-state gates now come from vsw, 25 uA into 38 kohm of rppd (0.95 V, a ratio of vbg over rppd that no rail setting moves), so the on-state gate stays about 0.3 V below the rail.
 
-Bank switch gate (open)
-   An on switch's gate rides on the tank's second-harmonic ripple above its 1.2 V level. In the sign-off run of the whole macro the largest sg13_lv terminal-pair voltage is 1.314 V (gate to drain of the bit-2 switch at code 15, slow_cold), inside the 1.32 V limit by only 6 mV and over the 1.25 V plan. Driving the on-state gate from about 1.1 V is the candidate fix.
+Code lines above the rail
+   With vsw in place, the core alone from a 1.25 V rail still read 1.281 V at typical (``signoff sim signoff/vco_core.toml alone --corner typ``), from the inverted code line codeb3 to ground. codeb sits at the rail through a 2 um hv PMOS, and ct's second-harmonic swing lifts it by about 30 mV through the gate-drain capacitance of the 48 um leg switch. Every device whose gate sits on codeb is now an sg13_hv device (the leg switches and the inverters that drive sel), and the plate bias is made by resistors, so no sg13_lv terminal sees codeb. The worst pair is then the centring follower's drain at the rail against ground, 1.248 V from a 1.25 V rail at every corner (same bench, schematic core).
+
+Off-state bank bias
+   With the switch gates at 0 V, an off bit's bottom plates swung around 0 V, so the off switch saw a positive gate-source voltage and forward junctions at every negative peak. The plate resistors of each bit now end on half of codeb (two 100 kohm rhigh resistors), about 0.6 V with the bit off and 0 V with it on. In a scratch deck holding the first cut's core and the new core side by side at code 0 and 0.2 V tuning, each from a 1.2 V rail with its own bandgap, the bit-3 plate's lowest point moved from -0.385 to +0.142 V at fast_cold and from -0.365 to +0.156 V at slow_hot. The rectified mean current through the off bit-3 switch fell from 1.56 to 0.42 uA at fast_cold and from 1.55 to -0.16 uA at slow_hot. The large-signal tank resistance (pi times the differential amplitude over twice the tail current) rose from 539 to 844 ohm at fast_cold and from 587 to 810 ohm at slow_hot, which is a loaded Q of 16.3 to 25.8 and 19.2 to 26.6 with the 5 nH coil. That formula assumes a fully switched pair, so it reads high, and only the change is meaningful.
+
+Tail after the plate bias
+   With the off branches no longer conducting, the tank at code 0 reached 0.52 V single-ended at typical with the first cut's tail (42 units at code 0). The tail is now 34 units (1.7 mA) at code 0 and 1.25 units a code step, which brings code 0 and code 15 within 0.39 to 0.45 V at typical (core alone from 1.25 V).
+
+Amplitude window (open)
+   Over the corners the single-ended tank amplitude spans 0.32 V (slow_hot, code 15, 1.0 V tuning) to 0.51 V (fast_cold, code 0, 0.2 V tuning) in the core-alone bench from 1.25 V, against the plan's 0.35 to 0.45 V. The tail follows the rppd corner and Rp follows the cap corner and the switch resistance. An amplitude loop is not built, because the device stress keeps 72 mV of margin at the top of the window and the amplitude's share of pushing is small (see the pushing budget). The edges bench prints the amplitude at every corner.
 
 LO buffer
 ---------
