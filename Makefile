@@ -2,7 +2,7 @@ CORNER ?= typ
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn rules measure-test test clean
+.PHONY: all cosim core push push-null regnoise pn layout layout-gds rules measure-test test clean
 
 all: cosim
 
@@ -24,13 +24,19 @@ regnoise:
 pn:
 	$(TCLSH) scripts/bench.tcl pn --corners all
 
+layout:
+	$(TCLSH) scripts/layout.tcl
+
+layout-gds:
+	$(TCLSH) scripts/layout.tcl --draw-only
+
 rules:
 	$(TCLSH) layout/check_rules.tcl $(GDS)
 
 measure-test:
 	$(TCLSH) tests/all.tcl
 
-test: cosim measure-test
+test: cosim measure-test layout
 	$(TCLSH) scripts/signoff_all.tcl
 
 clean:
