@@ -29,8 +29,9 @@ box = top.dbbox()
 # caption and a bold copy of each port name under the cell
 layer = layout.layer(*CAPTION)
 height = 3.0
-top.shapes(layer).insert(pya.DText(caption, pya.DTrans(box.left, box.bottom - 12.0), height, -1))
+top.shapes(layer).insert(pya.DText(caption, pya.DTrans(box.left, box.bottom - 24.0), height, -1))
 names = layout.layer(254, 0)
+south = []
 for number, datatype in LABELS:
     found = layout.find_layer(number, datatype)
     if found is None:
@@ -38,7 +39,16 @@ for number, datatype in LABELS:
     for shape in top.shapes(found).each():
         if shape.is_text():
             text = shape.dtext
-            top.shapes(names).insert(pya.DText(text.string, pya.DTrans(text.x, text.y), 6.0, -1))
+            if text.y < box.bottom + 10.0:
+                south.append(text)
+            else:
+                top.shapes(names).insert(pya.DText(text.string, pya.DTrans(text.x, text.y), 5.0, -1))
+# ports along the south edge lie close together: names go below the cell in
+# staggered rows, each with a lead to its label
+for row, text in enumerate(sorted(south, key=lambda text: text.x)):
+    y = box.bottom - 4.0 - 4.0 * (row % 4)
+    top.shapes(names).insert(pya.DBox(text.x - 0.2, y + 3.2, text.x + 0.2, text.y))
+    top.shapes(names).insert(pya.DText(text.string, pya.DTrans(text.x - 1.0, y), 3.0, -1))
 
 view.clear_layers()
 for (number, datatype), colour, pattern, name in LAYERS:
@@ -61,8 +71,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.set_config("apply-text-trans", "true")
-view.set_config("text-font", "1")
 view.set_config("default-text-size", "3")
 view.max_hier()
-view.zoom_box(pya.DBox(box.left - 4, box.bottom - 16, box.right + 4, box.top + 8))
-view.save_image(png, 520, 1060)
+view.zoom_box(pya.DBox(box.left - 4, box.bottom - 30, box.right + 4, box.top + 8))
+view.save_image(png, 560, 1200)

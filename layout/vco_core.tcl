@@ -640,9 +640,9 @@ rect m6 63.0 -110.0 72.8 -99.2
 port_label p m7 [expr {-($bus_in + $bus_out) / 2.0}] [expr {$north - 0.5}]
 port_label n m7 [expr {($bus_in + $bus_out) / 2.0}] [expr {$north - 0.5}]
 port_label ct m7 0 [expr {$north - 0.5}]
-port_label vss m1 0 [expr {$south + 0.6}]
+port_label vss m1 -40.0 [expr {$south + 0.6}]
 port_label vreg m4 69.0 -155.5
-port_label vtune m4 0 -155.2
+port_label vtune m4 -30.0 -155.2
 port_label ibn m3 18.14 -153.8
 foreach bit {0 1 2 3} {
     port_label code$bit m4 [expr {-8.55 + 5.0 * $bit}] -153.3
