@@ -71,6 +71,109 @@ Amplitude window (open)
 Bank switch gate (open)
    An on switch's gate rides on the tank's second-harmonic ripple above its 1.2 V level. In the sign-off run of the whole macro the largest sg13_lv terminal-pair voltage is 1.314 V (gate to drain of the bit-2 switch at code 15, slow_cold), inside the 1.32 V limit by only 6 mV and over the 1.25 V plan. Driving the on-state gate from about 1.1 V is the candidate fix.
 
+Drawn core
+----------
+
+The VCO core of ip/vco_core.spice is drawn by layout/vco_core.tcl, a Magic script that places the kit's Magic device generators one device at a time and wires them by coordinates. ``make layout`` runs it through scripts/layout.tcl, adds EXTBlock (111/0) over every rppd and rhigh and nSD (7/0) over every rhigh with layout/finish_gds.py, because Magic writes neither, and writes build/layout/vco_core.gds. It then runs ``signoff run signoff/vco_core.toml --only drc,lvs,pex`` and the own rule check, and exits with 1 if any of them fails. ``make layout-gds`` only draws. The picture doc/vco_core_layout.png is made from the built GDS by ``klayout -zz -r layout/snapshot.py -rd gds=build/layout/vco_core.gds -rd png=doc/vco_core_layout.png -rd caption=TEXT``, and its caption names the commit that drew it.
+
+The cell is 154 x 367 um (56,549 um2), with the coil side to the north. The tank is mirrored about the vertical axis through the cell centre, the p half to the west and the n half to the east. From north to south it contains:
+
+- the fixed caps on the axis, cfix1 above cfix2, with the coupling caps beside them and the varactors and their vtune resistors below the coupling caps;
+- the bank, one row a bit from bit 0 down to bit 3, each with cbp and cbn aligned on a 28 um wide switch zone in which the switch sits on the axis, the plate resistors on either side and the gate resistor below it;
+- the cross-coupled pair, four 16-finger segments in the order xm1, xm2, xm2, xm1 with a shorted 2-finger dummy at each end and substrate ties above and below;
+- the tail row in one n-well with the hv row below it: xtail0 on the axis, the legs to the west and the bias PMOS to the east, each hv leg switch under its leg, and the code level shift on the axis;
+- the plate dividers on the axis and the follower bias to the east of them;
+- the bias caps along the south edge, with rsw in the west channel and rvref and rbias in the east channel.
+
+A substrate ring on Metal1 runs round the cell, and every tie strip is joined to it on Metal1. The sg13_hv devices lie in the thick-oxide marker that the generator draws round each of them, at least 1.4 um from any thin-oxide diffusion. The varactors are each drawn as three 40-finger rows and the pair devices as two 16-finger segments each, which LVS merges as parallel devices.
+
+The tank is carried on TopMetal2. The p and n buses are 7 um wide, 18 to 25 um from the axis, and run from the north edge down to the pair, and ct is a 5 um bus on the axis from the hv row to the north edge. Every tank cap has its top plate on TopMetal1 under its own side's bus, tied to it through TopVia2. The fixed caps cross the tank: each one's top plate reaches its own side's bus on TopMetal1, and its bottom plate reaches the other side's bus through a Metal5 tab and TopVia1. Bottom plates are on Metal5, local straps on Metal3 and row lines on Metal4. The sel and plate lines of the four bits run on Metal5 within 10 um of the axis from the level shift up to the bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Label layer
+     - Place
+   * - p, n
+     - TopMetal2
+     - north edge, 21.5 um west and east of the axis
+   * - ct
+     - TopMetal2
+     - north edge, on the axis
+   * - vreg
+     - Metal4
+     - south edge, east side
+   * - vss
+     - Metal1
+     - substrate ring, south edge
+   * - vtune
+     - Metal4
+     - south edge
+   * - code0 to code3
+     - Metal4
+     - south edge, 5 um apart near the axis
+   * - ibn
+     - Metal3
+     - south edge
+
+``signoff run signoff/vco_core.toml --only drc,lvs,pex`` on the GDS of ``make layout`` at the commit named in the picture gave no violation in the kit's deck, an LVS match of 81 devices and 11 ports, and 1,578 fF of extracted wiring capacitance. The own check gave no LU.b and no wide-spacing violation. The run takes about 10 s.
+
+The planted fault tests/faults/layout_swapped_plate.patch drops each bit's plate resistors onto its sel line. ``signoff run signoff/vco_core.toml --only faults`` redraws the core with ``make layout-gds``, and LVS catches it with four layout nets that each join a bit's sel and plate.
+
+The core-alone bench (``signoff sim signoff/vco_core.toml alone --corner typ``) on the extracted netlist and on the schematic (``--schematic``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code, tuning
+     - Extracted f
+     - Schematic f
+     - Extracted amplitude
+     - Schematic amplitude
+     - Largest sg13_lv terminal-pair voltage
+   * - 0, 0.2 V
+     - 977.0 MHz
+     - 1008.7 MHz
+     - 0.432 V
+     - 0.453 V
+     - 1.248 V
+   * - 0, 1.0 V
+     - 943.3 MHz
+     - 967.7 MHz
+     - 0.411 V
+     - 0.425 V
+     - 1.248 V
+   * - 15, 0.2 V
+     - 811.3 MHz
+     - 821.3 MHz
+     - 0.395 V
+     - 0.397 V
+     - 1.248 V
+   * - 15, 1.0 V
+     - 791.1 MHz
+     - 797.9 MHz
+     - 0.387 V
+     - 0.388 V
+     - 1.248 V
+
+Amplitude is the single-ended tank amplitude. The extracted core runs 0.9 to 3.1% lower in frequency than the schematic, most at code 0, and its tuning range at code 0 falls from 41 to 34 MHz. Each tank node carries 179 fF of wiring, 129 fF of it to vss, and the bank's off-state plates gain 143 fF across their switches (76 fF on bit 3). Together these add roughly 0.3 pF to the 5 pF differential tank at code 0, which accounts for the 3.1% shift. At code 15 the same wiring is a smaller share of a larger tank. The largest sg13_lv terminal-pair voltage is the rail itself, from the drain of xfol to its body, in every run, so core_swing reads 1.248 V on both netlists. The four runs take 7.3 min on two cores.
+
+Generator limits
+   Magic's cap_cmim generator clamps w and l to 30 um, its own default, although the kit allows 5625 um2 a MIM (MIM.g). The caps are drawn with wmax and lmax of 75, so every cap has its schematic size. Every other device is drawn at exactly its schematic size.
+
+Gate bar beside the strips
+   With conn_gates, the generator's Metal2 gate bar of a device of 0.42 um or longer came 0.105 um from the full-length source and drain strips (M2.b in the kit's deck on a scratch hv PMOS). Devices of 0.42 um and longer are drawn with viasrc and viadrn at 70%, which shortens the strips.
+
+Missing via2 cuts
+   The first extraction found 385 sg13_lv_nmos against 11, with the varactor fingers open. Magic writes a Via2 cut only in a region of at least 0.2 um (a 5 nm border round the 0.19 um cut), and the straps drew 0.19 um regions on the strips. The regions are now 0.2 um, the width of the generator's strips.
+
+Coupling cap open
+   ccn's top plate was left open because its TopMetal1 bridge stopped short of the n bus. The bridges of both coupling caps now reach the bus beside cfix1.
+
+Area and notch rules
+   The kit's deck then found 50 Metal2 to Metal4 areas below 0.144 um2: the pads between two cuts of a via stack, the rhigh heads of 0.5 um width and the strips of the 1 um wide devices. Stack pads are at least 0.4 um square, resistor heads get a 0.6 um Metal2 pad, and the 1 um strips are widened to 0.3 um. Widening the hv NMOS strips upward came within 0.135 um of the gate pad, which is 0.39 um high where only one gate contact is drawn, so they are widened downward only. Two via2 on a dummy's 1.02 um gate bar broke V2.b (one cut is placed on a bar under 1.2 um), the bit-0 gate jog left a 0.155 um notch at the bar's via pad (the jog now runs along the whole bar), and the tail row's vreg line ended 0.2 um from the well tap riser on Metal4 (the line now overlaps it).
+
 LO buffer
 ---------
 
