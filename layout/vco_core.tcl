@@ -218,12 +218,13 @@ foreach {bit side count yc} $bits {
 # fixed caps on the axis, plates crossed so that each side sees both
 set fix_low 145.315
 set fix_high 186.505
-place cfix2 cap_cmim 0 $fix_low {w 36.99 l 36.99 wmax 75 lmax 75}
-place cfix1 cap_cmim 0 $fix_high {w 36.99 l 36.99 wmax 75 lmax 75}
+set fix_side 35.31
+place cfix2 cap_cmim 0 $fix_low [list w $fix_side l $fix_side wmax 75 lmax 75]
+place cfix1 cap_cmim 0 $fix_high [list w $fix_side l $fix_side wmax 75 lmax 75]
 foreach {sign y} [list 1 $fix_high -1 $fix_low] {
     # bottom plate out through a metal5 tab to the other side's bus
     set x [expr {$sign * 22.75}]
-    rect m5 [expr {$sign * 19.0}] [expr {$y - 3.0}] [expr {$sign * 25.5}] [expr {$y + 3.0}]
+    rect m5 [expr {$sign * ($fix_side / 2.0 + 0.5)}] [expr {$y - 3.0}] [expr {$sign * 25.5}] [expr {$y + 3.0}]
     cut via5 $x $y 3.0 4.0
     cut via6 $x $y 2.6 4.0
 }

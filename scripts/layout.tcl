@@ -31,6 +31,16 @@ if {$draw_only} {
     exit 0
 }
 
+# magic's finger-by-finger netlist, merged into one device a multi-finger transistor
+if {[catch {exec signoff extract layout/extract.toml vco_core >@ stdout 2>@ stderr}]} {
+    puts stderr "signoff extract failed"
+    exit 1
+}
+if {[catch {exec [info nameofexecutable] scripts/merge_fingers.tcl build/extracted/vco_core.spice build/layout/vco_core.spice >@ stdout 2>@ stderr}]} {
+    puts stderr "merge_fingers.tcl failed"
+    exit 1
+}
+
 # kit's deck, match and extraction, then the own rule check
 set failed {}
 if {[catch {exec signoff run signoff/vco_core.toml --only drc,lvs,pex >@ stdout 2>@ stderr}]} {
