@@ -6,7 +6,7 @@ Each note gives a failure met while the first cut was designed, its cause and it
 Run time
 --------
 
-One core run (whole macro at typical, code 8, 300 ns at a 9 ps maximum step, 33 k time points) takes 2.0 min of CPU time on one thread (``signoff sim signoff/gaurix.toml core --corner typ``, the first whole-macro run, and 118 s in the sign-off run). The VCO core, coil and buffer alone take 22 to 37 s for the same 300 ns. A count run takes about 10.4 min, because every div_clk edge passes through the d_cosim bridges and breaks the time step (130 k points in 1.3 us). An edges run takes 7.9 min for its three macros and a push run 4.8 min for two. The sign-off run of the first cut used 132 CPU minutes in all and 18.3 min of wall time on 8 cores, so two cores need about 66 min, inside the 100 min budget.
+One core run (whole macro at typical, code 8, 300 ns at a 9 ps maximum step, 33 k time points) takes 2.0 min of CPU time on one thread (``signoff sim signoff/gaurix.toml core --corner typ``, the first whole-macro run, and 118 s in the sign-off run). The VCO core, coil and buffer alone take 22 to 37 s for the same 300 ns. A count run takes about 10.4 min, because every div_clk edge passes through the d_cosim bridges and breaks the time step (130 k points in 1.3 us). An edges run takes 7.9 min for its three macros and a push run 4.8 min for two. The sign-off run of the first cut used 132 CPU minutes in all and 18.3 min of wall time on 8 cores, so two cores need about 66 min, inside the 100 min budget. The divider rows add core runs at the three other corners and ten mismatch samples at typical, about 17 CPU minutes at 80 s a run. Note that ``signoff sim`` given all four corners ran the ten samples at each of them (44 runs, 64 CPU minutes).
 
 Benches
 -------
@@ -16,6 +16,12 @@ Tank kick
 
 Two runs in one deck
    The drift bench runs -40 and 125 C one after the other in one ngspice session. Without a reset between them, the second run at fast_cold read 1560 MHz, while a fresh run at the same temperature reads 909 MHz. The deck now resets the circuit before the second run.
+
+Device stress after extraction
+   The edges bench found every sg13_lv terminal pair from the node names of the schematic. Once the core is drawn, the simulated vco_core is the extracted netlist, flat and with its devices renumbered, so a scan built from the schematic could cover fewer devices than were simulated and still print a figure. The scan (measure::terminal_stress) now reads the netlist that was simulated, which is run.sp in the run folder and the cells.spice that it includes. It finds every vco_core instance, resolves the terminals of each sg13_lv device to the simulator's node names, and prints lv_devices with a note giving the count in each instance. It fails when an instance holds fewer sg13_lv devices than the schematic (31) or when a terminal has no saved vector. The save list is still generated from the schematic by scripts/edges_probes.tcl, so an extracted net that signoff cannot map to a schematic name stops the run instead of dropping out of the scan. The core-alone bench is to call the same procedure. The edges runs at slow_hot and slow_cold scanned 93 devices, 31 in each macro (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold -j 2``). No extracted netlist exists yet, so the scan has run on the schematics and on the test netlist of tests/measure.test only.
+
+Code sweep
+   ``make core`` ran its 16 codes as one ``signoff sim``, which judged core_typical at every code and reported it missed with 7 values outside, although the row holds at code 8 only. scripts/bench.tcl now runs the deck's own value of the swept parameter (code 8) on its own, prints signoff's verdict there, and runs the other codes for figures only. It exits non-zero when a row at code 8 is missed or a code gives no figures. Note that ``signoff sim`` exits with 0 when a row is missed, so the verdict is read from its output. Sweep runs leave out mismatch samples, and JOBS sets the number of parallel runs (``nproc`` by default). ``JOBS=2 make core`` printed the band table with 875.8 MHz at code 8, met core_typical, supply_current and divider there, and exited with 0 after 11.6 min.
 
 Whole macro
 -----------
@@ -81,7 +87,14 @@ Divider and converter
 ---------------------
 
 Metastable start
-   From a symmetric operating point the divider's latches stayed balanced. One master load is 1% longer, so a run starts latched, as noise does in silicon.
+   The divider's latches are symmetric, so at the operating point both master nodes sit at the same voltage. The first cut made one master load 1% longer so that a run would leave this state, which put a bench aid into the product. With equal loads and nothing else changed, the typical core run still divided, but only because the operating point left 1.9e-13 V of solver residue across the master latch, which grew to 12 mV within 1 ns. A start that rests on residue can change with the order of the nodes, for example once the extracted core is simulated. The loads are now equal. Every whole-macro bench holds the master latch 50 mV apart during the operating point (an .ic on nodes of div2, which stays a schematic) and releases it at time zero, as the tank kick starts the tank. The divider then runs free near 1.25 GHz until the clock from the growing tank takes it over.
+
+   The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
+
+   With the new start, lv_swing at slow_cold reads 1.3172 V against 1.3138 V before, on the same pair (gate to drain of the bit-2 switch at code 15). The peak lies at 27.9 ns during start-up, while after 150 ns the pair reaches 1.247 V. The opposite start polarity gives the same 1.3172 V (``signoff sim signoff/gaurix.toml edges --corner slow_cold``, on this tree and on the previous commit).
+
+Unused rail port
+   cml2cmos runs from vdd_dig alone, but the first cut gave it a vreg port that nothing inside used, and the top level tied the rail to it. The port is removed from the cell and from its instance in gaurix.
 
 Starved latch stack
    With the clock re-biased to 0.7 V the tail node fell to 0.08 V, and a 28 um mirror gave 17:1 instead of 14:1 because narrow and wide devices have different thresholds. The clock is re-biased near 0.97 V and each tail is 14 units of the reference device.

@@ -92,3 +92,18 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - medium
      - fast_start falls at cycle 0 when settle is 32 or less, and is always low after done.
      - Logic bench cases for settle 0, 12, 32 and 96 (a later part). The count bench runs settle 12.
+   * - R18
+     - div2 carried a 1% longer master_n load so that a run from the symmetric operating point would leave the metastable state, a bench aid built into the product. With equal loads the typical core run divides only from 1.9e-13 V of solver residue across the master latch.
+     - low
+     - Equal loads. Every whole-macro bench holds the master latch 50 mV apart at the operating point (an .ic on nodes of div2) and releases it at time zero, as the tank kick starts the tank.
+     - Own rows divider (core.div_ratio_error_pct at most 0.1%, every corner) and divider_mismatch (10 samples at typical), from ``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``. count row at every corner.
+   * - R19
+     - The edges bench finds every sg13_lv terminal pair from the schematic's node names. Once the core is drawn, the simulated netlist is the extracted one, flat and renumbered, so the scan can cover fewer devices than were simulated without saying so.
+     - medium
+     - The scan builds its pairs from the simulated netlist (run.sp and cells.spice of the run folder), prints lv_devices, and fails when a vco_core instance holds fewer sg13_lv devices than the schematic or a terminal has no saved vector.
+     - tests/measure.test cases stress_* (known worst pair in both orders and both signs, a short device count, an unsaved terminal). edges prints lv_devices = 93 (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold -j 2``). The core-alone bench (a later part).
+   * - R20
+     - cml2cmos had a vreg port that nothing inside used, carried through the top level.
+     - low
+     - The port is removed from the cell and its instance.
+     - Every whole-macro run since (core, count, edges, push, drift, pn). LVS of any later drawn level.

@@ -30,10 +30,8 @@ xmdm_n master_p out_p track_m vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps
 xmxm_p master_n master_p hold_m vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmxm_n master_p master_n hold_m vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * 640 ohm with 0.7 mA gives about 0.45 V single-ended swing
-* master_n load is 1% longer, so a run started from a symmetric operating point
-* still leaves the metastable state (noise does this in silicon)
 xrlm_p vreg master_p vss rppd w=1u l=2.2u
-xrlm_n vreg master_n vss rppd w=1u l=2.22u
+xrlm_n vreg master_n vss rppd w=1u l=2.2u
 
 * slave latch, tracks while clk_n is high
 xmcs_t track_s clk_n tail_s vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u

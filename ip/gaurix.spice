@@ -4,7 +4,7 @@ xregulator vdd vdd_dig vss vbg fast_start vreg regulator
 xcore vreg vss tank_p tank_n ct vtune code0 code1 code2 code3 ibn_vco vco_core
 xbuffer vreg vss tank_p tank_n lo_p lo_n ibp_buf lo_buffer
 xdivider vreg vss lo_p lo_n div_p div_n ibp_div div2
-xconverter vreg vdd_dig vss div_p div_n div_clk cml2cmos
+xconverter vdd_dig vss div_p div_n div_clk cml2cmos
 
 * estimated wire loads between blocks
 cw_vbg vbg vss 20f

@@ -2,10 +2,17 @@
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] edges_macros.tcl]
 
+set schematic [netlist::parse {ip/vco_core.spice ip/gaurix.spice tb/macro_bench.spice}]
+foreach {name tank} $edges_macros {
+    dict with schematic "" {
+        lappend instances [dict create name $name model macro_bench nodes $tank]
+    }
+}
+
 set nodes {}
-foreach {name top} $edges_macros {
-    foreach pair [netlist::terminal_pairs $top [edges_path $name] {sg13_lv_nmos sg13_lv_pmos}] {
-        foreach node [lrange $pair 1 2] {
+foreach path [netlist::find_instances $schematic vco_core] {
+    foreach device [netlist::devices $schematic $path {sg13_lv_nmos sg13_lv_pmos}] {
+        foreach node [lindex $device 1] {
             if {$node ne "0" && $node ni $nodes} {
                 lappend nodes $node
             }

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] rawfile.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval measure {}
 
@@ -132,10 +133,83 @@ proc measure::worst {values direction} {
     return [list $best_index $best]
 }
 
+# a file of the run folder
+proc measure::run_file {name} {
+    set directory [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    return [file join $directory $name]
+}
+
 # the raw files that a run wrote, read once each
 proc measure::plot {name} {
-    set directory [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
-    return [rawfile::read [file join $directory $name]]
+    return [rawfile::read [run_file $name]]
+}
+
+# largest voltage across any terminal pair of the devices of models, in every instance of cell
+# in the simulated netlist; an instance with fewer such devices than minimum, or a terminal
+# that the run did not save, is an error
+proc measure::terminal_stress {plot netlist cell models minimum} {
+    set paths [netlist::find_instances $netlist $cell]
+    if {[llength $paths] == 0} {
+        error "the netlist holds no instance of $cell"
+    }
+    set points [llength [rawfile::vector $plot time]]
+    set vectors [dict create 0 [lrepeat $points 0.0]]
+    set missing {}
+    set pairs {}
+    set counts {}
+    set total 0
+    foreach path $paths {
+        set instance [join [lmap step $path {lindex $step 0}] .]
+        set devices [netlist::devices $netlist $path $models]
+        if {[llength $devices] < $minimum} {
+            error "$instance holds [llength $devices] devices of [join $models {, }], fewer than the $minimum of the schematic"
+        }
+        dict set counts $instance [llength $devices]
+        incr total [llength $devices]
+
+        foreach device $devices {
+            lassign $device name terminals
+            foreach node $terminals {
+                if {![dict exists $vectors $node]} {
+                    if {[catch {rawfile::vector $plot $node} values]} {
+                        lappend missing $node
+                        dict set vectors $node {}
+                    } else {
+                        dict set vectors $node $values
+                    }
+                }
+            }
+            for {set i 0} {$i < [llength $terminals]} {incr i} {
+                for {set j [expr {$i + 1}]} {$j < [llength $terminals]} {incr j} {
+                    set a [lindex $terminals $i]
+                    set b [lindex $terminals $j]
+                    if {$a ne $b && ![dict exists $pairs "$a $b"] && ![dict exists $pairs "$b $a"]} {
+                        dict set pairs "$a $b" $name
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "terminals without a saved vector: [join [lrange [lsort $missing] 0 9] {, }] ([llength $missing] in all)"
+    }
+    if {[dict size $pairs] == 0} {
+        error "the devices of [join $models {, }] have no terminal pairs to scan"
+    }
+
+    set worst -1.0
+    dict for {pair name} $pairs {
+        lassign $pair a b
+        foreach x [dict get $vectors $a] y [dict get $vectors $b] {
+            set across [expr {abs($x - $y)}]
+            if {$across > $worst} {
+                set worst $across
+                set where [list $name $a $b]
+            }
+        }
+    }
+    lassign $where device from to
+    return [dict create devices $total instances $counts worst $worst device $device from $from to $to]
 }
 
 # the figures that a run printed as "name = number" lines

@@ -7,10 +7,12 @@ set settled 150e-9
 set stop [lindex $time end]
 
 set frequency [measure::frequency $time $tank $settled]
-set divided [measure::frequency $time [rawfile::vector $plot divided] $settled [expr {$::env(SIGNOFF_VDIG) / 2.0}]]
-
 measure::report f_mid_mhz [expr {$frequency / 1e6}]
-measure::report f_div_mhz [expr {$divided / 1e6}]
 measure::report amp_v [expr {[measure::amplitude $time $tank $settled] / 2.0}]
 measure::report vrail_v [measure::mean $time [rawfile::vector $plot rail] $settled $stop]
 measure::report idd_ma [expr {[measure::mean $time [rawfile::vector $plot supply] $settled $stop] * 1e3}]
+
+# divider, over the same settled span
+set divided [measure::frequency $time [rawfile::vector $plot divided] $settled [expr {$::env(SIGNOFF_VDIG) / 2.0}]]
+measure::report f_div_mhz [expr {$divided / 1e6}]
+measure::report div_ratio_error_pct [expr {abs(2.0 * $divided - $frequency) / $frequency * 100.0}]

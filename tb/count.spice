@@ -26,6 +26,10 @@ xlogic div_clk vdd_dig 0 logic_clock_load
 * differential kick, 0.3 pC into the tank once the run starts
 ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 
+* divider start, 50 mV across the master latch at the operating point
+* the latches are symmetric, and without it only solver residue starts them
+.ic v(xmacro.xdivider.master_p)=1.0 v(xmacro.xdivider.master_n)=0.95
+
 * calibration logic: settle 12, target 282 (915 MHz)
 vhigh high 0 {vdig}
 vlow low 0 0

@@ -24,6 +24,10 @@ xcoil tank_p tank_n coil_tap coil
 * differential kick, 0.3 pC into the tank once the run starts
 ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 
+* divider start, 50 mV across the master latch at the operating point
+* the latches are symmetric, and without it only solver residue starts them
+.ic v(xmacro.xdivider.master_p)=1.0 v(xmacro.xdivider.master_n)=0.95
+
 * tail current probe at the coil centre tap
 vtail ct coil_tap 0
 xmixer lo_p lo_n 0 mixer_lo_load

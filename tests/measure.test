@@ -166,6 +166,91 @@ test too_few_edges {a flat signal has no frequency} -body {
     measure::frequency {0 1 2 3} {0 0 0 0} 0
 } -returnCodes error -match glob -result {too few rising crossings*}
 
+# device stress scan on a known netlist: two benches of a core that was extracted
+# flat, with its devices renumbered and its tail split in two
+set cases [file join $root tests cases]
+set lv_models {sg13_lv_nmos sg13_lv_pmos}
+source [file join $cases stress_raw.tcl]
+write_stress_raw [file join $work stress.raw]
+
+proc stress_variant {name from map} {
+    global cases work
+    set source [file join $cases $from]
+    if {![file exists $source]} {
+        set source [file join $work $from]
+    }
+    set channel [open $source]
+    set content [string map $map [read $channel]]
+    close $channel
+    set channel [open [file join $work $name] w]
+    puts -nonewline $channel $content
+    close $channel
+    return [file join $work $name]
+}
+
+proc stress_scan {raw {run stress_run.sp} {minimum 3}} {
+    global cases lv_models
+    set netlist [netlist::parse [file join $cases $run]]
+    measure::terminal_stress [rawfile::read $raw] $netlist core $lv_models $minimum
+}
+
+proc stress_summary {scan} {
+    list [dict get $scan devices] [format %.6f [dict get $scan worst]] \
+        [dict get $scan device] [dict get $scan from] [dict get $scan to]
+}
+
+test stress_schematic_count {the schematic holds three sg13_lv devices, not its hv device or resistor} -body {
+    netlist::count [netlist::parse [file join $cases stress_schematic.spice]] core $lv_models
+} -result 3
+
+test stress_paths {both cores are found through two levels of hierarchy} -body {
+    netlist::find_instances [netlist::parse [file join $cases stress_run.sp]] core
+} -result {{{xone bench} {xmacro macro} {xcore core}} {{xtwo bench} {xmacro macro} {xcore core}}}
+
+test stress_terminals {ports resolve to the bench nets, ground to 0, inner nets to full names} -body {
+    set netlist [netlist::parse [file join $cases stress_run.sp]]
+    netlist::devices $netlist {{xtwo bench} {xmacro macro} {xcore core}} $lv_models
+} -result {{xtwo.xmacro.xcore.x0 {two_n two_p xtwo.xmacro.xcore.x1_tail 0}} {xtwo.xmacro.xcore.x1 {two_p two_n xtwo.xmacro.xcore.x1_tail 0}} {xtwo.xmacro.xcore.x2 {xtwo.xmacro.xcore.x1_tail xtwo.bias 0 0}} {xtwo.xmacro.xcore.x4 {xtwo.xmacro.xcore.x1_tail xtwo.bias 0 0}}}
+
+test stress_worst {the worst pair is the second core's tail to bias, 1.35 V with the later node higher} -body {
+    set scan [stress_scan [file join $work stress.raw]]
+    list [dict get $scan instances] {*}[stress_summary $scan]
+} -result {{xone.xmacro.xcore 4 xtwo.xmacro.xcore 4} 8 1.350000 xtwo.xmacro.xcore.x2 xtwo.xmacro.xcore.x1_tail xtwo.bias}
+
+test stress_worst_first {the same values with the cores exchanged put the worst in the first core} -body {
+    stress_summary [stress_scan [stress_variant exchanged.raw stress.raw {one two two one}]]
+} -result {8 1.350000 xone.xmacro.xcore.x2 xone.xmacro.xcore.x1_tail xone.bias}
+
+test stress_worst_sign {the worst pair with the earlier node higher reads the same} -body {
+    set map {xtwo.bias xtwo.xmacro.xcore.x1_tail xtwo.xmacro.xcore.x1_tail xtwo.bias}
+    stress_summary [stress_scan [stress_variant reversed.raw stress.raw $map]]
+} -result {8 1.350000 xtwo.xmacro.xcore.x2 xtwo.xmacro.xcore.x1_tail xtwo.bias}
+
+test stress_fewer_devices {a core with fewer sg13_lv devices than the schematic fails} -body {
+    stress_variant stress_cells.spice stress_cells.spice {"X2 " "* X2 " "X4 " "* X4 "}
+    stress_variant short_run.sp stress_run.sp {}
+    set netlist [netlist::parse [file join $work short_run.sp]]
+    set minimum [netlist::count [netlist::parse [file join $cases stress_schematic.spice]] core $lv_models]
+    measure::terminal_stress [rawfile::read [file join $work stress.raw]] $netlist core $lv_models $minimum
+} -returnCodes error -result {xone.xmacro.xcore holds 2 devices of sg13_lv_nmos, sg13_lv_pmos, fewer than the 3 of the schematic}
+
+test stress_unsaved {a terminal that the run did not save fails} -body {
+    stress_scan [stress_variant unsaved.raw stress.raw {xone.xmacro.xcore.x1_tail xone.xmacro.xcore.x9_tail}]
+} -returnCodes error -result {terminals without a saved vector: xone.xmacro.xcore.x1_tail (1 in all)}
+
+test stress_no_core {a netlist without the cell fails} -body {
+    measure::terminal_stress [rawfile::read [file join $work stress.raw]] \
+        [netlist::parse [file join $cases stress_schematic.spice]] vco_core $lv_models 3
+} -returnCodes error -result {the netlist holds no instance of vco_core}
+
+test stress_missing_include {a netlist whose include is missing fails} -body {
+    netlist::parse [stress_variant lost_run.sp stress_run.sp {stress_cells.spice no_cells.spice}]
+} -returnCodes error -match glob -result {*includes no_cells.spice, which is missing}
+
+test stress_missing_netlist {a missing netlist fails} -body {
+    netlist::parse [file join $work no_run.sp]
+} -returnCodes error -match glob -result {netlist * is missing}
+
 # an ideal tank at the oscillator bench settings (trapezoidal, 9 ps maximum step)
 test ideal_tank {ideal 5 nH and 6 pF tank reads within 0.03%} -body {
     set deck [file join $root tests cases ideal_tank.spice]
