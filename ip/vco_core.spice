@@ -98,10 +98,10 @@ xrbn3 bn3 plate3 vss rhigh w=0.5u l=14u
 
 * fixed tank capacitance
 * two plates in opposite directions keep the tank symmetric
-* set for 1005 MHz at code 0 and 0.2 V tuning at typ on the extracted core,
+* centres the band between 960 MHz at the slow corners and 850 MHz at fast_cold on the extracted core,
 * whose wiring adds about 0.3 pF across the tank
-xcfix1 p n cap_cmim w=35.31u l=35.31u
-xcfix2 n p cap_cmim w=35.31u l=35.31u
+xcfix1 p n cap_cmim w=36.4u l=36.4u
+xcfix2 n p cap_cmim w=36.4u l=36.4u
 
 * varactor centring
 * 25 uA into 24 kohm of rppd gives 0.6 V that follows vbg, not the rail

@@ -218,7 +218,7 @@ foreach {bit side count yc} $bits {
 # fixed caps on the axis, plates crossed so that each side sees both
 set fix_low 145.315
 set fix_high 186.505
-set fix_side 35.31
+set fix_side 36.40
 place cfix2 cap_cmim 0 $fix_low [list w $fix_side l $fix_side wmax 75 lmax 75]
 place cfix1 cap_cmim 0 $fix_high [list w $fix_side l $fix_side wmax 75 lmax 75]
 foreach {sign y} [list 1 $fix_high -1 $fix_low] {

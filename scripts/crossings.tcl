@@ -1,4 +1,4 @@
-set config tb/crossings.toml
+set corners tb/crossing_corners.toml
 set jobs 2
 
 # bench and the block it stands for, in run order
@@ -8,6 +8,13 @@ set benches {
     rail     {bandgap, regulator}
     line     {bandgap, regulator}
     regstab  regulator
+    alone    vco_core
+    core     {lo_buffer, div2, cml2cmos}
+}
+
+# the core-alone bench lives in the drawn core's own configuration
+proc configuration {bench} {
+    expr {$bench eq "alone" ? "tb/crossings_core.toml" : "tb/crossings.toml"}
 }
 
 if {[llength $argv]} {
@@ -24,7 +31,7 @@ if {[llength $argv]} {
 
 # crossing names, in the order of the configuration
 set crossings {}
-set channel [open $config]
+set channel [open $corners]
 set in_corner 0
 foreach line [split [read $channel] \n] {
     set line [string trim $line]
@@ -36,7 +43,7 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 if {[llength $crossings] == 0} {
-    puts "no \[\[corner\]\] in $config"
+    puts "no \[\[corner\]\] in $corners"
     exit 1
 }
 
@@ -47,7 +54,7 @@ puts [format "%-16s %-9s %-20s %-20s %12s %-8s %s" crossing bench block row wors
 foreach crossing $crossings {
     dict for {bench block} $benches {
         set log build/crossings/$crossing.$bench.log
-        set command [list signoff sim $config $bench --corner $crossing --samples 0 -j $jobs]
+        set command [list signoff sim [configuration $bench] $bench --corner $crossing --samples 0 -j $jobs]
         set status [catch {exec {*}$command >& $log}]
         set channel [open $log]
         set output [read $channel]
@@ -60,7 +67,7 @@ foreach crossing $crossings {
             if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row verdict detail]} {
                 set value -
                 set unit ""
-                if {[regexp {^(met|missed) on the} $verdict -> verdict]} {
+                if {[regexp {^(met|missed)( on the \S+)?$} $verdict -> verdict]} {
                     regexp {^(\S+) ([^ ;(]*)} $detail -> value unit
                 }
                 if {$verdict ne "met"} {
@@ -89,5 +96,5 @@ foreach crossing $crossings {
 }
 
 set missed_rows [llength [lsearch -all -not -regexp $lines { met$}]]
-puts "\n[llength $lines] lines from [llength $crossings] crossings of $config, $missed_rows not met"
+puts "\n[llength $lines] lines from [llength $crossings] crossings of $corners, $missed_rows not met"
 exit $failed
