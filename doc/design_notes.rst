@@ -18,7 +18,7 @@ Two runs in one deck
    The drift bench runs -40 and 125 C one after the other in one ngspice session. Without a reset between them, the second run at fast_cold read 1560 MHz, while a fresh run at the same temperature reads 909 MHz. The deck now resets the circuit before the second run.
 
 Device stress after extraction
-   The edges bench found every sg13_lv terminal pair from the node names of the schematic. Once the core is drawn, the simulated vco_core is the extracted netlist, flat and with its devices renumbered, so a scan built from the schematic could cover fewer devices than were simulated and still print a figure. The scan (measure::terminal_stress) now reads the netlist that was simulated, which is run.sp in the run folder and the cells.spice that it includes. It finds every vco_core instance, resolves the terminals of each sg13_lv device to the simulator's node names, and prints lv_devices with a note giving the count in each instance. It fails when an instance holds fewer sg13_lv devices than the schematic (31) or when a terminal has no saved vector. The save list is still generated from the schematic by scripts/edges_probes.tcl, so an extracted net that signoff cannot map to a schematic name stops the run instead of dropping out of the scan. The core-alone bench is to call the same procedure. The edges runs at slow_hot and slow_cold scanned 93 devices, 31 in each macro (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold -j 2``). No extracted netlist exists yet, so the scan has run on the schematics and on the test netlist of tests/measure.test only.
+   The edges bench found every sg13_lv terminal pair from the node names of the schematic. Once the core is drawn, the simulated vco_core is the extracted netlist, flat and with its devices renumbered, so a scan built from the schematic could cover fewer devices than were simulated and still print a figure. The scan (measure::terminal_stress) now reads the netlist that was simulated, which is run.sp in the run folder and the cells.spice that it includes. It finds every vco_core instance, resolves the terminals of each sg13_lv device to the simulator's node names, and prints lv_devices with a note giving the count in each instance. It fails when an instance holds fewer sg13_lv devices than the schematic (20 since the bank change) or when a terminal has no saved vector. The save list is still generated from the schematic by scripts/probes.tcl (tb/edges_probes.spice and tb/alone_probes.spice), so an extracted net that signoff cannot map to a schematic name stops the run instead of dropping out of the scan. The core-alone bench calls the same procedure. On the extracted core with merged fingers, the edges runs at slow_hot, slow_cold and fast_cold scanned 63 devices, 21 in each macro (the merged netlist keeps the pair's two shorted dummies as one device), and every terminal had its saved vector (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold,fast_cold -j 3``).
 
 Code sweep
    ``make core`` ran its 16 codes as one ``signoff sim``, which judged core_typical at every code and reported it missed with 7 values outside, although the row holds at code 8 only. scripts/bench.tcl now runs the deck's own value of the swept parameter (code 8) on its own, prints signoff's verdict there, and runs the other codes for figures only. It exits non-zero when a row at code 8 is missed or a code gives no figures. Note that ``signoff sim`` exits with 0 when a row is missed, so the verdict is read from its output. Sweep runs leave out mismatch samples, and JOBS sets the number of parallel runs (``nproc`` by default). ``JOBS=2 make core`` printed the band table with 875.8 MHz at code 8, met core_typical, supply_current and divider there, and exited with 0 after 11.6 min.
@@ -174,7 +174,7 @@ The tank is carried on TopMetal2. The p and n buses are 7 um wide, 18 to 25 um f
 
 The planted fault tests/faults/layout_swapped_plate.patch drops each bit's plate resistors onto its sel line. ``signoff run signoff/vco_core.toml --only faults`` redraws the core with ``make layout-gds``, and LVS catches it with four layout nets that each join a bit's sel and plate.
 
-The core-alone bench (``signoff sim signoff/vco_core.toml alone --corner typ``) on the extracted netlist and on the schematic (``--schematic``) gave:
+The core-alone bench (``signoff sim signoff/vco_core.toml alone --corner typ``) on the extracted netlist with merged fingers and on the schematic (``--schematic``) gave, with the fixed caps at their final 36.4 um:
 
 .. list-table::
    :header-rows: 1
@@ -186,31 +186,37 @@ The core-alone bench (``signoff sim signoff/vco_core.toml alone --corner typ``) 
      - Schematic amplitude
      - Largest sg13_lv terminal-pair voltage
    * - 0, 0.2 V
-     - 977.0 MHz
-     - 1008.7 MHz
-     - 0.432 V
-     - 0.453 V
+     - 1006.9 MHz
+     - 1021.4 MHz
+     - 0.449 V
+     - 0.459 V
      - 1.248 V
    * - 0, 1.0 V
-     - 943.3 MHz
-     - 967.7 MHz
-     - 0.411 V
-     - 0.425 V
+     - 966.7 MHz
+     - 978.9 MHz
+     - 0.422 V
+     - 0.430 V
      - 1.248 V
    * - 15, 0.2 V
-     - 811.3 MHz
-     - 821.3 MHz
-     - 0.395 V
-     - 0.397 V
+     - 826.8 MHz
+     - 828.3 MHz
+     - 0.401 V
+     - 0.399 V
      - 1.248 V
    * - 15, 1.0 V
-     - 791.1 MHz
-     - 797.9 MHz
-     - 0.387 V
-     - 0.388 V
+     - 803.3 MHz
+     - 804.3 MHz
+     - 0.391 V
+     - 0.390 V
      - 1.248 V
 
-Amplitude is the single-ended tank amplitude. The extracted core runs 0.9 to 3.1% lower in frequency than the schematic, most at code 0, and its tuning range at code 0 falls from 41 to 34 MHz. Each tank node carries 179 fF of wiring, 129 fF of it to vss, and the bank's off-state plates gain 143 fF across their switches (76 fF on bit 3). Together these add roughly 0.3 pF to the 5 pF differential tank at code 0, which accounts for the 3.1% shift. At code 15 the same wiring is a smaller share of a larger tank. The largest sg13_lv terminal-pair voltage is the rail itself, from the drain of xfol to its body, in every run, so core_swing reads 1.248 V on both netlists. The four runs take 7.3 min on two cores.
+Amplitude is the single-ended tank amplitude. The extracted core runs 0.1 to 1.4% lower in frequency than the schematic, most at code 0. Each tank node carries 179 fF of wiring, 129 fF of it to vss, and the bank's off-state plates gain 143 fF across their switches (76 fF on bit 3). At code 15 the same wiring is a smaller share of a larger tank. The largest sg13_lv terminal-pair voltage is the rail itself, from the drain of xfol to its body, in every run.
+
+Finger-by-finger netlist
+   Magic's netlist gives every finger as a device of its own (515 devices against 81 in the schematic), and signoff simulated it so. On that netlist the core-alone bench read 1.4% lower at code 0 and 0.8% lower at code 15 than the same layout with each transistor's fingers merged into one device of the schematic's finger count, and each run took about four times as long (the whole-macro edges run had not finished after 28 CPU minutes, against 8 minutes for the schematic). A .ac run of one varactor at typical, 0.6 V on the gate and 0.2 V on source and drain, gives 2.83 pF as one 600 um device with ng=120 and 3.06 pF as 120 devices of 5 um, because the kit's model adds each finger's edge terms once per device. ``make layout`` therefore takes Magic's netlist from ``signoff extract layout/extract.toml vco_core`` and merges the fingers of every MOS that share nets, model and length (scripts/merge_fingers.tcl, with its tests in tests/merge_fingers.test), keeping every wiring capacitor. signoff/vco_core.toml and signoff/gaurix.toml name the result as the core's extracted netlist, and the pex check compares it with the schematic and with Magic's capacitance.
+
+Band after extraction
+   With the first layout the core-alone bench read 977 MHz at code 0 and 0.2 V tuning at typical, 3.1% below the schematic, which would have left the slow corners under 960 MHz. The fixed caps were cut to 35.31 um, which then put the fast_cold band's lowest frequency at 847.8 MHz, 2 MHz inside the 850 MHz edge (core alone from 1.25 V). At 36.4 um the whole-macro edges bench reads 971.6 MHz at slow_hot (band_high, 11.6 MHz margin) and 835.6 MHz at fast_cold (band_low, 14.4 MHz margin), with lv_swing at most 1.235 V (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold,fast_cold -j 3``).
 
 Generator limits
    Magic's cap_cmim generator clamps w and l to 30 um, its own default, although the kit allows 5625 um2 a MIM (MIM.g). The caps are drawn with wmax and lmax of 75, so every cap has its schematic size. Every other device is drawn at exactly its schematic size.
@@ -241,7 +247,7 @@ Metastable start
 
    The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
 
-   With the new start, lv_swing at slow_cold reads 1.3172 V against 1.3138 V before, on the same pair (gate to drain of the bit-2 switch at code 15). The peak lies at 27.9 ns during start-up, while after 150 ns the pair reaches 1.247 V. The opposite start polarity gives the same 1.3172 V (``signoff sim signoff/gaurix.toml edges --corner slow_cold``, on this tree and on the previous commit).
+   On the first cut's core, lv_swing at slow_cold read 1.3172 V with the new start against 1.3138 V before, on the same pair (gate to drain of the bit-2 switch at code 15), with the peak at 27.9 ns during start-up. The opposite start polarity gave the same 1.3172 V (``signoff sim signoff/gaurix.toml edges --corner slow_cold``). That pair no longer sees the rail since the switch gates moved to 0.95 V (VCO core, "Bank switch gate").
 
 Unused rail port
    cml2cmos runs from vdd_dig alone, but the first cut gave it a vreg port that nothing inside used, and the top level tied the rail to it. The port is removed from the cell and from its instance in gaurix.
@@ -311,7 +317,7 @@ Edge filter overload
 Magic's n diffusion
    Magic writes ndiff as Activ without nSD, so N+ is taken as Activ without pSD rather than Activ under nSD.
 
-The cases in tests/cases/ were drawn by tests/layout_rules.test and run through the kit's deck (run_drc.py with the latchup, metal1, metaln and topmetal2 tables, one thread, density off). The VCO core is not drawn yet, so ``make rules`` has not been run on it.
+The cases in tests/cases/ were drawn by tests/layout_rules.test and run through the kit's deck (run_drc.py with the latchup, metal1, metaln and topmetal2 tables, one thread, density off). ``make layout`` runs the check on the drawn core, which gives no LU.b and no wide-spacing violation.
 
 .. list-table::
    :header-rows: 1
@@ -404,7 +410,7 @@ Before the corners count as closed, each block's shortest benches run once at fo
      - wcs
      - 1.32 V
 
-The bandgap and regulator benches were run with ``make crossings`` on the cascoded bandgap. Every row is met at every crossing. The oscillator blocks' benches are not run at the crossings yet, and regnoise is not in the list.
+The bandgap and regulator benches were run with ``make crossings`` on the cascoded bandgap, and the oscillator blocks' benches with ``make crossings BENCHES="alone core"`` on the drawn core with merged fingers (15.2 min of wall time). The core-alone bench stands for vco_core, and the whole-macro core bench for lo_buffer, div2 and cml2cmos, whose job is a divided clock at half the tank frequency. Every binding row is met at every crossing. The core bench also prints core_typical, a row that holds at typical alone. At cross_ff_wcs code 8 runs at 845.7 MHz, below that row's 850 MHz, which is no fault at a corner where calibration picks another code, so it was not mended. regnoise is not in the list.
 
 .. list-table::
    :header-rows: 1
@@ -514,6 +520,46 @@ The bandgap and regulator benches were run with ``make crossings`` on the cascod
      - regstab.pm_deg (regulator_stability)
      - 71.1 deg, met
      - ``signoff sim tb/crossings.toml regstab --corner cross_ff_wcs``
+   * - cross_slow_cold
+     - vco_core
+     - alone.vlv_max_v (core_swing), code 0 at 0.2 V and code 15 at 1.0 V, amplitude
+     - 1.248 V, met, 1010.9 and 806.7 MHz, 0.405 to 0.480 V
+     - ``signoff sim tb/crossings_core.toml alone --corner cross_slow_cold``
+   * - cross_slow_cold
+     - lo_buffer, div2, cml2cmos
+     - core.div_ratio_error_pct (divider), code 8 frequency, supply current
+     - 0.0012%, met (f 886.6 MHz, 5.85 mA)
+     - ``signoff sim tb/crossings.toml core --corner cross_slow_cold``
+   * - cross_fast_hot
+     - vco_core
+     - alone.vlv_max_v (core_swing), code 0 at 0.2 V and code 15 at 1.0 V, amplitude
+     - 1.248 V, met, 1039.7 and 834.4 MHz, 0.409 to 0.445 V
+     - ``signoff sim tb/crossings_core.toml alone --corner cross_fast_hot``
+   * - cross_fast_hot
+     - lo_buffer, div2, cml2cmos
+     - core.div_ratio_error_pct (divider), code 8 frequency, supply current
+     - 0.0001%, met (f 910.5 MHz, 6.87 mA)
+     - ``signoff sim tb/crossings.toml core --corner cross_fast_hot``
+   * - cross_ss_bcs
+     - vco_core
+     - alone.vlv_max_v (core_swing), code 0 at 0.2 V and code 15 at 1.0 V, amplitude
+     - 1.248 V, met, 1048.8 and 843.1 MHz, 0.444 to 0.517 V
+     - ``signoff sim tb/crossings_core.toml alone --corner cross_ss_bcs``
+   * - cross_ss_bcs
+     - lo_buffer, div2, cml2cmos
+     - core.div_ratio_error_pct (divider), code 8 frequency, supply current
+     - 0.0013%, met (f 922.3 MHz, 6.44 mA)
+     - ``signoff sim tb/crossings.toml core --corner cross_ss_bcs``
+   * - cross_ff_wcs
+     - vco_core
+     - alone.vlv_max_v (core_swing), code 0 at 0.2 V and code 15 at 1.0 V, amplitude
+     - 1.248 V, met, 968.6 and 768.4 MHz, 0.341 to 0.389 V
+     - ``signoff sim tb/crossings_core.toml alone --corner cross_ff_wcs``
+   * - cross_ff_wcs
+     - lo_buffer, div2, cml2cmos
+     - core.div_ratio_error_pct (divider), code 8 frequency, supply current
+     - 0.0005%, met (f 845.7 MHz, 5.82 mA)
+     - ``signoff sim tb/crossings.toml core --corner cross_ff_wcs``
 
 Each result is the worst value that signoff reports for the row at that crossing, over both ramps and both start-up loads, both bypass states, and 1 and 8 mA. The run took 1.2 min of wall time.
 

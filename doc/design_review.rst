@@ -126,7 +126,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - The edges bench finds every sg13_lv terminal pair from the schematic's node names. Once the core is drawn, the simulated netlist is the extracted one, flat and renumbered, so the scan can cover fewer devices than were simulated without saying so.
      - medium
      - The scan builds its pairs from the simulated netlist (run.sp and cells.spice of the run folder), prints lv_devices, and fails when a vco_core instance holds fewer sg13_lv devices than the schematic or a terminal has no saved vector.
-     - tests/measure.test cases stress_* (known worst pair in both orders and both signs, a short device count, an unsaved terminal). edges prints lv_devices = 93 (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold -j 2``). The core-alone bench (a later part).
+     - tests/measure.test cases stress_* (known worst pair in both orders and both signs, a short device count, an unsaved terminal). edges prints lv_devices = 63, 21 in each macro's extracted core, and the core-alone bench prints lv_devices = 21 (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold,fast_cold -j 3``, ``signoff sim signoff/vco_core.toml alone --corner typ``).
    * - R20
      - cml2cmos had a vreg port that nothing inside used, carried through the top level.
      - low

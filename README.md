@@ -52,12 +52,12 @@ Frequency by band code at typical, 0.6 V tuning, from `make core` (whole macro o
 
 | Block | File | Supply | Design |
 |---|---|---|---|
-| bandgap | ip/bandgap.spice | vdd | Brokaw cell on npn13G2, 4:1 collector current ratio and 1:8 emitter ratio, sg13_hv cascodes, own amplifier and start-up, bias currents from vbg over rppd |
+| bandgap | ip/bandgap.spice | vdd | Brokaw cell on npn13G2, 4:1 collector current ratio and 1:8 emitter ratio, sg13_hv collector cascodes, cascoded 1:4 mirror, own amplifier and start-up, bias currents from vbg over rppd through mirrors cascoded from vdd |
 | regulator | ip/regulator.spice | vdd | rhigh and cap_cmim filter with a start-up bypass, sg13_hv folded-cascode amplifier, sg13_hv_pmos pass device, rppd divider to 1.2 V |
-| vco_core | ip/vco_core.spice | rail | NMOS cross-coupled sg13_lv pair, code-scaled PMOS tail into the centre tap, AC-coupled MOS varactors with replica bias, 4-bit cap_cmim bank |
+| vco_core | ip/vco_core.spice, layout/vco_core.tcl | rail | NMOS cross-coupled sg13_lv pair, code-scaled PMOS tail into the centre tap, AC-coupled MOS varactors with replica bias, 4-bit cap_cmim bank with its switch gates at 0.95 V and its off-state plates at half the code level. Drawn in Magic (154 x 367 um) |
 | lo_buffer | ip/lo_buffer.spice | rail | AC-coupled NMOS differential pair with rppd loads |
-| div2 | ip/div2.spice | rail | two CML latches in a loop |
-| cml2cmos | ip/cml2cmos.spice | rail, vdd_dig | AC-coupled self-biased inverter and inverter chain |
+| div2 | ip/div2.spice | rail | two CML latches in a loop with equal loads |
+| cml2cmos | ip/cml2cmos.spice | vdd_dig | AC-coupled self-biased inverter and inverter chain |
 | gaurix_cal | rtl/gaurix_cal.sv | vdd_dig | window counter and successive-approximation band search |
 | coil | ip/coil.spice | | lumped 5 nH differential coil with centre tap, Q 25 at 915 MHz, bench part |
 | gaurix | ip/gaurix.spice | | top level of the analog blocks |
@@ -70,10 +70,13 @@ The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic,
 
 ```
 make core        # whole macro at typical: frequency for every band code, rail and supply current
-make test        # measurement tests, then signoff run on each configuration in signoff/
+make layout      # draw the core, DRC, LVS, extraction and the own rule check
+make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
 ```
 
-`make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone, at typical unless `CORNER` names another corner.
+`make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone, at typical unless `CORNER` names another corner. `make crossings` runs the blocks' shortest benches at the four crossings of tb/crossing_corners.toml, outside CI (`BENCHES="alone core"` narrows it). `make rules GDS=FILE` runs the own check of LU.b and the wide-line spacing rules on a layout. `JOBS` sets how many runs `make core` starts at once.
+
+The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction with the fingers of each multi-finger transistor merged into one device (scripts/merge_fingers.tcl). The kit's model gives a varactor simulated finger by finger about 8% more capacitance than the same device with its finger count, and the finger-by-finger netlist runs about four times slower.
 
 ## Layout of the project
 
@@ -81,8 +84,9 @@ make test        # measurement tests, then signoff run on each configuration in 
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| tb/ | ngspice benches |
-| scripts/ | Tcl measurement code, bench runners and the cosim build |
-| signoff/ | gaurix.toml, the locked limits, pending |
-| tests/ | tcltest files, cases/ |
-| doc/ | design review, design notes |
+| tb/ | ngspice benches, the crossing corners |
+| layout/ | Magic script of the core, GDS finishing, own rule check, layout picture |
+| scripts/ | Tcl measurement code, bench runners, the layout build and the cosim build |
+| signoff/ | gaurix.toml (whole macro), vco_core.toml (drawn core), the locked limits, pending |
+| tests/ | tcltest files, cases/, faults/ |
+| doc/ | design review, design notes, layout picture |
