@@ -120,10 +120,12 @@ xcvsd vsd vss cap_cmim w=44.7u l=44.7u
 * varactors
 * the 2.8 pF coupling caps keep the gate within 1.25 V of vss at
 * 1.0 V tuning and 0.5 V tank swing, and give 2.5 lsb of range
+* 5.4 kohm gate resistors settle the gate's mean within 100 ns of start-up,
+* for 1.6% of tank loss
 xccp p gp cap_cmim w=42.9u l=42.9u
 xccn n gn cap_cmim w=42.9u l=42.9u
-xrgp vtune gp vss rhigh w=1u l=29u
-xrgn vtune gn vss rhigh w=1u l=29u
+xrgp vtune gp vss rhigh w=1u l=4u
+xrgn vtune gn vss rhigh w=1u l=4u
 xvarp vsd gp vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
 xvarn vsd gn vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
 

@@ -288,9 +288,9 @@ foreach {sign name} {-1 p 1 n} {
     }
 
     # vtune resistor under the varactor, gate end toward the axis
-    place rg$name rhigh $x 134.5 [concat $resistor w 1 l 29] 90
-    set gate_end [expr {$x - $sign * 14.74}]
-    set tune_end [expr {$x + $sign * 14.74}]
+    place rg$name rhigh $x 134.5 [concat $resistor w 1 l 4] 90
+    set gate_end [expr {$x - $sign * 2.24}]
+    set tune_end [expr {$x + $sign * 2.24}]
     head $gate_end 134.5
     cut via2 $gate_end 134.5 0.6 0.4
     rect m3 [expr {$gate_end - 0.3}] 134.3 [expr {$gate_end + 0.3}] [expr {[lindex $var_rows end] - 2.6}]

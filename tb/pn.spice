@@ -15,7 +15,7 @@ set num_threads=1
 
 * large signal: amplitude, frequency and tail current
 save tank_p tank_n v.xbench.vtail#branch
-tran 9p 300n 0 9p
+tran 9p 240n 0 9p
 let tank = v(tank_p) - v(tank_n)
 let tail = i(v.xbench.vtail)
 write pn_tran.raw tank tail
