@@ -124,6 +124,9 @@ Tail after the plate bias
 Amplitude window (open)
    Over the corners the single-ended tank amplitude spans 0.32 V (slow_hot, code 15, 1.0 V tuning) to 0.51 V (fast_cold, code 0, 0.2 V tuning) in the core-alone bench from 1.25 V, against the plan's 0.35 to 0.45 V. The tail follows the rppd corner and Rp follows the cap corner and the switch resistance. An amplitude loop is not built, because the device stress keeps 72 mV of margin at the top of the window and the amplitude's share of pushing is small (see the pushing budget). The edges bench prints the amplitude at every corner.
 
+Varactor gate settling
+   In the sign-off run with the drawn core, the frequency at code 8 was still falling at the end of the 300 ns core run, by 0.2 MHz every 25 ns at typical, and the measured 881.7 MHz lay about 2 MHz above the settled value. When the oscillation starts, the tank's common mode drops, and the step reaches the varactor gates through the coupling caps. The gates' mean fell 66 mV below vtune and came back through the 39 kohm gate resistors with a time constant of about 230 ns (scratch copy of the core bench's run folder at typical, saving the inner nodes for 600 ns). The gate resistors are now 5.4 kohm (rhigh 1u/4u), which settles the gates within 100 ns and costs about 1.6% of tank loss. Their noise at 1 MHz is lower as well, because 4kTR falls faster with R than the RC corner rises. The same scratch run with the short resistors read 880.5 MHz over 100 to 150 ns and 879.9 MHz after 250 ns. The oscillator benches now run 240 ns and measure from 120 ns (the core-alone bench 200 ns, from 100 ns). The centring node vsd (about 60 ns) and the on bits' bottom plates (about 350 ns, through the 40 kohm plate resistors and the 50 kohm plate divider) still settle, but they move the frequency by less than 0.1 MHz after 120 ns.
+
 Drawn core
 ----------
 
@@ -245,7 +248,7 @@ Divider and converter
 Metastable start
    The divider's latches are symmetric, so at the operating point both master nodes sit at the same voltage. The first cut made one master load 1% longer so that a run would leave this state, which put a bench aid into the product. With equal loads and nothing else changed, the typical core run still divided, but only because the operating point left 1.9e-13 V of solver residue across the master latch, which grew to 12 mV within 1 ns. A start that rests on residue can change with the order of the nodes, for example once the extracted core is simulated. The loads are now equal. Every whole-macro bench holds the master latch 50 mV apart during the operating point (an .ic on nodes of div2, which stays a schematic) and releases it at time zero, as the tank kick starts the tank. The divider then runs free near 1.25 GHz until the clock from the growing tank takes it over.
 
-   The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
+   The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns in the runs below, 120 to 240 ns since the varactor gate change) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
 
    On the first cut's core, lv_swing at slow_cold read 1.3172 V with the new start against 1.3138 V before, on the same pair (gate to drain of the bit-2 switch at code 15), with the peak at 27.9 ns during start-up. The opposite start polarity gave the same 1.3172 V (``signoff sim signoff/gaurix.toml edges --corner slow_cold``). That pair no longer sees the rail since the switch gates moved to 0.95 V (VCO core, "Bank switch gate").
 

@@ -15,7 +15,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
    * - R1
      - A count bench started from the symmetric 3.0 V operating point oscillates only from solver residue, and with a short settle the window opens on a divider that is still free-running.
      - high
-     - A differential kick of about 50 mV on the tank (a 0.3 pC bench current pulse, because an .ic across the coil forces a large DC current through it), settle 12 in the count bench, loop gain gm·Rp/2 of at least 3 at slow_hot and code 15.
+     - A differential kick of about 50 mV on the tank (a 0.3 pC bench current pulse, because an .ic across the coil forces a large DC current through it), a 50 mV .ic across the divider's master latch, settle 12 in the count bench of the first cut and settle 4 since the varactor gates settle within 100 ns, loop gain gm·Rp/2 of at least 3 at slow_hot and code 15.
      - count row at every corner. The count bench prints the tank amplitude when the gate opens (count.amp_gate_v).
    * - R2
      - A model whose fixed capacitance leaves out the pair, buffer input and wiring reads 0.4 to 0.8% high, and filling the gap from the compared run makes the comparison circular.
@@ -91,7 +91,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - With settle below 32 the fall of fast_start wraps in 8 bits, so the filter can stay bypassed after done.
      - medium
      - fast_start falls at cycle 0 when settle is 32 or less, and is always low after done.
-     - Logic bench cases for settle 0, 12, 32 and 96 (a later part). The count bench runs settle 12.
+     - Logic bench cases for settle 0, 12, 32 and 96 (a later part). The count bench runs settle 4.
    * - R13
      - Device stress margin. The largest sg13_lv terminal-pair voltage was 1.314 V at slow_cold, from gate to drain of the bit-2 switch at code 15, whose on-state gate rode 1.16 to 1.27 V on the second-harmonic ripple with the rail at 1.197 V. A rail at the top of its window (1.25 V) puts the same device over 1.32 V.
      - high
