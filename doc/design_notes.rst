@@ -18,7 +18,7 @@ Two runs in one deck
    The drift bench runs -40 and 125 C one after the other in one ngspice session. Without a reset between them, the second run at fast_cold read 1560 MHz, while a fresh run at the same temperature reads 909 MHz. The deck now resets the circuit before the second run.
 
 Device stress after extraction
-   The edges bench found every sg13_lv terminal pair from the node names of the schematic. Once the core is drawn, the simulated vco_core is the extracted netlist, flat and with its devices renumbered, so a scan built from the schematic could cover fewer devices than were simulated and still print a figure. The scan (measure::terminal_stress) now reads the netlist that was simulated, which is run.sp in the run folder and the cells.spice that it includes. It finds every vco_core instance, resolves the terminals of each sg13_lv device to the simulator's node names, and prints lv_devices with a note giving the count in each instance. It fails when an instance holds fewer sg13_lv devices than the schematic (20 since the bank change) or when a terminal has no saved vector. The save list is still generated from the schematic by scripts/probes.tcl (tb/edges_probes.spice and tb/alone_probes.spice), so an extracted net that signoff cannot map to a schematic name stops the run instead of dropping out of the scan. The core-alone bench calls the same procedure. On the extracted core with merged fingers, the edges runs at slow_hot, slow_cold and fast_cold scanned 63 devices, 21 in each macro (the merged netlist keeps the pair's two shorted dummies as one device), and every terminal had its saved vector (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold,fast_cold -j 3``).
+   The edges bench found every sg13_lv terminal pair from the node names of the schematic. Once the core is drawn, the simulated vco_core is the extracted netlist, flat and with its devices renumbered, so a scan built from the schematic could cover fewer devices than were simulated and still print a figure. The scan (measure::terminal_stress) now reads the netlist that was simulated, which is run.sp in the run folder and the cells.spice that it includes. It finds every vco_core instance, resolves the terminals of each sg13_lv device to the simulator's node names, and prints lv_devices with a note giving the count in each instance. It fails when an instance holds fewer sg13_lv devices than the schematic (32 since the plate pull-downs and the lv sel buffers) or when a terminal has no saved vector. The save list is still generated from the schematic by scripts/probes.tcl (tb/edges_probes.spice and tb/alone_probes.spice), so an extracted net that signoff cannot map to a schematic name stops the run instead of dropping out of the scan. The core-alone bench calls the same procedure. On the extracted core with merged fingers, the edges runs at slow_hot, slow_cold and fast_cold scanned 63 devices, 21 in each macro (the merged netlist keeps the pair's two shorted dummies as one device), and every terminal had its saved vector (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold,fast_cold -j 3``).
 
 Code sweep
    ``make core`` ran its 16 codes as one ``signoff sim``, which judged core_typical at every code and reported it missed with 7 values outside, although the row holds at code 8 only. scripts/bench.tcl now runs the deck's own value of the swept parameter (code 8) on its own, prints signoff's verdict there, and runs the other codes for figures only. It exits non-zero when a row at code 8 is missed or a code gives no figures. Note that ``signoff sim`` exits with 0 when a row is missed, so the verdict is read from its output. Sweep runs leave out mismatch samples, and JOBS sets the number of parallel runs (``nproc`` by default). ``JOBS=2 make core`` printed the band table with 875.8 MHz at code 8, met core_typical, supply_current and divider there, and exited with 0 after 11.6 min.
@@ -113,7 +113,7 @@ Bank switch gate
    An on switch's gate rode on the tank's second-harmonic ripple above its 1.2 V level. In the first cut's sign-off run the largest sg13_lv terminal-pair voltage was 1.314 V (gate to drain of the bit-2 switch at code 15, slow_cold), and a 1.25 V rail would have put the same device over 1.32 V. The on-state gates now come from vsw, 25 uA into 38 kohm of rppd (0.95 V, a ratio of vbg over rppd that no rail setting moves), so the on-state gate stays about 0.3 V below the rail.
 
 Code lines above the rail
-   With vsw in place, the core alone from a 1.25 V rail still read 1.281 V at typical (``signoff sim signoff/vco_core.toml alone --corner typ``), from the inverted code line codeb3 to ground. codeb sits at the rail through a 2 um hv PMOS, and ct's second-harmonic swing lifts it by about 30 mV through the gate-drain capacitance of the 48 um leg switch. Every device whose gate sits on codeb is now an sg13_hv device (the leg switches and the inverters that drive sel), and the plate bias is made by resistors, so no sg13_lv terminal sees codeb. The worst pair is then the centring follower's drain at the rail against ground, 1.248 V from a 1.25 V rail at every corner (same bench, schematic core).
+   With vsw in place, the core alone from a 1.25 V rail still read 1.281 V at typical (``signoff sim signoff/vco_core.toml alone --corner typ``), from the inverted code line codeb3 to ground. codeb sits at the rail through a 2 um hv PMOS, and ct's second-harmonic swing lifts it by about 30 mV through the gate-drain capacitance of the 48 um leg switch. Every device whose gate sat on codeb was made an sg13_hv device (the leg switches and the inverters that drive sel), and the plate bias is made by resistors. The worst pair was then the centring follower's drain at the rail against ground, 1.248 V from a 1.25 V rail at every corner (same bench, schematic core). The sel buffer's PMOS later went back to sg13_lv for speed (see bank switching below).
 
 Off-state bank bias
    With the switch gates at 0 V, an off bit's bottom plates swung around 0 V, so the off switch saw a positive gate-source voltage and forward junctions at every negative peak. The plate resistors of each bit now end on half of codeb (two 100 kohm rhigh resistors), about 0.6 V with the bit off and 0 V with it on. In a scratch deck holding the first cut's core and the new core side by side at code 0 and 0.2 V tuning, each from a 1.2 V rail with its own bandgap, the bit-3 plate's lowest point moved from -0.385 to +0.142 V at fast_cold and from -0.365 to +0.156 V at slow_hot. The rectified mean current through the off bit-3 switch fell from 1.56 to 0.42 uA at fast_cold and from 1.55 to -0.16 uA at slow_hot. The large-signal tank resistance (pi times the differential amplitude over twice the tail current) rose from 539 to 844 ohm at fast_cold and from 587 to 810 ohm at slow_hot, which is a loaded Q of 16.3 to 25.8 and 19.2 to 26.6 with the 5 nH coil. That formula assumes a fully switched pair, so it reads high, and only the change is meaningful.
@@ -126,6 +126,9 @@ Amplitude window (open)
 
 Varactor gate settling
    In the sign-off run with the drawn core, the frequency at code 8 was still falling at the end of the 300 ns core run, by 0.2 MHz every 25 ns at typical, and the measured 881.7 MHz lay about 2 MHz above the settled value. When the oscillation starts, the tank's common mode drops, and the step reaches the varactor gates through the coupling caps. The gates' mean fell 66 mV below vtune and came back through the 39 kohm gate resistors with a time constant of about 230 ns (scratch copy of the core bench's run folder at typical, saving the inner nodes for 600 ns). The gate resistors are now 5.4 kohm (rhigh 1u/4u), which settles the gates within 100 ns and costs about 1.6% of tank loss. Their noise at 1 MHz is lower as well, because 4kTR falls faster with R than the RC corner rises. The same scratch run with the short resistors read 880.5 MHz over 100 to 150 ns and 879.9 MHz after 250 ns. The oscillator benches now run 240 ns and measure from 120 ns (the core-alone bench 200 ns, from 100 ns). The centring node vsd (about 60 ns) and the on bits' bottom plates (about 350 ns, through the 40 kohm plate resistors and the 50 kohm plate divider) still settle, but they move the frequency by less than 0.1 MHz after 120 ns.
+
+Bank switching during calibration
+   With the off-state plate bias, a bit switched on had to pull its bottom plates from about 0.5 V to 0 V through the 40 kohm plate resistors and the 50 kohm plate divider, and its switch stayed nearly off until they fell below its threshold. The sign-off run after the gate resistor change failed the count row at slow_hot (3.65 counts), where the count bench's bit 3 came on at time zero and the tank amplitude fell to 0.08 V at the window. A scratch copy of the core bench's run folder at typical, stepping code 8 to 12 at 100 ns with the bit-2 plate saved, read 846.9 MHz 145 ns after the step against 839.8 MHz settled, and the plate was still at 0.2 V after 250 ns. Every window after a code change would have counted a band still on its way. Each bottom plate now has a 1u/0.13u sg13_lv_nmos to ground with its gate on the switch gate, drawn beside the switch. The same step then read 840.98 MHz 70 ns after the step and 839.33 MHz settled, with the plate at 0 V within 70 ns. The core-alone step bench (code 7 to 8) still read 1.58 counts at typical, because the 4u hv PMOS that pulls sel up from vsw had under 0.9 V of gate drive and its bulk on the rail, so it charged the bit-3 switch gate with about 5 uA and took over 100 ns. A 10u hv PMOS with vsw raised from 0.89 to 0.95 V (rppd 156u) read 0.06 counts at typical and 3.08 counts at slow_cold, where sel3 still needed 50 ns to reach 0.45 V (scratch copy of the step run saving sel3, gate3 and vsw). The buffer PMOS is now a 10u/0.45u sg13_lv_pmos, which read 0.14 counts at slow_cold and 0.005 counts at fast_cold (``signoff sim signoff/vco_core.toml step --corner slow_cold,fast_cold -j 2``). Its gate sits on codeb, and its worst pair is drain to bulk, 1.265 V from a 1.25 V rail at slow_hot, code 0 and 0.2 V tuning (``signoff sim signoff/vco_core.toml alone -j 8``, every corner, code and tuning). A bit switched off leaves its plates near 0 V, and they rise toward 0.6 V over several hundred ns, but its off switch is open and the frequency moved by only 0.4 MHz over that time (code 8 to 0). The own row code_step (core-alone bench step, code 7 to 8, which switches bit 3 on and the three lower bits off) holds the count error over the first window after the step to 0.25 counts at every corner. The count bench now also sets the bridges' undefined level to the reset state (fast_start high, code 8), so its operating point has no code step at time zero.
 
 Drawn core
 ----------

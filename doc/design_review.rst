@@ -95,7 +95,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
    * - R13
      - Device stress margin. The largest sg13_lv terminal-pair voltage was 1.314 V at slow_cold, from gate to drain of the bit-2 switch at code 15, whose on-state gate rode 1.16 to 1.27 V on the second-harmonic ripple with the rail at 1.197 V. A rail at the top of its window (1.25 V) puts the same device over 1.32 V.
      - high
-     - The on-state switch gates come from a 0.95 V level (vsw) made from the bias current in rppd. Every device whose gate sits on the rail-level code lines is an sg13_hv device, because ct's ripple lifts those lines about 30 mV above the rail. The worst pair is now the rail itself (the centring follower's drain against ground).
+     - The on-state switch gates come from a 0.95 V level (vsw) made from the bias current in rppd. The inverters and leg switches on the rail-level code lines are sg13_hv devices, because ct's ripple lifts those lines about 30 mV above the rail. The sel buffer's PMOS went back to sg13_lv for switching speed (design notes, bank switching), and its drain-to-bulk pair is now the worst, 1.265 V from a 1.25 V rail at slow_hot.
      - Locked row core_swing (core alone from 1.25 V, codes 0 and 15, tuning 0.2 and 1.0 V, every corner, extracted core). lv_swing in the edges bench on the whole macro with the extracted core. The crossings run.
    * - R14
      - Off-state bank bias. At code 0 the off bits' bottom plates swung from -0.47 to +0.41 V around 0 V with their gates at 0 V, so the off switches conducted at each negative peak and lowered the tank Q at the top of the band.
@@ -126,7 +126,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - The edges bench finds every sg13_lv terminal pair from the schematic's node names. Once the core is drawn, the simulated netlist is the extracted one, flat and renumbered, so the scan can cover fewer devices than were simulated without saying so.
      - medium
      - The scan builds its pairs from the simulated netlist (run.sp and cells.spice of the run folder), prints lv_devices, and fails when a vco_core instance holds fewer sg13_lv devices than the schematic or a terminal has no saved vector.
-     - tests/measure.test cases stress_* (known worst pair in both orders and both signs, a short device count, an unsaved terminal). edges prints lv_devices = 63, 21 in each macro's extracted core, and the core-alone bench prints lv_devices = 21 (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold,fast_cold -j 3``, ``signoff sim signoff/vco_core.toml alone --corner typ``).
+     - tests/measure.test cases stress_* (known worst pair in both orders and both signs, a short device count, an unsaved terminal). edges printed lv_devices = 63, 21 in each macro's extracted core, and the core-alone bench printed lv_devices = 21 (``signoff sim signoff/gaurix.toml edges --corner slow_hot,slow_cold,fast_cold -j 3``, ``signoff sim signoff/vco_core.toml alone --corner typ``). Since the plate pull-downs and the lv sel buffers the core-alone bench prints lv_devices = 33 (``signoff sim signoff/vco_core.toml alone -j 8``).
    * - R20
      - cml2cmos had a vreg port that nothing inside used, carried through the top level.
      - low

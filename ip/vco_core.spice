@@ -27,31 +27,34 @@ xtail4 leg3 pb vreg vreg sg13_lv_pmos w=80u l=0.5u ng=10 ad=15.2p as=17.6p pd=83
 xlegsw3 ct codeb3 leg3 vreg sg13_hv_pmos w=80u l=0.45u ng=10 ad=15.2p as=17.6p pd=83.04u ps=99.64u
 
 * switch gate level
-* 25 uA into 38 kohm of rppd puts the on-state gates at 0.95 V, a ratio of vbg
+* 25 uA into 41 kohm of rppd puts the on-state gates at 0.95 V, a ratio of vbg
 * over rppd, so they stay well below the rail's 1.25 V top plus its ripple
 xlevel vsw pb vreg vreg sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrsw vsw vss vss rppd w=1u l=146u
+xrsw vsw vss vss rppd w=1u l=156u
 xcsw vsw vss cap_cmim w=20u l=20u
 
 * code level shift
-* hv devices wherever a gate sees codeb, because ct's ripple lifts codeb
-* above the rail through the leg switches
+* hv inverters and leg switches, because ct's ripple lifts codeb above the rail
+* through the leg switches
+* the buffer pmos is lv: an hv one with under 1 V of gate drive from vsw and
+* its bulk on the rail took over 100 ns to turn the bit-3 switch on at slow_cold,
+* and the lv one keeps its worst pair (drain to bulk) at 1.27 V from a 1.25 V rail
 xinvn0 codeb0 code0 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp0 codeb0 code0 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbufn0 sel0 codeb0 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp0 sel0 codeb0 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbufp0 sel0 codeb0 vsw vreg sg13_lv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xinvn1 codeb1 code1 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp1 codeb1 code1 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbufn1 sel1 codeb1 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp1 sel1 codeb1 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbufp1 sel1 codeb1 vsw vreg sg13_lv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xinvn2 codeb2 code2 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp2 codeb2 code2 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbufn2 sel2 codeb2 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp2 sel2 codeb2 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbufp2 sel2 codeb2 vsw vreg sg13_lv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xinvn3 codeb3 code3 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvp3 codeb3 code3 vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbufn3 sel3 codeb3 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbufp3 sel3 codeb3 vsw vreg sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbufp3 sel3 codeb3 vsw vreg sg13_lv_pmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * off-state plate bias
 * half of codeb, so an off bit's plates sit near 0.6 V and an on bit's at 0 V
@@ -71,30 +74,41 @@ xrbot3 plate3 vss vss rhigh w=0.5u l=37u
 * 40 kohm plate resistors settle the bottom plates within 120 ns
 * an off bit's plates ride on 0.6 V, so its switch never sees a positive vgs
 * or a forward junction at the negative peak
+* 1u pull-downs on the switch gate take an on bit's plates from 0.6 V to 0 V
+* within 10 ns, because through the plate resistors a bit switched on during
+* calibration took about 300 ns to reach its capacitance
 xcbp0 p bp0 cap_cmim w=15.66u l=15.66u
 xcbn0 n bn0 cap_cmim w=15.66u l=15.66u
 xrsel0 sel0 gate0 vss rhigh w=0.5u l=7u
 xsw0 bp0 gate0 bn0 vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 xrbp0 bp0 plate0 vss rhigh w=0.5u l=14u
 xrbn0 bn0 plate0 vss rhigh w=0.5u l=14u
+xpdp0 bp0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpdn0 bn0 gate0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcbp1 p bp1 cap_cmim w=22.15u l=22.15u
 xcbn1 n bn1 cap_cmim w=22.15u l=22.15u
 xrsel1 sel1 gate1 vss rhigh w=0.5u l=7u
 xsw1 bp1 gate1 bn1 vss sg13_lv_nmos w=64u l=0.13u ng=8 ad=12.2p as=14.6p pd=67.04u ps=83.64u
 xrbp1 bp1 plate1 vss rhigh w=0.5u l=14u
 xrbn1 bn1 plate1 vss rhigh w=0.5u l=14u
+xpdp1 bp1 gate1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpdn1 bn1 gate1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcbp2 p bp2 cap_cmim w=31.32u l=31.32u
 xcbn2 n bn2 cap_cmim w=31.32u l=31.32u
 xrsel2 sel2 gate2 vss rhigh w=0.5u l=7u
 xsw2 bp2 gate2 bn2 vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=24.3p as=26.7p pd=134.1u ps=150.7u
 xrbp2 bp2 plate2 vss rhigh w=0.5u l=14u
 xrbn2 bn2 plate2 vss rhigh w=0.5u l=14u
+xpdp2 bp2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpdn2 bn2 gate2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcbp3 p bp3 cap_cmim w=44.29u l=44.29u
 xcbn3 n bn3 cap_cmim w=44.29u l=44.29u
 xrsel3 sel3 gate3 vss rhigh w=0.5u l=7u
 xsw3 bp3 gate3 bn3 vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=48.6p as=51p pd=268.2u ps=284.8u
 xrbp3 bp3 plate3 vss rhigh w=0.5u l=14u
 xrbn3 bn3 plate3 vss rhigh w=0.5u l=14u
+xpdp3 bp3 gate3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpdn3 bn3 gate3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * fixed tank capacitance
 * two plates in opposite directions keep the tank symmetric

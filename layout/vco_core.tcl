@@ -199,6 +199,32 @@ foreach {bit side count yc} $bits {
     # substrate tie above the switch, out to the ring
     tie [expr {-$count * 0.255 - 0.5}] [expr {$count * 0.255 + 0.5}] [expr {$yc + 5.4}]
     rect m1 $west [expr {$yc + 5.15}] $east [expr {$yc + 5.65}]
+
+    # plate pull-downs beside the switch, plate on the inner contact
+    set yg [expr {$yc - 3.2}]
+    foreach sign {-1 1} name {pdp pdn} {
+        set xc [expr {$sign * 9.6}]
+        place $name$bit sg13_lv_nmos $xc $yg [concat $nmos w 1 l 0.13 nf 1]
+        set inner [expr {$xc - $sign * 0.255}]
+        set outer [expr {$xc + $sign * 0.255}]
+        # plate: metal3 up or down to the switch strap
+        cut via2 $inner $yg 0.2 0.4
+        set strap_y [expr {$yc - $sign * 1.1}]
+        rect m3 [expr {$inner - 0.1}] [expr {min($yg, $strap_y) - 0.2}] [expr {$inner + 0.1}] [expr {max($yg, $strap_y) + 0.4}]
+        # gate: bottom pad down to the gate bar, bar widened to the device
+        rect m2 [expr {$xc - 0.255}] [expr {$yc - 4.365}] [expr {$xc + 0.255}] [expr {$yg - 0.62}]
+        if {$sign < 0} {
+            rect m2 [expr {$xc - 0.255}] [expr {$yc - 4.365}] [expr {-$count * 0.255}] [expr {$yc - 4.075}]
+        } else {
+            rect m2 3.89 [expr {$yc - 4.365}] [expr {$xc + 0.255}] [expr {$yc - 4.075}]
+        }
+        # the unused top gate pad alone is below the metal2 area rule
+        rect m2 [expr {$xc - 0.255}] [expr {$yg + 0.62}] [expr {$xc + 0.255}] [expr {$yg + 0.92}]
+        # source: metal1 out past the device, up to the tie line
+        set rail_x [expr {$sign * 10.35}]
+        rect m1 [expr {min($outer, $rail_x) - 0.13}] [expr {$yg - 0.13}] [expr {max($outer, $rail_x) + 0.13}] [expr {$yg + 0.13}]
+        rect m1 [expr {$rail_x - 0.13}] [expr {$yg - 0.13}] [expr {$rail_x + 0.13}] [expr {$yc + 5.4}]
+    }
 }
 
 # control lines from the logic up to each bit
@@ -477,7 +503,7 @@ foreach bit {0 1 2 3} {
     set xb [expr {$xi + 2.5}]
     place invp$bit sg13_hv_pmos $xi $yh [concat $long w 2 l 0.45 topc 0]
     place invn$bit sg13_hv_nmos $xi $yn [concat $long w 1 l 0.45 botc 0]
-    place bufp$bit sg13_hv_pmos $xb $yh [concat $long w 4 l 0.45 topc 0]
+    place bufp$bit sg13_lv_pmos $xb $yh [concat $long w 10 l 0.45 topc 0]
     place bufn$bit sg13_hv_nmos $xb $yn [concat $long w 1 l 0.45 botc 0]
     foreach name [list bufp$bit bufn$bit] {
         # drain on the east side, next to the sel line
@@ -505,9 +531,9 @@ foreach bit {0 1 2 3} {
     # buffer: codeb in, sel out on the east strips, vsw on the west
     set gb [expr {$xb - 0.2}]
     rect m3 [expr {$d - 0.15}] -50.15 [expr {$gb + 0.15}] -49.85
-    rect m4 [expr {$gb - 0.15}] [expr {$yn + 0.72}] [expr {$gb + 0.15}] [expr {$yh - 2.22}]
+    rect m4 [expr {$gb - 0.15}] [expr {$yn + 0.72}] [expr {$gb + 0.15}] [expr {$yh - 5.22}]
     stack 3 4 $gb -50.0
-    stack 2 4 $gb [expr {$yh - 2.22}]
+    stack 2 4 $gb [expr {$yh - 5.22}]
     stack 2 4 $gb [expr {$yn + 0.72}]
     set sel [expr {$xb + 0.415}]
     cut via2 $sel $yh 0.19 1.6
@@ -579,10 +605,10 @@ foreach y [list [expr {$yb + 4.5}] [expr {$yb - 4.5}]] {
 
 # long resistors in the side channels
 set channel 73.5
-place rsw rppd -$channel 8.43 [concat $resistor w 1 l 146]
+place rsw rppd -$channel 13.43 [concat $resistor w 1 l 156]
 place rvref rppd $channel 6.0 [concat $resistor w 1 l 92]
 place rbias rppd $channel -81.5 [concat $resistor w 1 l 76]
-rect m1 $west 81.52 -$channel 81.82
+rect m1 $west 91.52 -$channel 91.82
 rect m1 $channel 52.09 $east 52.39
 # vsw from rsw down to the switch cap and up to the buffers
 stack 2 4 -$channel -64.81 0.6 0.4

@@ -41,8 +41,12 @@ abridge [ref_pin div_clk reset_pin low low low low low high low low
 acal [s7 s6 s5 s4 s3 s2 s1 s0 t8 t7 t6 t5 t4 t3 t2 t1 t0 rst_n div ref]
 + [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 gate fast range_error done c3 c2 c1 c0] null calibration
 .model calibration d_cosim(simulation="$ROOT/build/cosim/gaurix_cal_cosim.so" delay=10p)
-adrive [fast c3 c2 c1 c0] [fast_drive code3_drive code2_drive code1_drive code0_drive] to_pins
-.model to_pins dac_bridge(out_low=0 out_high={vdig} t_rise=50p t_fall=50p)
+* the operating point sees the bridges' undefined level, so it is set to the
+* reset state (fast_start high, code 8) to avoid a code step at time zero
+adrive_high [fast c3] [fast_drive code3_drive] to_pins_high
+adrive_low [c2 c1 c0] [code2_drive code1_drive code0_drive] to_pins_low
+.model to_pins_high dac_bridge(out_low=0 out_high={vdig} out_undef={vdig} t_rise=50p t_fall=50p)
+.model to_pins_low dac_bridge(out_low=0 out_high={vdig} out_undef=0 t_rise=50p t_fall=50p)
 rfast fast_drive fast_start 200
 rcode3 code3_drive code3 200
 rcode2 code2_drive code2 200

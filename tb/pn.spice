@@ -19,9 +19,9 @@ tran 9p 240n 0 9p
 let tank = v(tank_p) - v(tank_n)
 let tail = i(v.xbench.vtail)
 write pn_tran.raw tank tail
-meas tran first_edge when tank=0 rise=130
-meas tran last_edge when tank=0 rise=230
-let offset = 100 / (last_edge - first_edge) + 1e6
+meas tran first_edge when tank=0 rise=110
+meas tran last_edge when tank=0 rise=195
+let offset = 85 / (last_edge - first_edge) + 1e6
 set offset_hz = $&offset
 
 * small signal at the operating point, 1 MHz from the carrier

@@ -54,7 +54,7 @@ Frequency by band code at typical, 0.6 V tuning, from `make core` (whole macro o
 |---|---|---|---|
 | bandgap | ip/bandgap.spice | vdd | Brokaw cell on npn13G2, 4:1 collector current ratio and 1:8 emitter ratio, sg13_hv collector cascodes, cascoded 1:4 mirror, own amplifier and start-up, bias currents from vbg over rppd through mirrors cascoded from vdd |
 | regulator | ip/regulator.spice | vdd | rhigh and cap_cmim filter with a start-up bypass, sg13_hv folded-cascode amplifier, sg13_hv_pmos pass device, rppd divider to 1.2 V |
-| vco_core | ip/vco_core.spice, layout/vco_core.tcl | rail | NMOS cross-coupled sg13_lv pair, code-scaled PMOS tail into the centre tap, AC-coupled MOS varactors with replica bias, 4-bit cap_cmim bank with its switch gates at 0.95 V and its off-state plates at half the code level. Drawn in Magic (154 x 367 um) |
+| vco_core | ip/vco_core.spice, layout/vco_core.tcl | rail | NMOS cross-coupled sg13_lv pair, code-scaled PMOS tail into the centre tap, AC-coupled MOS varactors with replica bias, 4-bit cap_cmim bank with its switch gates at 0.95 V, its off-state plates at half the code level and pull-downs on the on-state plates. Drawn in Magic (154 x 367 um) |
 | lo_buffer | ip/lo_buffer.spice | rail | AC-coupled NMOS differential pair with rppd loads |
 | div2 | ip/div2.spice | rail | two CML latches in a loop with equal loads |
 | cml2cmos | ip/cml2cmos.spice | vdd_dig | AC-coupled self-biased inverter and inverter chain |
