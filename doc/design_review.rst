@@ -65,7 +65,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
    * - R11
      - Separate push and drift runs at the step R3 needs push CI past its time limit on two cores.
      - high
-     - Two macros in one deck, 300 ns runs after the kick, the CPU time of one core run recorded first.
+     - Two macros in one deck, 300 ns runs after the kick (240 ns since the varactor gate resistors settle within 100 ns), the CPU time of one core run recorded first.
      - CI prints each bench's run time and the total wall time. doc/design_notes.rst records the core run.
    * - R12
      - A replica follower at 100 mV overdrive moves the C-V centre by 67 mV over temperature, 2 MHz of drift.

@@ -16,37 +16,37 @@ Gaurix is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the 8
 
 ## Results
 
-Figures from the sign-off run of .ci/run (`signoff run signoff/gaurix.toml`, 2026-12-24), on the schematics of every block with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and, for the rail, over 30 mismatch samples at each.
+Figures from the sign-off run of .ci/run at commit 4bef0b2 (`signoff run signoff/gaurix.toml` and `signoff run signoff/vco_core.toml`, 2026-12-25). The VCO core is simulated from its extracted layout in every whole-macro bench, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and, for the rail, over 30 mismatch samples at each. The Verilog-A model and the logic's own benches are not built yet.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at code 8, 0.6 V tuning | 850 to 960 MHz | 875.8 MHz | typ | schematic, whole macro | met |
-| Supply current, oscillating | at most 10 mA | 6.40 mA | typ | schematic, whole macro | met |
-| Lowest frequency, code 15 | at most 850 MHz | 825.7 MHz | fast_cold | schematic, whole macro | met |
-| Highest frequency, code 0 | at least 960 MHz | 971.7 MHz | slow_cold | schematic, whole macro | met |
-| sg13_lv terminal-pair voltage in the core | at most 1.32 V | 1.314 V | slow_cold | schematic, whole macro | met |
-| Calibration window count error | at most 2 counts | 0.75 | typ | schematic, whole macro with the logic | met |
-| Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 249 kHz/V | slow_hot | schematic, whole macro | met |
+| Frequency at code 8, 0.6 V tuning | 850 to 960 MHz | 880.2 MHz | typ | whole macro, extracted core | met |
+| Supply current, oscillating | at most 10 mA | 6.11 mA | typ | whole macro, extracted core | met |
+| Lowest frequency, code 15 | at most 850 MHz | 836.4 MHz | fast_cold | whole macro, extracted core | met |
+| Highest frequency, code 0 | at least 960 MHz | 971.9 MHz | slow_hot | whole macro, extracted core | met |
+| sg13_lv terminal-pair voltage in the core | at most 1.32 V | 1.239 V | fast_cold | whole macro, extracted core | met |
+| The same, core alone from a 1.25 V rail (core_swing) | at most 1.32 V | 1.265 V | slow_hot, code 0, 0.2 V | extracted core alone | met |
+| Calibration window count error | at most 2 counts | 0.68 | typ | whole macro, extracted core, with the logic | met |
+| Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 3.46 kHz/V | slow_hot | whole macro, extracted core | met |
 | Rail, untrimmed, full load | 1.15 to 1.25 V | 1.192 V | fast_cold | schematic | met |
-| Rail under mismatch | 1.15 to 1.25 V | 1.181 to 1.223 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
+| Rail under mismatch | 1.15 to 1.25 V | 1.175 to 1.225 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
 | Rail noise at 1 MHz | at most 50 nV/rtHz | 42.0 nV/rtHz | slow_hot | schematic, .noise | met |
-| Bandgap loop phase margin | at least 45 deg | 77.6 deg | slow_hot | schematic | met |
+| Bandgap loop phase margin | at least 45 deg | 78.4 deg | slow_hot | schematic | met |
 | Regulator loop phase margin, 1 and 8 mA | at least 45 deg | 69.6 deg | fast_cold, 1 mA | schematic | met |
-| Rail after a 1 us or 1 ms ramp | 1.15 to 1.25 V | 1.191 V | fast_cold, 1 ms | schematic | met |
-| Rail peak during the ramp (own row) | at most 1.32 V | 1.204 V | slow_hot, 1 ms | schematic | met |
-| Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0.00004 kHz/V | typ | schematic, whole macro | met |
-| Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -133.4 dBc/Hz | slow_hot | Leeson estimate from .noise | met |
-| Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.28 MHz | slow_hot | schematic, whole macro | met |
+| Rail after a 1 us or 1 ms ramp | 1.15 to 1.25 V | 1.192 V | fast_cold, 1 us | schematic | met |
+| Rail peak during the ramp (own row) | at most 1.32 V | 1.207 V | slow_hot, 1 ms | schematic | met |
+| Rail line rejection (own row) | at most 1 mV/V | 0.092 mV/V | slow_hot | schematic | met |
+| Bias current line sensitivity (own row) | at most 0.1 %/V | 0.020 %/V | slow_hot | schematic | met |
+| Divider ratio (own row) | at most 0.1% | 0.0024% | slow_cold | whole macro, extracted core | met |
+| Divider ratio, 10 mismatch samples at typ (own row) | at most 0.1% | 0.0008% | typ | whole macro, extracted core | met |
+| Count error after a code step (own row code_step) | at most 0.25 counts | 0.14 | slow_cold | extracted core alone | met |
+| Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0.00001 kHz/V | typ | whole macro, extracted core | met |
+| Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -133.1 dBc/Hz | slow_hot | Leeson estimate from .noise | met |
+| Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 2.37 MHz | fast_cold | whole macro, extracted core | missed, listed in signoff/pending |
 | Band overlap, model agreement, calibration time and reach | | | | model | not built |
 | Logic bench, reset test, setup and hold slack, routing | | | | logic | not built |
 
-The run took 18.3 min of wall time on 8 cores and 132 CPU minutes in all, of which the count bench takes about 43 and the edges bench 32. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing.
-
-Frequency by band code at typical, 0.6 V tuning, from `make core` (whole macro on the schematics, 2026-12-24). The rail reads 1.197 V and the supply current rises from 6.10 mA at code 0 to 6.65 mA at code 15 with the code-scaled tail.
-
-| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| MHz | 986.7 | 970.8 | 955.5 | 941.0 | 927.0 | 913.6 | 900.9 | 888.6 | 875.8 | 864.4 | 853.4 | 842.8 | 832.4 | 822.5 | 812.8 | 803.4 |
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in netgen. The sign-off runs took 29.9 min of wall time on 8 cores while other simulations shared the machine, and .ci/run 30.7 min in all. The whole-macro runs add up to 185 min and the core-alone runs to 28 min, from each run's start and end under that load. The count bench takes about 53 of them and the edges bench 43. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing.
 
 ## Blocks
 
