@@ -2,7 +2,7 @@ CORNER ?= typ
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules logic measure-test test clean
+.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules logic reset measure-test test clean
 
 all: cosim
 
@@ -38,6 +38,9 @@ rules:
 
 logic:
 	$(TCLSH) scripts/logic.tcl
+
+reset:
+	$(TCLSH) scripts/reset.tcl
 
 measure-test: cosim
 	$(TCLSH) tests/all.tcl
