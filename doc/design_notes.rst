@@ -270,6 +270,12 @@ Library name
 One instance a run
    ngspice's Verilator wrapper keeps its state in shared static variables, so only one d_cosim instance of the library can be used in a run.
 
+Reset at time zero
+   The logic bench first lowered rst_n at time zero, and Verilator saw no falling edge there, so the flops with an asynchronous reset kept their initial values and the first case read code 0 instead of 8 while reset was held. The bench now starts with rst_n high and lowers it two reference cycles later. The Icarus reset test starts every input at x, so its first assertion is an edge.
+
+Band table lines
+   Verilator's $sscanf returns -1 instead of the number of converted fields when the line ends before a trailing conversion, so the check for text after the frequency rejected every line of the band table. The bench now converts the code and the frequency on their own and tests for a third field separately.
+
 Own rule checks
 ---------------
 

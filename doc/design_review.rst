@@ -56,7 +56,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - With 9-bit unsigned differences the search keeps the wrong end code, a target below every band switches all bits, and an asynchronous reset release can split the search state.
      - medium
      - Pair clamped at codes 0 and 15, absolute differences, a tie rule, range_error, reset synchronised in each domain.
-     - Logic bench cases for targets 0 and 511, ties, and reset in every window (a later part). The Icarus reset test (a later part).
+     - Logic bench (logic_bench row, ``make logic``) cases for targets 0 and 511, four ties, and reset in every window and in both halves of every gap. The Icarus reset test (logic_reset row, ``make reset``) from unknown and random states, with the clocks running and held.
    * - R10
      - A symmetric core never starts without a kick, and the bandgap's HBT self-heating model stalls at zero current when cold.
      - medium
@@ -86,12 +86,12 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - A repeated count can differ by one, so the final pair no longer brackets the target and a false range_error with an end code results.
      - medium
      - The nearer code of the final pair is kept whether or not it brackets the target. range_error only at code 0 or 15 with the count on the wrong side.
-     - Logic bench case with a repeated count one higher (a later part).
+     - Logic bench cases in which the second count of a code is one higher than its first, at codes 2, 8 and 14, one of them ending at code 15 exactly on the target.
    * - S4
      - With settle below 32 the fall of fast_start wraps in 8 bits, so the filter can stay bypassed after done.
      - medium
      - fast_start falls at cycle 0 when settle is 32 or less, and is always low after done.
-     - Logic bench cases for settle 0, 12, 32 and 96 (a later part). The count bench runs settle 4.
+     - Logic bench cases for settle 0, 12, 31, 32, 33, 96 and 255, with fast_start compared on every reference cycle and after done. The count bench runs settle 4.
    * - R13
      - Device stress margin. The largest sg13_lv terminal-pair voltage was 1.314 V at slow_cold, from gate to drain of the bit-2 switch at code 15, whose on-state gate rode 1.16 to 1.27 V on the second-harmonic ripple with the rail at 1.197 V. A rail at the top of its window (1.25 V) puts the same device over 1.32 V.
      - high

@@ -71,10 +71,14 @@ The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic,
 ```
 make core        # whole macro at typical: frequency for every band code, rail and supply current
 make layout      # draw the core, DRC, LVS, extraction and the own rule check
+make logic       # self-checking Verilator bench of the calibration logic (failures, cases)
+make reset       # Icarus reset test of the calibration logic (unknown_outputs)
 make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
 ```
 
 `make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone, at typical unless `CORNER` names another corner. `make crossings` runs the blocks' shortest benches at the four crossings of tb/crossing_corners.toml, outside CI (`BENCHES="alone core"` narrows it). `make rules GDS=FILE` runs the own check of LU.b and the wide-line spacing rules on a layout. `JOBS` sets how many runs `make core` starts at once.
+
+The logic bench drives gaurix_cal from a behavioural VCO whose frequency at each code comes from tb/logic/band_table.txt, which holds the `make core` figures above. A case can replace that table with its own, as the ties and the repeated counts do.
 
 The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction with the fingers of each multi-finger transistor merged into one device (scripts/merge_fingers.tcl). The kit's model gives a varactor simulated finger by finger about 8% more capacitance than the same device with its finger count, and the finger-by-finger netlist runs about four times slower.
 
@@ -84,7 +88,7 @@ The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| tb/ | ngspice benches, the crossing corners |
+| tb/ | ngspice benches, the crossing corners, the logic bench and reset test with the band table (tb/logic/) |
 | layout/ | Magic script of the core, GDS finishing, own rule check, layout picture |
 | scripts/ | Tcl measurement code, bench runners, the layout build and the cosim build |
 | signoff/ | gaurix.toml (whole macro), vco_core.toml (drawn core), the locked limits, pending |
