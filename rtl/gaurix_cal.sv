@@ -162,7 +162,6 @@ module gaurix_cal (
     // counter clock gate
     logic [1:0] enable_sync;
     logic       enable;
-    logic       enable_latch;
     logic       count_clk;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
@@ -171,10 +170,11 @@ module gaurix_cal (
 
     assign enable = enable_sync[1];
 
-    always_latch
-        if (!div_clk) enable_latch = enable;
-
-    assign count_clk = div_clk & enable_latch;
+    gaurix_clock_gate count_gate (
+        .clk       (div_clk),
+        .enable    (enable),
+        .gated_clk (count_clk)
+    );
 
     // div_clk domain window and counter
     logic [1:0] gate_sync;

@@ -10,7 +10,8 @@ cd $build
 # the model on every input change, which is what clocks the flops
 set sources [list \
     [file join $root rtl gaurix_cal_cosim.sv] \
-    [file join $root rtl gaurix_cal.sv]]
+    [file join $root rtl gaurix_cal.sv] \
+    [file join $root rtl gaurix_clock_gate.sv]]
 set options [list --no-timing --top-module gaurix_cal_cosim -Wno-fatal --CFLAGS -O2]
 
 if {[catch {exec ngspice vlnggen -- {*}$options {*}$sources >@ stdout 2>@ stderr} message]} {
