@@ -2,7 +2,7 @@ CORNER ?= typ
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules measure-test test clean
+.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules flow measure-test test clean
 
 all: cosim
 
@@ -35,6 +35,9 @@ layout-gds:
 
 rules:
 	$(TCLSH) layout/check_rules.tcl $(GDS)
+
+flow:
+	$(TCLSH) scripts/flow.tcl
 
 measure-test: cosim
 	$(TCLSH) tests/all.tcl
