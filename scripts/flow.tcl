@@ -118,7 +118,7 @@ foreach name {antenna cells die} {
 # Routing violations count three things: the detailed router's last DRC count,
 # the nets that check_antennas flags on the final layout, and the kit's minimal
 # deck on the final GDS. The deck's density rules are left out because they
-# are judged over the whole chip or an 800 um window, which the chip fill meets.
+# are judged over the whole chip or an 800 um window and are left to its fill.
 set density_rules {
     AFil.g/g1 AFil.g2/g3 GFil.g LBE.i
     M1.j/k M2.j/k M3.j/k M4.j/k M5.j/k

@@ -64,13 +64,14 @@ Frequency by band code at typical, 0.6 V tuning, from `make core` (whole macro o
 
 ## Tools
 
-The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout, Tcl with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout, Tcl with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification. The logic is placed and routed by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the ihp-sg13g2 platform, and flow/ holds the design's own configuration, constraints, kit-cell clock gate and per-corner timing script. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Use
 
 ```
 make core        # whole macro at typical: frequency for every band code, rail and supply current
 make layout      # draw the core, DRC, LVS, extraction and the own rule check
+make flow        # calibration logic through the OpenROAD flow: setup and hold slack, routing violations
 make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
 ```
 
@@ -84,6 +85,7 @@ The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | calibration logic and its d_cosim wrapper |
+| flow/ | OpenROAD flow configuration of the calibration logic, its SDC, the kit-cell clock gate, track and routing settings, the per-corner timing script |
 | tb/ | ngspice benches, the crossing corners |
 | layout/ | Magic script of the core, GDS finishing, own rule check, layout picture |
 | scripts/ | Tcl measurement code, bench runners, the layout build and the cosim build |
