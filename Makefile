@@ -2,7 +2,7 @@ CORNER ?= typ
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules logic reset measure-test test clean
+.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules logic reset flow measure-test test clean
 
 all: cosim
 
@@ -41,6 +41,8 @@ logic:
 
 reset:
 	$(TCLSH) scripts/reset.tcl
+flow:
+	$(TCLSH) scripts/flow.tcl
 
 measure-test: cosim
 	$(TCLSH) tests/all.tcl

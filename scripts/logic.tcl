@@ -17,7 +17,7 @@ file mkdir $objects
 set log [file join $build build.log]
 
 # build
-set sources [list [file join $root rtl gaurix_cal.sv] [file join $root tb logic gaurix_cal_tb.sv]]
+set sources [list [file join $root rtl gaurix_cal.sv] [file join $root rtl gaurix_clock_gate.sv] [file join $root tb logic gaurix_cal_tb.sv]]
 set options [list --binary --timing --no-sched-zero-delay -O2 -CFLAGS -O2 -j 2 \
     --Mdir $objects --top-module gaurix_cal_tb -o gaurix_cal_tb]
 set start [clock milliseconds]

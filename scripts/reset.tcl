@@ -12,7 +12,7 @@ set log [file join $build build.log]
 file delete -force $image
 
 # build
-set sources [list [file join $root rtl gaurix_cal.sv] [file join $root tb logic gaurix_cal_reset_tb.sv]]
+set sources [list [file join $root rtl gaurix_cal.sv] [file join $root rtl gaurix_clock_gate.sv] [file join $root tb logic gaurix_cal_reset_tb.sv]]
 if {[catch {exec iverilog -g2012 -s gaurix_cal_reset_tb -o $image {*}$sources >& $log}] || ![file exists $image]} {
     if {[file exists $log]} {
         set file [open $log]
