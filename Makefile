@@ -2,12 +2,19 @@ CORNER ?= typ
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules measure-test test clean
+.PHONY: all cosim model-build model core push push-null regnoise pn crossings layout layout-gds rules measure-test test clean
 
 all: cosim
 
 cosim:
 	$(TCLSH) scripts/build_cosim.tcl
+
+model-build:
+	$(TCLSH) scripts/build_model.tcl
+
+# one corner at a time, because each model bench runs two simulations at once
+model: model-build
+	JOBS=1 $(TCLSH) scripts/bench.tcl model --corners all
 
 core:
 	$(TCLSH) scripts/bench.tcl core --sweep code 0 15
@@ -39,7 +46,7 @@ rules:
 measure-test: cosim
 	$(TCLSH) tests/all.tcl
 
-test: cosim measure-test layout
+test: cosim model-build measure-test layout
 	$(TCLSH) scripts/signoff_all.tcl
 
 clean:

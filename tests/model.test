@@ -1,0 +1,150 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts model_params.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# a cos + b sin at 900 MHz with an offset and a second harmonic, on an uneven grid
+proc test_wave {a b} {
+    set omega [expr {2 * acos(-1) * 900e6}]
+    set time {}
+    set values {}
+    set t 0.0
+    set k 0
+    while {$t < 50e-9} {
+        lappend time $t
+        lappend values [expr {0.3 + $a * cos($omega * $t) + $b * sin($omega * $t) + 0.05 * cos(2 * $omega * $t)}]
+        set t [expr {$t + ($k % 3 == 0 ? 4e-12 : 9e-12)}]
+        incr k
+    }
+    return [list $time $values]
+}
+
+test fundamental_known {cosine and sine parts of a known wave over whole cycles} -body {
+    lassign [test_wave 0.4 -0.1] time values
+    lassign [model::fundamental $time $values 900e6 10e-9 [expr {10e-9 + 30 / 900e6}]] a b
+    list [near $a 0.4 1e-3] [near $b -0.1 1e-3]
+} -result {1 1}
+
+test fundamental_sine_sign {a pure sine lands in the sine part with its sign} -body {
+    lassign [test_wave 0.0 0.25] time values
+    lassign [model::fundamental $time $values 900e6 10e-9 [expr {10e-9 + 30 / 900e6}]] a b
+    list [expr {abs($a) < 1e-3}] [near $b 0.25 1e-3]
+} -result {1 1}
+
+test fundamental_short_run {a span beyond the run is an error} -body {
+    lassign [test_wave 0.4 0.0] time values
+    model::fundamental $time $values 900e6 40e-9 60e-9
+} -returnCodes error -match glob -result {the run covers *}
+
+test fundamental_garbled {a value that is not a number is an error} -body {
+    model::fundamental {0 1e-9 2e-9} {0 nan? 1} 900e6 0 2e-9
+} -returnCodes error -match glob -result {*not a number pair}
+
+test admittance_known {conductance and capacitance of G + jwC} -body {
+    set omega [expr {2 * acos(-1) * 900e6}]
+    # V = 0.3 - 0.2j, I = (G + jwC) V with G = -1.5 mS, C = 6.5 pF
+    set g -1.5e-3
+    set b [expr {$omega * 6.5e-12}]
+    set i_re [expr {$g * 0.3 - $b * -0.2}]
+    set i_im [expr {$g * -0.2 + $b * 0.3}]
+    lassign [model::admittance $i_re $i_im 0.3 -0.2 $omega] conductance capacitance
+    list [near $conductance -1.5e-3 1e-9] [near $capacitance 6.5e-12 1e-9]
+} -result {1 1}
+
+test admittance_inductive {an inductive current gives a negative capacitance} -body {
+    set omega [expr {2 * acos(-1) * 900e6}]
+    # 1 / (jwL) with L = 5 nH
+    lassign [model::admittance 0.0 [expr {-1.0 / ($omega * 5e-9)}] 1.0 0.0 $omega] conductance capacitance
+    near $capacitance [expr {-1.0 / ($omega ** 2 * 5e-9)}] 1e-9
+} -result 1
+
+test admittance_no_voltage {a zero voltage is an error} -body {
+    model::admittance 1e-3 1e-3 0.0 0.0 5e9
+} -returnCodes error -result {no voltage or frequency to divide by}
+
+test admittance_garbled {a missing part is an error} -body {
+    model::admittance 1e-3 "" 0.3 0.1 5e9
+} -returnCodes error -result { is not a number}
+
+test describing_constant {a flat c-v curve keeps its value at any swing} -body {
+    near [model::describing_average {0 1 2} {3e-12 3e-12 3e-12} 1.0 0.8] 3e-12 1e-9
+} -result 1
+
+test describing_linear {a straight c-v curve reads its value at the centre} -body {
+    near [model::describing_average {0 1 2} {1e-12 2e-12 3e-12} 0.7 0.5] 1.7e-12 1e-6
+} -result 1
+
+test describing_quadratic {c = v^2 reads v0^2 + a^2/4} -body {
+    set voltages {}
+    set capacitances {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set v [expr {$k * 0.01}]
+        lappend voltages $v
+        lappend capacitances [expr {$v * $v}]
+    }
+    near [model::describing_average $voltages $capacitances 1.0 0.6] [expr {1.0 + 0.36 / 4}] 1e-3
+} -result 1
+
+test describing_beyond_table {a swing past the table's end is an error} -body {
+    model::describing_average {0 1 2} {1 2 3} 1.8 0.5
+} -returnCodes error -match glob -result {*outside the table*}
+
+test interpolate_known {interpolation between two points} -body {
+    model::interpolate {0.2 0.3} {1.0 2.0} 0.25
+} -result 1.5
+
+test overlap_known {overlap of two bands over the narrower width} -body {
+    # band 0 from 1000 to 960 MHz, band 1 from 975 to 945 MHz: 15 MHz over 30 MHz
+    model::overlap {0 {1000 960} 1 {975 945}}
+} -result {50.0 0}
+
+test overlap_worst_last {the least overlap is picked when it comes last} -body {
+    lassign [model::overlap {0 {1000 960} 1 {990 950} 2 {955 915}}] percent where
+    list [format %.1f $percent] $where
+} -result {12.5 1}
+
+test overlap_worst_first {the least overlap is picked when it comes first} -body {
+    lassign [model::overlap {0 {1000 960} 1 {965 925} 2 {960 920}}] percent where
+    list [format %.1f $percent] $where
+} -result {12.5 0}
+
+test overlap_gap {a gap between bands is a negative overlap} -body {
+    lindex [model::overlap {0 {1000 960} 1 {950 910}}] 0
+} -result -25.0
+
+test overlap_missing_band {a missing band is an error} -body {
+    model::overlap {0 {1000 960} 2 {960 920}}
+} -returnCodes error -result {band 1 is missing}
+
+test overlap_garbled_band {a band that is not two numbers is an error} -body {
+    model::overlap {0 {1000 960} 1 {975}}
+} -returnCodes error -match glob -result {band 1 is not two frequencies*}
+
+test overlap_rising_band {a band that rises with tuning is an error} -body {
+    model::overlap {0 {960 1000} 1 {945 975}}
+} -returnCodes error -match glob -result {band 0 does not fall*}
+
+test frequency_known {5 nH and 6.3 pF with 1.15 ohm of series loss} -body {
+    set ideal [expr {1.0 / (2 * acos(-1) * sqrt(5e-9 * 6.3e-12))}]
+    set expected [expr {$ideal * sqrt(1.0 - 1.15 ** 2 * 6.3e-12 / 5e-9)}]
+    near [model::frequency 5e-9 1.15 6.3e-12] $expected 1e-12
+} -result 1
+
+test lines_garbled {a log line with a word that is not a number is an error} -body {
+    model::lines "ac_point 0 0.6 1 2 3 x\n" ac_point 6
+} -returnCodes error -match glob -result {garbled ac_point line*}
+
+test lines_missing {a log without the tag is an error} -body {
+    model::lines "nothing here\n" ac_point 6
+} -returnCodes error -result {no ac_point line in the log}
+
+test card_missing_key {a card without every parameter is an error} -body {
+    model::card {vdig 1.2} gaurix_model
+} -returnCodes error -result {the parameters lack l_coil}
+
+cleanupTests
