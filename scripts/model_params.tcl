@@ -155,6 +155,27 @@ proc model::overlap {bands} {
     return [list $worst $where]
 }
 
+# amplitude at which g(a) = g_tank - k/a, through the two driven points, equals -g_coil
+proc model::balance {a1 g1 a2 g2 g_coil} {
+    foreach value [list $a1 $g1 $a2 $g2 $g_coil] {
+        if {![string is double -strict $value]} {
+            error "$value is not a number"
+        }
+    }
+    if {!($a1 > 0) || !($a2 > $a1)} {
+        error "driven amplitudes must be positive and rising ($a1, $a2)"
+    }
+    if {!($g2 > $g1)} {
+        error "the core's conductance does not rise with the swing ($g1 to $g2 S)"
+    }
+    set k [expr {($g2 - $g1) / (1.0 / $a1 - 1.0 / $a2)}]
+    set g_tank [expr {$g1 + $k / $a1}]
+    if {$g_tank + $g_coil <= 0} {
+        error "no swing limits the core (tank conductance $g_tank S)"
+    }
+    return [expr {$k / ($g_tank + $g_coil)}]
+}
+
 # frequency of the coil against a tank capacitance
 proc model::frequency {inductance resistance capacitance} {
     set omega_sq [expr {1.0 / ($inductance * $capacitance) - ($resistance / $inductance) ** 2}]
@@ -588,21 +609,18 @@ proc model::parameters {directory} {
         lappend driven [driven_result [file join $directory model_drive_$amplitude] $drive_frequency]
     }
 
-    # swing where the core's negative conductance meets the coil's loss
+    # swing where the core's negative conductance meets the coil's loss; the switched pair's
+    # fundamental current saturates, so its conductance falls as 1/A beside the fixed tank loss
     set omega_drive [expr {2.0 * acos(-1) * $drive_frequency}]
     set g_coil [expr {$r_coil / ($r_coil ** 2 + ($omega_drive * $l_coil) ** 2)}]
     lassign $driven first second
-    set g1 [dict get $first conductance]
-    set g2 [dict get $second conductance]
+    set amplitude [balance [dict get $first tank] [dict get $first conductance] \
+        [dict get $second tank] [dict get $second conductance] $g_coil]
     set a1 [dict get $first tank]
     set a2 [dict get $second tank]
-    if {!($g2 > $g1)} {
-        error "the core's conductance does not rise with the swing ($g1 to $g2 S)"
-    }
-    set share [expr {(-$g_coil - $g1) / ($g2 - $g1)}]
-    set amplitude [expr {$a1 + $share * ($a2 - $a1)}]
+    set share [expr {($amplitude - $a1) / ($a2 - $a1)}]
     set c_large [expr {[dict get $first capacitance] + $share * ([dict get $second capacitance] - [dict get $first capacitance])}]
-    set ratio [expr {([dict get $first gate] / $a1 + $share * ([dict get $second gate] / $a2 - [dict get $first gate] / $a1))}]
+    set ratio [expr {[dict get $first gate] / $a1 + $share * ([dict get $second gate] / $a2 - [dict get $first gate] / $a1)}]
     set gate_amplitude [expr {$ratio * $amplitude}]
 
     # varactor part, averaged over the gate swing, and the pair's share of the driven difference

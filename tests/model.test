@@ -129,6 +129,20 @@ test overlap_rising_band {a band that rises with tuning is an error} -body {
     model::overlap {0 {960 1000} 1 {945 975}}
 } -returnCodes error -match glob -result {band 0 does not fall*}
 
+test balance_known {balance of g(a) = 1 mS - 0.9 mS V / a against 1.5 mS of coil loss} -body {
+    set g1 [expr {1e-3 - 0.9e-3 / 0.35}]
+    set g2 [expr {1e-3 - 0.9e-3 / 0.45}]
+    near [model::balance 0.35 $g1 0.45 $g2 1.5e-3] 0.36 1e-9
+} -result 1
+
+test balance_no_limit {a conductance that falls with the swing is an error} -body {
+    model::balance 0.35 -1.1e-3 0.45 -1.8e-3 1.5e-3
+} -returnCodes error -match glob -result {the core's conductance does not rise*}
+
+test balance_garbled {a missing conductance is an error} -body {
+    model::balance 0.35 "" 0.45 -1.1e-3 1.5e-3
+} -returnCodes error -result { is not a number}
+
 test frequency_known {5 nH and 6.3 pF with 1.15 ohm of series loss} -body {
     set ideal [expr {1.0 / (2 * acos(-1) * sqrt(5e-9 * 6.3e-12))}]
     set expected [expr {$ideal * sqrt(1.0 - 1.15 ** 2 * 6.3e-12 / 5e-9)}]
