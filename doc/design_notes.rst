@@ -270,6 +270,209 @@ Library name
 One instance a run
    ngspice's Verilator wrapper keeps its state in shared static variables, so only one d_cosim instance of the library can be used in a run.
 
+Model
+-----
+
+The calibration benches run the VCO as a Verilog-A model, model/gaurix_vco.va, which ``make model-build`` compiles with OpenVAF into build/model/gaurix_vco.osdi. The model integrates the phase of the divided output on an internal node and has no events, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but the results are wrong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - input
+     - supply, sensed for the rail's line sensitivity
+   * - vss
+     - ground
+     - reference of every port
+   * - vtune
+     - input
+     - tuning voltage
+   * - code3 to code0
+     - input
+     - band code, read with a smooth threshold at vdig/2
+   * - run
+     - input
+     - below vdig/2 the phase stops and div_clk is held low
+   * - div_clk
+     - output
+     - vdig/2 (1 + tanh(5 sin 2πφ)), rising as φ passes each whole cycle
+   * - f_ghz
+     - output
+     - VCO frequency in GHz, so that a .dc or .op of the model gives the band table
+
+The tank capacitance is the sum of its parts, and the frequency is that of the coil with its series loss:
+
+.. code-block:: text
+
+   C     = c_fixed + sum over k of bit_k c_bitk + c_var(vtune) + c_pair_ls + c_rail (rail - rail_ref)
+   rail  = rail_3v3 + rail_line (vdd - 3.3)
+   ω²    = 1 / (l_coil C) - (r_coil / l_coil)²
+   dφ/dt = run ω / (4π)
+
+c_var is linear between its points at 0.2, 0.3 ... 1.0 V and holds its end values outside them. The phase node carries a 1 nF capacitor with a 1 pS leak, which gives the operating point a solution while run is low and costs 5e-8 of frequency over 100 us.
+
+Parameters
+   ``model::parameters DIR`` (scripts/model_params.tcl) runs the block simulations at the corner of the environment in folders under DIR, with decks that include signoff's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the core is the extracted one. It returns a dict, and ``model::card PARAMETERS NAME`` turns it into a ``.model NAME gaurix_vco`` line. The admittance runs put a 0 V ammeter in each tank line between the coil and the macro, so the coil stays out of the measured admittance, and they work at the tank pins only, so no node of the bank is named. Nothing is taken from the transistor run that the bench compares with.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Parameter
+        - Run
+      * - l_coil, r_coil
+        - .ac of ip/coil.spice alone at 900 MHz, Z = r_coil + jω l_coil
+      * - c_fixed
+        - .ac of the whole macro at its operating point (own rail, buffer, divider and loads), code 0 and 0.2 V. It holds the pair, the buffer input, the wiring, the off bank and the varactors at their low end
+      * - c_bit0 to c_bit3
+        - the same run at codes 1, 2, 4 and 8 against code 0, all at 0.6 V
+      * - c_var_0p2 to c_var_1p0
+        - the same run at code 0 from -0.2 to 1.4 V in 50 mV steps, averaged over the gate swing and less c_fixed
+      * - c_pair_ls
+        - two driven runs at code 8 and 0.6 V, less the small-signal tank and the varactor's own averaging at 0.6 V
+      * - rail_3v3, rail_line, rail_ref
+        - tb/line.spice, bandgap and regulator at full load at 3.0 and 3.6 V. rail_ref is the line's rail at the corner's supply
+      * - c_rail
+        - .ac of the core, buffer and loads from a set rail 25 mV below and above the macro's own rail, code 8 and 0.6 V
+      * - vdig
+        - the corner's logic supply
+
+   Each admittance is Y = (i_p - i_n) / 2 over v_p - v_n at 900 MHz, and the capacitance is Im(Y)/ω. The driven runs put a sine across the tank at the frequency that the small-signal tank gives at code 8 and 0.6 V, at 0.35 and 0.45 V single-ended, for 120 ns at a 9 ps maximum step with trapezoidal integration. They run the core with its buffer and loads from a set rail at the macro's own rail, because the whole macro took 42 s for 100 ns against 25 s. The fundamental of the tank current over whole cycles from 80 to 120 ns gives the large-signal conductance and capacitance at each swing. The swing of the oscillator is where the core's conductance balances the coil's loss, R/(R² + ω²L²). The switched pair's fundamental current saturates, so the core's conductance is taken as g_tank - k/A through the two driven points, and the capacitance and the varactor gate's swing are interpolated in A to that point. The varactor table is the small-signal C-V of the code-0 sweep averaged over that gate swing, C_eff = (2/π) ∫ C(V0 + A cos t) sin² t dt over 0 to π.
+
+Bench
+   The command bench ``model`` (scripts/model.tcl, ``make model`` at every corner, one corner at a time) starts the transistor run of tb/core.spice (code 8, 0.6 V, 240 ns, 9 ps, trapezoidal, frequency from 120 ns) and runs the parameter runs one at a time beside it, so it uses two cores. It prints every term of the capacitance, the coil, the rail, the balance swing and the gate swing, the band table of the model's own .dc at 0.2, 0.6 and 1.0 V as note lines, and overlap_min_pct, the least overlap of adjacent bands, (f(k+1, 0.2 V) - f(k, 1.0 V)) over the narrower band's width. It runs the compiled model for 200 ns at code 8 and 0.6 V at the corner's supply, reads twice the div_clk frequency after 20 ns as f_model_mhz, and prints mid_error_pct against f_transistor_mhz. It exits with 1 when a run fails or a figure cannot be read. The ngspice runs load the kit's OSDI libraries and the compiled model from a .spiceinit of their own, because signoff hands a command bench no OSDI list.
+
+Results
+   The bench at each corner (``signoff sim signoff/gaurix.toml model --corner NAME``, one corner after another) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_cold
+      * - c_fixed (pF)
+        - 4.926
+        - 5.332
+        - 5.336
+        - 4.524
+      * - c_bit0 (pF)
+        - 0.1665
+        - 0.1843
+        - 0.1844
+        - 0.1486
+      * - c_bit1 (pF)
+        - 0.3352
+        - 0.3709
+        - 0.3710
+        - 0.2992
+      * - c_bit2 (pF)
+        - 0.6713
+        - 0.7428
+        - 0.7430
+        - 0.5992
+      * - c_bit3 (pF)
+        - 1.3397
+        - 1.4827
+        - 1.4831
+        - 1.1955
+      * - c_var at 0.2 V (pF)
+        - 0.0009
+        - 0.0014
+        - 0.0004
+        - 0.0007
+      * - c_var at 0.6 V (pF)
+        - 0.2436
+        - 0.2477
+        - 0.2549
+        - 0.2386
+      * - c_var at 1.0 V (pF)
+        - 0.4444
+        - 0.4558
+        - 0.4790
+        - 0.4222
+      * - c_pair_ls (pF)
+        - 0.0011
+        - -0.0651
+        - -0.1121
+        - 0.0970
+      * - c_rail (fF/V)
+        - -176
+        - -167
+        - -230
+        - -161
+      * - l_coil (nH)
+        - 5.0001
+        - 5.0001
+        - 5.0001
+        - 5.0001
+      * - rail_line (mV/V)
+        - 0.037
+        - 0.092
+        - 0.024
+        - 0.021
+      * - balance swing (V)
+        - 0.385
+        - 0.327
+        - 0.362
+        - 0.448
+      * - gate swing (V)
+        - 0.233
+        - 0.210
+        - 0.234
+        - 0.250
+      * - overlap_min_pct
+        - 62.8
+        - 59.8
+        - 61.9
+        - 65.2
+      * - f_model_mhz
+        - 881.36
+        - 850.07
+        - 852.25
+        - 913.98
+      * - f_transistor_mhz
+        - 880.12
+        - 848.95
+        - 850.55
+        - 912.82
+      * - mid_error_pct
+        - 0.141
+        - 0.132
+        - 0.199
+        - 0.127
+      * - parameter runs, CPU s
+        - 85
+        - 87
+        - 106
+        - 99
+      * - transistor run, CPU s
+        - 97
+        - 125
+        - 132
+        - 137
+
+   The model reads high at every corner. The coil reads 1.15 ohm of series loss at every corner. Code 15 lies within 2 fF of code 0 plus the four bits, so the bits add. Each corner took about 1.8 to 2.3 min of wall time on two cores.
+
+Driven runs before they settle
+   The driven capacitance still rises after the drive starts, by about 14 fF from 40 to 60 ns and by less than 1 fF from 280 to 300 ns at typical. The gate's mean drops 65 mV when the drive starts and recovers with a tail of about 65 ns, as in the transistor start-up (VCO core, "Varactor gate settling"). A 300 ns run reached 6.467 pF at 0.35 V against 6.452 pF at 100 to 120 ns. The transistor frequency drifts the same way, 849.8, 849.1 and 848.8 MHz over 60 to 120, 120 to 180 and 180 to 240 ns at slow_hot. The driven runs stop at 120 ns to keep their CPU time under a minute each, so the capacitance reads about 10 fF below its mean over the transistor run's 120 to 240 ns, and the model about 0.08% high in frequency. That is the main share of mid_error_pct, and it is left in.
+
+Balance swing
+   The first cut interpolated the core's conductance linearly in A between the two driven swings. At slow_hot the balance fell outside them, at 0.318 V, while the transistor run's tank swings 0.329 V single-ended over 120 to 240 ns, and mid_error_pct read 0.212%. With g_tank - k/A through the same two points the balance reads 0.327 V there. At typical the same change moved the balance from 0.391 to 0.386 V and mid_error_pct from 0.078% to 0.141%, because the capacitance grows by about 1.4 fF per mV of swing.
+
+Operating points in the admittance run
+   Each new code or tuning point of the .ac run starts its operating point from the last one, and ngspice reports a singular matrix at some of them before gmin stepping solves them. The first bench took that warning as a failed run. It now fails on an aborted run, an iteration limit or a missing end line, and the tank run must give all six codes and every sweep point.
+
+Printed digits
+   ngspice echoes six digits, so the rail at 3.0 and 3.6 V differ by only a few counts and their difference gave the line sensitivity to 10 uV. The bench takes the line run's own rail_line_mv_v, which is computed inside ngspice. An indexed vector in an echo (``$&f[0]``) printed nothing, so the band deck copies each point to a plain vector first.
+
+Planted fault
+   tests/faults/bank_ratio.patch draws the bit-2 capacitors at the size of bit 1 (22.15 um a side) in ip/vco_core.spice and layout/vco_core.tcl. ``make layout`` on a patched copy passed DRC and LVS and extracted 22.15 um caps. The model bench at typical on that copy (``signoff sim signoff/gaurix.toml model --corner typ``) read c_bit2_pf = 0.310 and overlap_min_pct = -20.2 between codes 7 and 8, and missed the overlap row. The [[fault]] entry in signoff/gaurix.toml rebuilds the layout with ``make layout``.
+
 Own rule checks
 ---------------
 

@@ -71,6 +71,7 @@ The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic,
 ```
 make core        # whole macro at typical: frequency for every band code, rail and supply current
 make layout      # draw the core, DRC, LVS, extraction and the own rule check
+make model       # Verilog-A model from the block runs, band overlap and agreement at every corner
 make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
 ```
 
