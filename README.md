@@ -74,6 +74,7 @@ make layout      # draw the core, DRC, LVS, extraction and the own rule check
 make logic       # self-checking Verilator bench of the calibration logic (failures, cases)
 make reset       # Icarus reset test of the calibration logic (unknown_outputs)
 make flow        # calibration logic through the OpenROAD flow: setup and hold slack, routing violations
+make model       # Verilog-A model from the block runs, band overlap and agreement at every corner
 make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
 ```
 
