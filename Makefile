@@ -1,8 +1,9 @@
 CORNER ?= typ
+TEMP ?=
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim model-build model core push push-null regnoise pn crossings layout layout-gds rules logic reset flow measure-test test clean
+.PHONY: all cosim model-build model cal core push push-null regnoise pn crossings layout layout-gds rules logic reset flow measure-test test clean
 
 all: cosim
 
@@ -15,6 +16,9 @@ model-build:
 # one corner at a time, because each model bench runs two simulations at once
 model: model-build
 	JOBS=1 $(TCLSH) scripts/bench.tcl model --corners all
+
+cal: cosim model-build
+	CORNER=$(CORNER) TEMP=$(TEMP) $(TCLSH) scripts/cal_corner.tcl
 
 core:
 	$(TCLSH) scripts/bench.tcl core --sweep code 0 15

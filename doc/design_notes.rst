@@ -278,8 +278,31 @@ Reset at time zero
 
 Band table lines
    Verilator's $sscanf returns -1 instead of the number of converted fields when the line ends before a trailing conversion, so the check for text after the frequency rejected every line of the band table. The bench now converts the code and the frequency on their own and tests for a third field separately.
+
 Flow and clock gate
    ``make flow`` (scripts/flow.tcl) runs the stock OpenROAD flow on gaurix_cal through detailed routing, the final report and the kit's minimal deck, then times the routed layout in one OpenROAD session for each corner. The flow reads flow/gaurix_clock_gate.v, which places the kit's sg13g2_lgcp_1, in place of the behavioural rtl/gaurix_clock_gate.sv that Verilator builds. The slow corner is timed with the wiring RC 11% above the extracted value and the fast corner 11% below. The deck's density rules are not counted in route_violations, because each is judged over the whole chip or an 800 um window, larger than the block, and is left to the fill of the whole chip. They gave 15 markers on the unfilled block.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Slow, 1.08 V, 125 C
+        - Fast, 1.32 V, -40 C
+      * - Setup slack
+        - 0.093 ns
+        - 0.952 ns
+      * - Hold slack
+        - 0.276 ns
+        - 0.117 ns
+
+   The run (``signoff sim signoff/gaurix.toml flow --corner typ``) met all three rows with no routing, antenna or deck violations, with the 5% derate of the SDC in every slack. It placed 921 cells without fill on a 195 x 195 um die and took 4.8 and 4.9 min of wall time in two runs on two threads, most of it in detailed routing.
+
+Crossing exceptions lost
+   The first SDC named the synchroniser flops with escaped brackets (``gate_sync\[0\]*``). OpenSTA matches brackets in an instance name literally, so every crossing pattern matched nothing, read_sdc only warned, and the count bus was timed as a div_clk to clk_ref path at -5.4 ns. The patterns are now written without escapes, and scripts/flow.tcl fails when a timing session warns that a name matches nothing.
+
+Reference period
+   With clk_ref at 38.462 ns against the 1.923 ns count clock, OpenSTA found no common period between the two clocks. The SDC now sets the reference period to exactly 20 count periods (26 MHz against 520 MHz), so any crossing left out of the SDC is timed at a true edge relation and shows as a failure.
+
 Model
 -----
 
@@ -361,22 +384,6 @@ Results
       :header-rows: 1
 
       * - Figure
-        - Slow, 1.08 V, 125 C
-        - Fast, 1.32 V, -40 C
-      * - Setup slack
-        - 0.093 ns
-        - 0.952 ns
-      * - Hold slack
-        - 0.276 ns
-        - 0.117 ns
-
-   The run (``signoff sim signoff/gaurix.toml flow --corner typ``) met all three rows with no routing, antenna or deck violations, with the 5% derate of the SDC in every slack. It placed 921 cells without fill on a 195 x 195 um die and took 4.8 and 4.9 min of wall time in two runs on two threads, most of it in detailed routing.
-
-Crossing exceptions lost
-   The first SDC named the synchroniser flops with escaped brackets (``gate_sync\[0\]*``). OpenSTA matches brackets in an instance name literally, so every crossing pattern matched nothing, read_sdc only warned, and the count bus was timed as a div_clk to clk_ref path at -5.4 ns. The patterns are now written without escapes, and scripts/flow.tcl fails when a timing session warns that a name matches nothing.
-
-Reference period
-   With clk_ref at 38.462 ns against the 1.923 ns count clock, OpenSTA found no common period between the two clocks. The SDC now sets the reference period to exactly 20 count periods (26 MHz against 520 MHz), so any crossing left out of the SDC is timed at a true edge relation and shows as a failure.
         - typ
         - slow_hot
         - slow_cold
