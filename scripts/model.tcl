@@ -7,7 +7,7 @@ set codes {}
 for {set code 0} {$code < 16} {incr code} {
     lappend codes $code
 }
-set band_tunes {0.2 0.6 1.0}
+set band_tunes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 
 # a deck of the compiled model at this corner
 proc model_deck {title card body} {
@@ -25,10 +25,15 @@ proc band_deck {card} {
         append body "nvco$code vdd 0 vtune [join $lines] low clk$code f$code gaurix_model\n"
     }
     append body ".control\nset num_threads=1\n"
-    append body "dc vtune_source [lindex $band_tunes 0] [lindex $band_tunes end] 0.4\n"
+    append body "dc vtune_source [lindex $band_tunes 0] [lindex $band_tunes end] 0.1\n"
     foreach code $codes {
-        append body "let f = v(f$code) * 1000\nlet first = f\[0\]\nlet middle = f\[1\]\nlet last = f\[2\]\n"
-        append body "echo \"band_point $code \$&first \$&middle \$&last\"\n"
+        append body "let f = v(f$code) * 1000\n"
+        set points {}
+        for {set index 0} {$index < [llength $band_tunes]} {incr index} {
+            append body "let point$index = f\[$index\]\n"
+            lappend points "\$&point$index"
+        }
+        append body "echo \"band_point $code [join $points]\"\n"
     }
     append body "echo \"model run done\"\n.endc\n.end\n"
     return [model_deck "gaurix model, band table" $card $body]
@@ -84,11 +89,15 @@ proc main {} {
     # band table and the model's own transient
     set results [model::simulate $directory [list model_band [band_deck $card] model_tran [transient_deck $card]]]
     set bands {}
-    foreach values [model::lines [lindex [dict get $results model_band] 0] band_point 4] {
-        lassign $values code first middle last
+    foreach values [model::lines [lindex [dict get $results model_band] 0] band_point [expr {[llength $band_tunes] + 1}]] {
+        set code [lindex $values 0]
+        set first [lindex $values 1]
+        set middle [lindex $values 5]
+        set last [lindex $values end]
         set code [expr {int($code)}]
         dict set bands $code [list $first $last]
         puts [format "note: code %2d at 0.2, 0.6 and 1.0 V: %.1f, %.1f, %.1f MHz" $code $first $middle $last]
+        puts "note: band $code from 0.2 to 1.0 V in 0.1 V steps: [join [lmap value [lrange $values 1 end] {format %.2f $value}]] MHz"
     }
     if {[dict size $bands] != [llength $codes]} {
         error "the band run gave [dict size $bands] codes, not [llength $codes]"

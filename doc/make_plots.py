@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+# usage: python3 doc/make_plots.py OUT LABEL
+# OUT is a signoff output folder of signoff/gaurix.toml (build/signoff/gaurix after
+# signoff run), LABEL names that run in each picture
+import csv
+import os
+import re
+import subprocess
+import sys
+import venv
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PLOTS = os.path.join(ROOT, "build", "plots")
+
+
+def matplotlib_from_pypi():
+    environment = os.path.join(PLOTS, "venv")
+    python = os.path.join(environment, "bin", "python")
+    if not os.path.exists(python):
+        venv.create(environment, with_pip=True)
+        subprocess.run([python, "-m", "pip", "install", "--quiet", "matplotlib", "numpy"], check=True)
+    return python
+
+
+# ngspice raw files, binary, real or complex
+def read_raw(path):
+    with open(path, "rb") as stream:
+        data = stream.read()
+    marker = data.index(b"Binary:\n")
+    header = data[:marker].decode("latin-1").splitlines()
+    count = points = None
+    complex_values = False
+    names = []
+    reading = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:"):
+            complex_values = "complex" in line
+        elif line.startswith("Variables:"):
+            reading = True
+        elif reading and line.strip():
+            names.append(line.split()[1])
+    if count is None or points is None or len(names) != count:
+        raise ValueError(f"{path}: unreadable raw header")
+    import numpy
+    width = 2 if complex_values else 1
+    values = numpy.frombuffer(data[marker + 8:], dtype="<f8", count=count * points * width)
+    values = values.reshape(points, count * width)
+    if complex_values:
+        values = values[:, 0::2] + 1j * values[:, 1::2]
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def figures(out):
+    path = os.path.join(out, "spec", "values.csv")
+    with open(path) as stream:
+        return list(csv.DictReader(stream))
+
+
+def bands(out, corner):
+    path = os.path.join(out, "spec", "model", corner, "command.log")
+    found = {}
+    with open(path) as stream:
+        for line in stream:
+            match = re.match(r"note: band (\d+) from 0.2 to 1.0 V in 0.1 V steps: (.*) MHz", line)
+            if match:
+                found[int(match.group(1))] = [float(value) for value in match.group(2).split()]
+    if len(found) != 16:
+        raise ValueError(f"{path}: {len(found)} bands, not 16")
+    return found
+
+
+def spectrum(out, corner):
+    source = os.path.join(out, "spec", "regnoise", corner, "run.sp")
+    with open(source) as stream:
+        deck = stream.read()
+    swept, replaced = re.subn(r"^noise v\(vreg\) vsup lin 1 1e6 1e6$",
+                              "noise v(vreg) vsup dec 10 1e4 1e8\nwrite spectrum.raw onoise_spectrum",
+                              deck, flags=re.M)
+    if replaced != 1:
+        raise ValueError(f"{source}: no .noise line to sweep")
+    folder = os.path.join(PLOTS, f"noise_{corner}")
+    os.makedirs(folder, exist_ok=True)
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
+        for name in sorted(os.listdir(kit)):
+            if name.endswith(".osdi"):
+                stream.write(f"osdi {os.path.join(kit, name)}\n")
+    with open(os.path.join(folder, "run.sp"), "w") as stream:
+        stream.write(swept)
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
+    raw = read_raw(os.path.join(folder, "spectrum.raw"))
+    return raw["frequency"].real, abs(raw["onoise_spectrum"])
+
+
+def main():
+    out, label = sys.argv[1], sys.argv[2]
+    if os.environ.get("GAURIX_PLOTS_INNER") != "1":
+        python = matplotlib_from_pypi()
+        environment = dict(os.environ, GAURIX_PLOTS_INNER="1")
+        sys.exit(subprocess.run([python, os.path.abspath(__file__), out, label], env=environment).returncode)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    tunes = [0.2 + 0.1 * step for step in range(9)]
+    caption = f"{label}"
+
+    # bands
+    figure, axes = pyplot.subplots(1, 3, figsize=(10, 4), sharey=True)
+    for axis, corner in zip(axes, ["typ", "slow_hot", "fast_cold"]):
+        for code, values in sorted(bands(out, corner).items()):
+            axis.plot(tunes, values, color=pyplot.cm.viridis(code / 15.0), linewidth=1)
+        axis.axhspan(850, 960, color="0.9", zorder=0)
+        axis.set_title(corner)
+        axis.set_xlabel("vtune (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("frequency (MHz), codes 0 (top) to 15")
+    figure.suptitle("Band table of the model, 850 to 960 MHz shaded", fontsize=10)
+    figure.text(0.01, 0.01, caption, fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(os.path.join(ROOT, "doc", "plot_bands.png"), dpi=80)
+
+    # pushing
+    rows = [row for row in figures(out) if row["row"] == "pushing"]
+    corners = [row["where"] for row in rows]
+    values = [float(row["value"]) for row in rows]
+    if not rows:
+        raise ValueError("values.csv holds no pushing row")
+    figure, axis = pyplot.subplots(figsize=(5, 3.2))
+    axis.bar(corners, values, color="tab:blue")
+    axis.axhline(400, color="tab:red", linewidth=1)
+    axis.set_ylabel("pushing (kHz/V), 3.0 to 3.6 V")
+    axis.set_title("Pushing, whole macro with the extracted core (limit 400)", fontsize=9)
+    figure.text(0.01, 0.01, caption, fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(os.path.join(ROOT, "doc", "plot_pushing.png"), dpi=80)
+
+    # rail noise
+    figure, axis = pyplot.subplots(figsize=(5, 3.2))
+    for corner in ["typ", "slow_hot", "fast_cold"]:
+        frequency, density = spectrum(out, corner)
+        axis.loglog(frequency, density * 1e9, label=corner)
+    axis.axhline(50, color="tab:red", linewidth=1)
+    axis.axvline(1e6, color="0.6", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rail noise (nV/rtHz)")
+    axis.set_title("Rail noise at full load, .noise of the schematic", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.text(0.01, 0.01, caption, fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(os.path.join(ROOT, "doc", "plot_rail_noise.png"), dpi=80)
+
+    # start-up and calibration at typical
+    vdd = 3.3
+    t_3v = 1e-6 * 3.0 / vdd
+    rail = read_raw(os.path.join(out, "spec", "cal", "typ", "cal_rail", "cal_rail.raw"))
+    logic = read_raw(os.path.join(out, "spec", "cal", "typ", "cal_282", "cal_logic.raw"))
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    top.plot((rail["time"].real - t_3v) * 1e6, rail["v(vreg)"].real, label="vreg")
+    top.plot((rail["time"].real - t_3v) * 1e6, rail["v(vbg)"].real, label="vbg")
+    top.set_ylabel("V")
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    time = (logic["time"].real - t_3v) * 1e6
+    code = sum((logic[f"v(code{bit})"].real > 0.6) * (1 << bit) for bit in range(4))
+    bottom.plot(time, code, label="code")
+    bottom.plot(time, 15 * logic["v(gate_level)"].real, label="window (div_clk domain)", linewidth=0.8)
+    bottom.plot(time, 15 * logic["v(done_level)"].real, label="done", linewidth=1.2)
+    bottom.set_xlabel("time from the supply reaching 3.0 V (us)")
+    bottom.set_ylabel("code")
+    bottom.set_xlim(-1, 9)
+    bottom.legend(fontsize=7, loc="center right")
+    bottom.grid(alpha=0.3)
+    top.set_title("Start-up (transistors, coarse step) and calibration to 282 counts (model with logic), typ", fontsize=9)
+    figure.text(0.01, 0.01, caption, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(os.path.join(ROOT, "doc", "plot_timeline.png"), dpi=80)
+
+
+if __name__ == "__main__":
+    main()
