@@ -1,13 +1,24 @@
 CORNER ?= typ
+TEMP ?=
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-.PHONY: all cosim core push push-null regnoise pn crossings layout layout-gds rules measure-test test clean
+.PHONY: all cosim model-build model cal core push push-null regnoise pn crossings layout layout-gds rules logic reset flow measure-test test clean
 
 all: cosim
 
 cosim:
 	$(TCLSH) scripts/build_cosim.tcl
+
+model-build:
+	$(TCLSH) scripts/build_model.tcl
+
+# one corner at a time, because each model bench runs two simulations at once
+model: model-build
+	JOBS=1 $(TCLSH) scripts/bench.tcl model --corners all
+
+cal: cosim model-build
+	CORNER=$(CORNER) TEMP=$(TEMP) $(TCLSH) scripts/cal_corner.tcl
 
 core:
 	$(TCLSH) scripts/bench.tcl core --sweep code 0 15
@@ -36,10 +47,19 @@ layout-gds:
 rules:
 	$(TCLSH) layout/check_rules.tcl $(GDS)
 
+logic:
+	$(TCLSH) scripts/logic.tcl
+
+reset:
+	$(TCLSH) scripts/reset.tcl
+
+flow:
+	$(TCLSH) scripts/flow.tcl
+
 measure-test: cosim
 	$(TCLSH) tests/all.tcl
 
-test: cosim measure-test layout
+test: cosim model-build measure-test layout
 	$(TCLSH) scripts/signoff_all.tcl
 
 clean:
