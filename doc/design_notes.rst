@@ -508,6 +508,13 @@ Printed digits
 Planted fault
    tests/faults/bank_ratio.patch draws the bit-2 capacitors at the size of bit 1 (22.15 um a side) in ip/vco_core.spice and layout/vco_core.tcl. ``make layout`` on a patched copy passed DRC and LVS and extracted 22.15 um caps. The model bench at typical on that copy (``signoff sim signoff/gaurix.toml model --corner typ``) read c_bit2_pf = 0.310 and overlap_min_pct = -20.2 between codes 7 and 8, and missed the overlap row. The [[fault]] entry in signoff/gaurix.toml rebuilds the layout with ``make layout``.
 
+Calibration
+-----------
+
+The command bench ``cal`` (scripts/cal.tcl, ``make cal CORNER=slow TEMP=125`` picks the corner slow_hot) runs at each corner in four steps. The model's parameters come from ``model::parameters`` as in the model bench. The transistor start-up time is the time at which the rail (within 5 mV) and vbg (within 2 mV) stay at their final values in a run of the bandgap and regulator at full load from a 1 us supply ramp with every node discharged, at a 2 ns step, with fast_start driven as the logic drives it (high from reset until 32 reference cycles before the first window). The oscillator's build-up from the kick to 90% of its amplitude comes from 100 ns of the core bench at its 9 ps step, started on the regulated rail, and is added to it. The bench fails when that sum falls after the first window opens. The model then runs with the logic in d_cosim from the same supply ramp, with reset released when the supply reaches 3.0 V, settle 96, div_clk held off by the model's run input until the start-up time, and the code fed back to the model through dac bridges and 200 ohm. One run is made for 282 counts and one for 267. The chosen band's reach comes from the model's frequency output at 0.2 and 1.0 V tuning at that code, and reach_margin_mhz is the smaller of the two targets' reach, done_us the later of their done times.
+
+A first cut of the bench ran the start-up's oscillator part for 240 ns, although the build-up takes 13 to 17 ns at the four corners. It now runs 100 ns. The runs at slow_hot, slow_cold and fast_cold (``signoff sim signoff/gaurix.toml cal --corner slow_hot,slow_cold,fast_cold -j 3``) and at typical (``signoff sim signoff/gaurix.toml cal --corner typ``) gave the start-up at 2.52 to 2.54 us against the first window at 3.74 to 3.75 us, done at 7.20 to 7.21 us, and a least reach of 8.0 MHz (fast_cold, 868.3 MHz at code 12).
+
 Own rule checks
 ---------------
 

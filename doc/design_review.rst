@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, and a reading of the first whole-macro cut added R13 to R20. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A run named as a later part is not built yet and stands in signoff/pending.
+The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, and a reading of the first whole-macro cut added R13 to R20. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - A model whose fixed capacitance leaves out the pair, buffer input and wiring reads 0.4 to 0.8% high, and filling the gap from the compared run makes the comparison circular.
      - high
      - Fixed capacitance from an .ac of the whole loaded tank, the pair's large-signal capacitance from a driven run, nothing fitted to the compared figure.
-     - model_agreement row (model, a later part).
+     - model_agreement row (model bench, every corner): 0.119% at typical on the drawn core (``signoff sim signoff/gaurix.toml model --corner typ``).
    * - R3
      - Gear integration reads a tank low by (ωh)²/3, and two separate runs with different adaptive steps differ by as much as the pushing allowance.
      - high
@@ -31,12 +31,12 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - At slow_cold and 1.0 V tuning the replica node falls with the threshold and the varactor gate to source/drain voltage passes 1.32 V.
      - high
      - Coupling ratio sized for at most 1.25 V there, a third macro at code 0 and 1.0 V in the edges bench.
-     - lv_swing row at every corner. The fast-and-hot crossing run (a later part).
+     - lv_swing row at every corner. The fast-and-hot crossing run (design notes, crossings).
    * - R5
      - At the slow corners half a bank step, one count, target rounding and centring need about 45% overlap, more than the plan gave.
      - high
      - Varactor range of 2.5 LSB at typical and at least 2.0 LSB at every corner.
-     - cal_reach row (model with logic, a later part).
+     - cal_reach row (cal bench, every corner, targets 282 and 267): at least 8.0 MHz (``signoff sim signoff/gaurix.toml cal`` at each corner). The overlap row: 62.7% at typical.
    * - R6
      - A Brokaw cell forced to 1.2 V with one HBT a side drifts and mismatches so far that about half of 30 samples leave the rail window.
      - high
@@ -46,12 +46,12 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - With a PTAT tail the tank amplitude at code 0 and 1.0 V tuning overstresses the varactor at slow_hot and at the fast-and-hot crossing.
      - high
      - Near-ZTAT tail (vbg over rppd) scaled with the bank code, amplitude window 0.35 to 0.45 V single-ended.
-     - lv_swing row. The fast-and-hot crossing run (a later part).
+     - lv_swing row. The fast-and-hot crossing run (design notes, crossings).
    * - R8
      - No single filter time constant meets both the rail noise limit at the fast corner and the calibration deadline at slow_cold.
      - high
      - 2 us filter for noise, bypassed by an sg13_hv switch while fast_start is high.
-     - regulator_noise and startup rows. cal_time row (a later part).
+     - regulator_noise and startup rows. cal_time row (cal bench, transistor start-up from the 1 us ramp with fast_start as the logic drives it).
    * - R9
      - With 9-bit unsigned differences the search keeps the wrong end code, a target below every band switches all bits, and an asynchronous reset release can split the search state.
      - medium
@@ -81,7 +81,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - The model oscillates at once, so calibration rows can pass while the transistors start too late for the first window, and a window that sees no edges drops its bit.
      - high
      - The cal command simulates the full transistor start-up at each corner and holds the model's div_clk off until that time, failing if it falls after the first window.
-     - cal_time and cal_reach rows (a later part).
+     - cal_time and cal_reach rows. The cal bench takes the start-up time from the transistor rail and the oscillator's build-up, holds the model's div_clk off until then, and fails where that falls after the first window (2.52 to 2.54 us against 3.74 to 3.75 us at the four corners).
    * - S3
      - A repeated count can differ by one, so the final pair no longer brackets the target and a false range_error with an end code results.
      - medium

@@ -155,8 +155,8 @@ proc main {} {
     global directory vdd vdig t_3v t_fall t_window targets rail_band bias_band
 
     # transistor start-up: the rail at a coarse step, and beside it the oscillator's build-up at the
-    # bench step from the operating point of that rail
-    set core [model::start $directory cal_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc"] [model::adapt tb/core.spice]]]
+    # bench step from the operating point of that rail, 100 ns of the core bench
+    set core [model::start $directory cal_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc" "tran 9p 200n 0 9p" "tran 9p 100n 0 9p"] [model::adapt tb/core.spice]]]
     set rail [model::start $directory cal_rail [rail_deck]]
     set model::jobs 1
     if {[catch {model::parameters $directory} parameters options]} {
@@ -179,7 +179,7 @@ proc main {} {
     lassign [model::finish $core] log core_cpu
     set plot [rawfile::read [file join $directory cal_core core.raw]]
     set tank_time [rawfile::vector $plot time]
-    set t_oscillator [build_up $tank_time [rawfile::vector $plot tank] 120e-9]
+    set t_oscillator [build_up $tank_time [rawfile::vector $plot tank] 60e-9]
     set t_start [expr {$t_supply + $t_oscillator}]
 
     measure::report rail_settled_us [expr {($t_supply - $t_3v) * 1e6}]

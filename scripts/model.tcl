@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] model_params.tcl]
 
 set directory [model::environment SIGNOFF_DIR]
 set vdig [model::environment SIGNOFF_VDIG]
-set settled 120e-9
+set settled 100e-9
 set codes {}
 for {set code 0} {$code < 16} {incr code} {
     lappend codes $code

@@ -12,34 +12,47 @@ if {[llength $configurations] == 0} {
     exit 1
 }
 
-# run seconds of each bench, from the times of its run files (every ngspice run is single-threaded)
+# run seconds of each bench, from the times of its run files: a deck's run is one
+# single-threaded ngspice, a command's run holds up to two simulations at once
 proc bench_times {name} {
     set folder build/signoff/$name/spec
     set totals {}
-    foreach deck [glob -nocomplain -directory $folder */*/run.sp] {
-        set log [file join [file dirname $deck] run.log]
+    foreach start [concat [glob -nocomplain -directory $folder */*/run.sp] [glob -nocomplain -directory $folder */*/command.log.cmd]] {
+        set log [file join [file dirname $start] [expr {[file tail $start] eq "run.sp" ? "run.log" : "command.log"}]]
         if {![file exists $log]} {
             continue
         }
-        set bench [lindex [file split $deck] end-2]
-        set seconds [expr {[file mtime $log] - [file mtime $deck]}]
+        set bench [lindex [file split $start] end-2]
+        set seconds [expr {[file mtime $log] - [file mtime $start]}]
         dict incr totals $bench $seconds
         dict incr totals _runs_$bench 1
     }
     return $totals
 }
 
+# the configurations run side by side, so the drawn core's runs fill the cores
+# that the whole macro's last long runs leave idle
+file mkdir build/signoff_logs
+set running {}
 foreach configuration $configurations {
     set name [file rootname [file tail $configuration]]
+    set log build/signoff_logs/$name.log
+    set channel [open |[list sh -c "signoff run $configuration > $log 2>&1"] r]
+    lappend running $configuration $name $log $channel
+}
+foreach {configuration name log channel} $running {
+    read $channel
+    set status [catch {close $channel} message]
     puts "signoff run $configuration"
-    flush stdout
-    set status [catch {exec signoff run $configuration >@ stdout 2>@ stderr} message]
+    set file [open $log]
+    puts -nonewline [read $file]
+    close $file
     if {$status} {
         puts "signoff run $configuration exited with an error: $message"
         set failed 1
     }
     set totals [bench_times $name]
-    puts "\nrun time of each bench, single thread, $configuration"
+    puts "\nrun time of each bench, signoff/$name.toml"
     set sum 0
     foreach bench [lsort [dict keys $totals]] {
         if {[string match _runs_* $bench]} {

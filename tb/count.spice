@@ -30,11 +30,11 @@ ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 * the latches are symmetric, and without it only solver residue starts them
 .ic v(xmacro.xdivider.master_p)=1.0 v(xmacro.xdivider.master_n)=0.95
 
-* calibration logic: settle 4, target 282 (915 MHz)
-* the core runs from the kick on, so four cycles are enough before the window
+* calibration logic: settle 2, target 282 (915 MHz)
+* the core runs from the kick on, so two cycles are enough before the window
 vhigh high 0 {vdig}
 vlow low 0 0
-abridge [ref_pin div_clk reset_pin low low low low low high low low
+abridge [ref_pin div_clk reset_pin low low low low low low high low
 + high low low low high high low high low] [ref div rst_n s7 s6 s5 s4 s3 s2 s1 s0
 + t8 t7 t6 t5 t4 t3 t2 t1 t0] to_digital
 .model to_digital adc_bridge(in_low={0.4*vdig} in_high={0.6*vdig} rise_delay=10p fall_delay=10p)
@@ -61,7 +61,7 @@ bcount count_level 0 v=512*v(a9)+256*v(a8)+128*v(a7)+64*v(a6)+32*v(a5)+16*v(a4)+
 .control
 set num_threads=1
 save tank_p tank_n ref_pin count_level gate_level
-tran 20p 1.0u 0 20p
+tran 20p 0.93u 0 20p
 let tank = v(tank_p) - v(tank_n)
 let reference = v(ref_pin)
 let count_value = v(count_level)

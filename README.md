@@ -74,13 +74,14 @@ make layout      # draw the core, DRC, LVS, extraction and the own rule check
 make logic       # self-checking Verilator bench of the calibration logic (failures, cases)
 make reset       # Icarus reset test of the calibration logic (unknown_outputs)
 make flow        # calibration logic through the OpenROAD flow: setup and hold slack, routing violations
+make cal CORNER=slow TEMP=125   # supply ramp, transistor start-up, model with the logic: chosen code, frequency, done time, reach
 make model       # Verilog-A model from the block runs, band overlap and agreement at every corner
 make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
 ```
 
 `make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone, at typical unless `CORNER` names another corner. `make crossings` runs the blocks' shortest benches at the four crossings of tb/crossing_corners.toml, outside CI (`BENCHES="alone core"` narrows it). `make rules GDS=FILE` runs the own check of LU.b and the wide-line spacing rules on a layout. `JOBS` sets how many runs `make core` starts at once.
 
-The logic bench drives gaurix_cal from a behavioural VCO whose frequency at each code comes from tb/logic/band_table.txt, which holds the `make core` figures above. A case can replace that table with its own, as the ties and the repeated counts do.
+The logic bench drives gaurix_cal from a behavioural VCO whose frequency at each code comes from tb/logic/band_table.txt, which holds the model's frequency at 0.6 V for each code at typical, written by scripts/band_table.tcl from the model bench's log. A case can replace that table with its own, as the ties and the repeated counts do.
 
 The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction with the fingers of each multi-finger transistor merged into one device (scripts/merge_fingers.tcl). The kit's model gives a varactor simulated finger by finger about 8% more capacitance than the same device with its finger count, and the finger-by-finger netlist runs about four times slower.
 
