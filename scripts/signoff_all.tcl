@@ -32,12 +32,19 @@ proc bench_times {name} {
 
 # the configurations run side by side, so the drawn core's runs fill the cores
 # that the whole macro's last long runs leave idle
+# the drawn core gets two cores and the whole macro the rest, because each model
+# and cal run holds two simulations, and an oversubscribed machine would stretch
+# the count runs toward signoff's 30 min limit of a run
 file mkdir build/signoff_logs
+set cores [exec nproc]
+set small {vco_core 2}
+set rest [expr {$cores - [tcl::mathop::+ 0 {*}[dict values $small]]}]
 set running {}
 foreach configuration $configurations {
     set name [file rootname [file tail $configuration]]
     set log build/signoff_logs/$name.log
-    set channel [open |[list sh -c "signoff run $configuration > $log 2>&1"] r]
+    set jobs [expr {max(1, [dict exists $small $name] ? [dict get $small $name] : $rest)}]
+    set channel [open |[list sh -c "signoff run $configuration -j $jobs > $log 2>&1"] r]
     lappend running $configuration $name $log $channel
 }
 foreach {configuration name log channel} $running {

@@ -1,0 +1,155 @@
+Gaurix LC VCO macro
+===================
+
+Gaurix is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the 868 and 915 MHz receiver of an automotive tyre-pressure and keyless-entry chip. A Brokaw bandgap and a series regulator inside the macro make a 1.2 V rail from the 3.0 to 3.6 V supply, and the VCO core, the LO buffer and the divider run from that rail, so a supply step reaches the tank only through the regulator's line rejection. At power-up the calibration logic counts the divided output against the 26 MHz reference over 16 reference cycles and binary-searches a 4-bit capacitor bank at 0.6 V tuning. After calibration the PLL drives only the varactors over 0.2 to 1.0 V.
+
+The VCO core is an NMOS cross-coupled pair with a code-scaled PMOS tail into the coil's centre tap, AC-coupled inversion-mode varactors with a replica-biased source node, and a binary cap_cmim bank whose switch gates sit at a bias-derived 0.95 V level and whose off-state plates are held at half the code level. The 5 nH centre-tapped coil is not part of the macro and is modelled with a Q of 25 at 915 MHz.
+
+.. code-block:: text
+
+    vdd ──► bandgap ──vbg──► regulator (filter, bypass while fast_start) ──vreg 1.2 V──┐
+               │ bias                                                                  │
+               └──────────► vco_core ◄── vtune, code[3:0]        coil ═ tank_p, ct, tank_n
+                               │
+                           lo_buffer ──► lo_p, lo_n
+                               │
+                             div2 ──► cml2cmos (vdd_dig) ──► div_clk ──► gaurix_cal ──► code, done, range_error
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 18 52
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - bandgap and regulator supply, source of the rail
+   * - vdd_dig
+     - supply
+     - 1.08 to 1.32 V
+     - supply of gaurix_cal and the cml2cmos output stage
+   * - vss
+     - ground
+     - 0 V
+     - common ground
+   * - vtune
+     - analog in
+     - 0.2 to 1.0 V
+     - varactor control from the PLL loop filter
+   * - clk_ref
+     - digital in
+     - vdd_dig
+     - 26 MHz reference
+   * - rst_n
+     - digital in
+     - vdd_dig
+     - asynchronous reset, released once vdd has reached 3.0 V
+   * - target[8:0]
+     - digital in
+     - vdd_dig
+     - wanted count over 16 reference cycles, 282 for 915 MHz and 267 for 868.3 MHz
+   * - settle[7:0]
+     - digital in
+     - vdd_dig
+     - reference cycles from reset release to the first window, 96 in use
+   * - lo_p, lo_n
+     - analog out
+     - CML on the rail
+     - LO to the mixer
+   * - div_clk
+     - digital out
+     - vdd_dig
+     - VCO frequency divided by 2
+   * - code[3:0]
+     - digital out
+     - vdd_dig
+     - chosen band, higher codes lower the frequency
+   * - done
+     - digital out
+     - vdd_dig
+     - calibration finished, counter clock gated off
+   * - range_error
+     - digital out
+     - vdd_dig
+     - target outside every band, end code kept
+   * - tank_p, tank_n, ct
+     - analog
+     - rail
+     - coil terminals and centre tap
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - vdd_dig
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - vtune
+     - 0.2
+     - 0.6
+     - 1.0
+     - V
+   * - clk_ref
+     -
+     - 26
+     -
+     - MHz
+
+The four verification corners are typ (tt, 3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, resistors, capacitors and HBTs wcs), slow_cold (the same at -40 C) and fast_cold (ff, 3.6 V, -40 C, bcs), with vdd_dig at 1.20, 1.08, 1.08 and 1.32 V.
+
+Calibration
+-----------
+
+Reset is released when the supply reaches 3.0 V. fast_start then closes the regulator filter's bypass until 32 reference cycles before the first window, so the rail settles within the calibration deadline while its 2 us filter sets the noise afterwards. Code 8 is measured first, and each of the first four windows decides one bit, which is kept where the count is above the target (more capacitance lowers the frequency). A fifth window measures the neighbouring code, one higher where the fourth count was above the target and one lower where it was below. The code of the pair whose count lies nearer the target is kept, a tie keeps the lower code, and range_error is set only at code 0 or 15 with the count on the wrong side. Five windows of 16 cycles with 2-cycle gaps follow 96 cycles of settling, so done rises about 7.2 us after the supply reaches 3.0 V. After done the counter clock is gated off by the library's clock-gating cell. A bank bit switched on reaches its capacitance within about 100 ns, because its bottom plates are pulled to ground with the switch, and the count error this leaves in the next window is given in the table below.
+
+.. image:: plot_timeline.png
+
+Electrical characteristics, band table, calibration and rail
+--------------------------------------------------------------
+
+.. include:: datasheet_tables.rst
+
+The phase noise figure is a Leeson estimate built from .noise of the tank at its operating point and the large-signal amplitude, frequency and tail current of a transient. ngspice has no periodic noise analysis and its devices are silent in transient, so no phase noise is simulated directly. The drift figure misses its stretch limit of 1.5 MHz and stands in signoff/pending.
+
+.. image:: plot_bands.png
+
+.. image:: plot_pushing.png
+
+.. image:: plot_rail_noise.png
+
+Layout
+------
+
+The VCO core with its bank is drawn by layout/vco_core.tcl in Magic, 154 x 367 um, with the cross-coupled pair interdigitated with dummies, the tank halves mirrored about the vertical axis, the tail legs beside the pair, a substrate ring and ties within 20 um of every N+ area, and tank_p, ct and tank_n brought out on TopMetal2 at the north edge toward the coil. It has no DRC error in the kit's deck and matches its schematic in netgen. The whole-macro benches simulate its extracted netlist (capacitance only). The bandgap, regulator, LO buffer, divider and converter are judged on their schematics with estimated wire loads, and gaurix_cal goes through the OpenROAD flow on sg13g2_stdcell as its own routed block.
+
+.. image:: vco_core_layout.png
+
+Plots and tables
+----------------
+
+doc/make_plots.py draws the plots and doc/datasheet_tables.py writes doc/datasheet_tables.rst, both from the output folders of a sign-off run, and each names that run. The plots use matplotlib, which the script installs from PyPI into build/plots.

@@ -61,10 +61,11 @@ The drawn core has zero DRC errors in the kit's deck and matches its schematic i
 | gaurix_cal | rtl/gaurix_cal.sv | vdd_dig | window counter and successive-approximation band search |
 | coil | ip/coil.spice | | lumped 5 nH differential coil with centre tap, Q 25 at 915 MHz, bench part |
 | gaurix | ip/gaurix.spice | | top level of the analog blocks |
+| gaurix_vco | model/gaurix_vco.va | | Verilog-A model of the divided output against tuning, code and supply, phase through ddt, parameters from block runs at each corner |
 
 ## Tools
 
-The project needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout, Tcl with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification. The logic is placed and routed by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the ihp-sg13g2 platform, and flow/ holds the design's own configuration, constraints, kit-cell clock gate and per-corner timing script. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout, Tcl with tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification. The logic is placed and routed by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the ihp-sg13g2 platform, and flow/ holds the design's own configuration, constraints, kit-cell clock gate and per-corner timing script. The plots of the datasheet are drawn with matplotlib, which doc/make_plots.py installs from PyPI into a virtual environment under build/plots. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Use
 
@@ -77,6 +78,8 @@ make flow        # calibration logic through the OpenROAD flow: setup and hold s
 make cal CORNER=slow TEMP=125   # supply ramp, transistor start-up, model with the logic: chosen code, frequency, done time, reach
 make model       # Verilog-A model from the block runs, band overlap and agreement at every corner
 make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
+python3 doc/make_plots.py build/signoff/gaurix LABEL   # datasheet plots from a sign-off run
+python3 doc/datasheet_tables.py build/signoff/gaurix build/signoff/vco_core LABEL > doc/datasheet_tables.rst
 ```
 
 `make push`, `make regnoise` and `make pn` run those benches at every corner. `make push-null` runs the pushing bench with both macros at 3.3 V, which shows the integration error alone, at typical unless `CORNER` names another corner. `make crossings` runs the blocks' shortest benches at the four crossings of tb/crossing_corners.toml, outside CI (`BENCHES="alone core"` narrows it). `make rules GDS=FILE` runs the own check of LU.b and the wide-line spacing rules on a layout. `JOBS` sets how many runs `make core` starts at once.
@@ -90,11 +93,12 @@ The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block |
-| rtl/ | calibration logic and its d_cosim wrapper |
+| rtl/ | calibration logic, its clock gate and its d_cosim wrapper |
 | flow/ | OpenROAD flow configuration of the calibration logic, its SDC, the kit-cell clock gate, track and routing settings, the per-corner timing script |
 | tb/ | ngspice benches, the crossing corners, the logic bench and reset test with the band table (tb/logic/) |
 | layout/ | Magic script of the core, GDS finishing, own rule check, layout picture |
 | scripts/ | Tcl measurement code, bench runners, the layout build and the cosim build |
 | signoff/ | gaurix.toml (whole macro), vco_core.toml (drawn core), the locked limits, pending |
 | tests/ | tcltest files, cases/, faults/ |
-| doc/ | design review, design notes, layout picture |
+| model/ | Verilog-A model of the VCO |
+| doc/ | datasheet, design review, design notes, plots and layout picture with their scripts |
