@@ -127,7 +127,7 @@ Amplitude window (open)
    Over the corners the single-ended tank amplitude spans 0.32 V (slow_hot, code 15, 1.0 V tuning) to 0.51 V (fast_cold, code 0, 0.2 V tuning) in the core-alone bench from 1.25 V, against the plan's 0.35 to 0.45 V. The tail follows the rppd corner and Rp follows the cap corner and the switch resistance. An amplitude loop is not built, because the device stress keeps 72 mV of margin at the top of the window and the amplitude's share of pushing is small (see the pushing budget). The edges bench prints the amplitude at every corner.
 
 Varactor gate settling
-   In the sign-off run with the drawn core, the frequency at code 8 was still falling at the end of the 300 ns core run, by 0.2 MHz every 25 ns at typical, and the measured 881.7 MHz lay about 2 MHz above the settled value. When the oscillation starts, the tank's common mode drops, and the step reaches the varactor gates through the coupling caps. The gates' mean fell 66 mV below vtune and came back through the 39 kohm gate resistors with a time constant of about 230 ns (scratch copy of the core bench's run folder at typical, saving the inner nodes for 600 ns). The gate resistors are now 5.4 kohm (rhigh 1u/4u), which settles the gates within 100 ns and costs about 1.6% of tank loss. Their noise at 1 MHz is lower as well, because 4kTR falls faster with R than the RC corner rises. The same scratch run with the short resistors read 880.5 MHz over 100 to 150 ns and 879.9 MHz after 250 ns. The oscillator benches now run 240 ns and measure from 120 ns (the core-alone bench 200 ns, from 100 ns). The centring node vsd (about 60 ns) and the on bits' bottom plates (about 350 ns, through the 40 kohm plate resistors and the 50 kohm plate divider) still settle, but they move the frequency by less than 0.1 MHz after 120 ns.
+   In the sign-off run with the drawn core, the frequency at code 8 was still falling at the end of the 300 ns core run, by 0.2 MHz every 25 ns at typical, and the measured 881.7 MHz lay about 2 MHz above the settled value. When the oscillation starts, the tank's common mode drops, and the step reaches the varactor gates through the coupling caps. The gates' mean fell 66 mV below vtune and came back through the 39 kohm gate resistors with a time constant of about 230 ns (scratch copy of the core bench's run folder at typical, saving the inner nodes for 600 ns). The gate resistors are now 5.4 kohm (rhigh 1u/4u), which settles the gates within 100 ns and costs about 1.6% of tank loss. Their noise at 1 MHz is lower as well, because 4kTR falls faster with R than the RC corner rises. The same scratch run with the short resistors read 880.5 MHz over 100 to 150 ns and 879.9 MHz after 250 ns. The oscillator benches now run 160 ns and measure from 80 ns, the model bench's transistor run 200 ns from 100 ns, because its frequency is held to 0.3% of the model's. The centring node vsd (about 60 ns) and the on bits' bottom plates (about 350 ns, through the 40 kohm plate resistors and the 50 kohm plate divider) still settle, but they move the frequency by less than 0.1 MHz after 120 ns.
 
 Bank switching during calibration
    With the off-state plate bias, a bit switched on had to pull its bottom plates from about 0.5 V to 0 V through the 40 kohm plate resistors and the 50 kohm plate divider, and its switch stayed nearly off until they fell below its threshold. The sign-off run after the gate resistor change failed the count row at slow_hot (3.65 counts), where the count bench's bit 3 came on at time zero and the tank amplitude fell to 0.08 V at the window. A scratch copy of the core bench's run folder at typical, stepping code 8 to 12 at 100 ns with the bit-2 plate saved, read 846.9 MHz 145 ns after the step against 839.8 MHz settled, and the plate was still at 0.2 V after 250 ns. Every window after a code change would have counted a band still on its way. Each bottom plate now has a 1u/0.13u sg13_lv_nmos to ground with its gate on the switch gate, drawn beside the switch. The same step then read 840.98 MHz 70 ns after the step and 839.33 MHz settled, with the plate at 0 V within 70 ns. The core-alone step bench (code 7 to 8) still read 1.58 counts at typical, because the 4u hv PMOS that pulls sel up from vsw had under 0.9 V of gate drive and its bulk on the rail, so it charged the bit-3 switch gate with about 5 uA and took over 100 ns. A 10u hv PMOS with vsw raised from 0.89 to 0.95 V (rppd 156u) read 0.06 counts at typical and 3.08 counts at slow_cold, where sel3 still needed 50 ns to reach 0.45 V (scratch copy of the step run saving sel3, gate3 and vsw). The buffer PMOS is now a 10u/0.45u sg13_lv_pmos, which read 0.14 counts at slow_cold and 0.005 counts at fast_cold (``signoff sim signoff/vco_core.toml step --corner slow_cold,fast_cold -j 2``). Its gate sits on codeb, and its worst pair is drain to bulk, 1.265 V from a 1.25 V rail at slow_hot, code 0 and 0.2 V tuning (``signoff sim signoff/vco_core.toml alone -j 8``, every corner, code and tuning). A bit switched off leaves its plates near 0 V, and they rise toward 0.6 V over several hundred ns, but its off switch is open and the frequency moved by only 0.4 MHz over that time (code 8 to 0). The own row code_step (core-alone bench step, code 7 to 8, which switches bit 3 on and the three lower bits off) holds the count error over the first window after the step to 0.25 counts at every corner. The count bench now also sets the bridges' undefined level to the reset state (fast_start high, code 8), so its operating point has no code step at time zero.
@@ -253,7 +253,7 @@ Divider and converter
 Metastable start
    The divider's latches are symmetric, so at the operating point both master nodes sit at the same voltage. The first cut made one master load 1% longer so that a run would leave this state, which put a bench aid into the product. With equal loads and nothing else changed, the typical core run still divided, but only because the operating point left 1.9e-13 V of solver residue across the master latch, which grew to 12 mV within 1 ns. A start that rests on residue can change with the order of the nodes, for example once the extracted core is simulated. The loads are now equal. Every whole-macro bench holds the master latch 50 mV apart during the operating point (an .ic on nodes of div2, which stays a schematic) and releases it at time zero, as the tank kick starts the tank. The divider then runs free near 1.25 GHz until the clock from the growing tank takes it over.
 
-   The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns in the runs below, 120 to 240 ns since the varactor gate change) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
+   The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns in the runs below, 80 to 160 ns since the varactor gate change) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
 
    On the first cut's core, lv_swing at slow_cold read 1.3172 V with the new start against 1.3138 V before, on the same pair (gate to drain of the bit-2 switch at code 15), with the peak at 27.9 ns during start-up. The opposite start polarity gave the same 1.3172 V (``signoff sim signoff/gaurix.toml edges --corner slow_cold``). That pair no longer sees the rail since the switch gates moved to 0.95 V (VCO core, "Bank switch gate").
 
@@ -377,7 +377,7 @@ Parameters
    Each admittance is Y = (i_p - i_n) / 2 over v_p - v_n at 900 MHz, and the capacitance is Im(Y)/ω. The driven runs put a sine across the tank at the frequency that the small-signal tank gives at code 8 and 0.6 V, at 0.35 and 0.45 V single-ended, for 120 ns at a 9 ps maximum step with trapezoidal integration. They run the core with its buffer and loads from a set rail at the macro's own rail, because the whole macro took 42 s for 100 ns against 25 s. The fundamental of the tank current over whole cycles from 80 to 120 ns gives the large-signal conductance and capacitance at each swing. The swing of the oscillator is where the core's conductance balances the coil's loss, R/(R² + ω²L²). The switched pair's fundamental current saturates, so the core's conductance is taken as g_tank - k/A through the two driven points, and the capacitance and the varactor gate's swing are interpolated in A to that point. The varactor table is the small-signal C-V of the code-0 sweep averaged over that gate swing, C_eff = (2/π) ∫ C(V0 + A cos t) sin² t dt over 0 to π.
 
 Bench
-   The command bench ``model`` (scripts/model.tcl, ``make model`` at every corner, one corner at a time) starts the transistor run of tb/core.spice (code 8, 0.6 V, 240 ns, 9 ps, trapezoidal, frequency from 120 ns) and runs the parameter runs one at a time beside it, so it uses two cores. It prints every term of the capacitance, the coil, the rail, the balance swing and the gate swing, the band table of the model's own .dc at 0.2, 0.6 and 1.0 V as note lines, and overlap_min_pct, the least overlap of adjacent bands, (f(k+1, 0.2 V) - f(k, 1.0 V)) over the narrower band's width. It runs the compiled model for 200 ns at code 8 and 0.6 V at the corner's supply, reads twice the div_clk frequency after 20 ns as f_model_mhz, and prints mid_error_pct against f_transistor_mhz. It exits with 1 when a run fails or a figure cannot be read. The ngspice runs load the kit's OSDI libraries and the compiled model from a .spiceinit of their own, because signoff hands a command bench no OSDI list.
+   The command bench ``model`` (scripts/model.tcl, ``make model`` at every corner, one corner at a time) starts the transistor run of tb/core.spice (code 8, 0.6 V, lengthened to 200 ns, 9 ps, trapezoidal, frequency from 100 ns) and runs the parameter runs one at a time beside it, so it uses two cores. It prints every term of the capacitance, the coil, the rail, the balance swing and the gate swing, the band table of the model's own .dc at 0.2, 0.6 and 1.0 V as note lines, and overlap_min_pct, the least overlap of adjacent bands, (f(k+1, 0.2 V) - f(k, 1.0 V)) over the narrower band's width. It runs the compiled model for 200 ns at code 8 and 0.6 V at the corner's supply, reads twice the div_clk frequency after 20 ns as f_model_mhz, and prints mid_error_pct against f_transistor_mhz. It exits with 1 when a run fails or a figure cannot be read. The ngspice runs load the kit's OSDI libraries and the compiled model from a .spiceinit of their own, because signoff hands a command bench no OSDI list.
 
 Results
    The bench at each corner (``signoff sim signoff/gaurix.toml model --corner NAME``, one corner after another) gave:
@@ -513,7 +513,7 @@ Calibration
 
 The command bench ``cal`` (scripts/cal.tcl, ``make cal CORNER=slow TEMP=125`` picks the corner slow_hot) runs at each corner in four steps. The model's parameters come from ``model::parameters`` as in the model bench. The transistor start-up time is the time at which the rail (within 5 mV) and vbg (within 2 mV) stay at their final values in a run of the bandgap and regulator at full load from a 1 us supply ramp with every node discharged, at a 2 ns step, with fast_start driven as the logic drives it (high from reset until 32 reference cycles before the first window). The oscillator's build-up from the kick to 90% of its amplitude comes from 100 ns of the core bench at its 9 ps step, started on the regulated rail, and is added to it. The bench fails when that sum falls after the first window opens. The model then runs with the logic in d_cosim from the same supply ramp, with reset released when the supply reaches 3.0 V, settle 96, div_clk held off by the model's run input until the start-up time, and the code fed back to the model through dac bridges and 200 ohm. One run is made for 282 counts and one for 267. The chosen band's reach comes from the model's frequency output at 0.2 and 1.0 V tuning at that code, and reach_margin_mhz is the smaller of the two targets' reach, done_us the later of their done times.
 
-A first cut of the bench ran the start-up's oscillator part for 240 ns, although the build-up takes 13 to 17 ns at the four corners. It now runs 100 ns. The runs at slow_hot, slow_cold and fast_cold (``signoff sim signoff/gaurix.toml cal --corner slow_hot,slow_cold,fast_cold -j 3``) and at typical (``signoff sim signoff/gaurix.toml cal --corner typ``) gave the start-up at 2.52 to 2.54 us against the first window at 3.74 to 3.75 us, done at 7.20 to 7.21 us, and a least reach of 8.0 MHz (fast_cold, 868.3 MHz at code 12).
+A first cut of the bench ran the start-up's oscillator part for the core bench's whole run, although the build-up takes 13 to 17 ns at the four corners. It now runs 100 ns. The runs at slow_hot, slow_cold and fast_cold (``signoff sim signoff/gaurix.toml cal --corner slow_hot,slow_cold,fast_cold -j 3``) and at typical (``signoff sim signoff/gaurix.toml cal --corner typ``) gave the start-up at 2.52 to 2.54 us against the first window at 3.74 to 3.75 us, done at 7.20 to 7.21 us, and a least reach of 8.0 MHz (fast_cold, 868.3 MHz at code 12).
 
 Own rule checks
 ---------------

@@ -15,7 +15,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
    * - R1
      - A count bench started from the symmetric 3.0 V operating point oscillates only from solver residue, and with a short settle the window opens on a divider that is still free-running.
      - high
-     - A differential kick of about 50 mV on the tank (a 0.3 pC bench current pulse, because an .ic across the coil forces a large DC current through it), a 50 mV .ic across the divider's master latch, settle 12 in the count bench of the first cut and settle 4 since the varactor gates settle within 100 ns, loop gain gm·Rp/2 of at least 3 at slow_hot and code 15.
+     - A differential kick of about 50 mV on the tank (a 0.3 pC bench current pulse, because an .ic across the coil forces a large DC current through it), a 50 mV .ic across the divider's master latch, settle 12 in the count bench of the first cut and settle 2 since the varactor gates settle within 100 ns and the bench's operating point holds the reset code, loop gain gm·Rp/2 of at least 3 at slow_hot and code 15.
      - count row at every corner. The count bench prints the tank amplitude when the gate opens (count.amp_gate_v).
    * - R2
      - A model whose fixed capacitance leaves out the pair, buffer input and wiring reads 0.4 to 0.8% high, and filling the gap from the compared run makes the comparison circular.
@@ -65,7 +65,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
    * - R11
      - Separate push and drift runs at the step R3 needs push CI past its time limit on two cores.
      - high
-     - Two macros in one deck, 300 ns runs after the kick (240 ns since the varactor gate resistors settle within 100 ns), the CPU time of one core run recorded first.
+     - Two macros in one deck, 300 ns runs after the kick (160 ns since the varactor gate resistors settle within 100 ns), the CPU time of one core run recorded first.
      - CI prints each bench's run time and the total wall time. doc/design_notes.rst records the core run.
    * - R12
      - A replica follower at 100 mV overdrive moves the C-V centre by 67 mV over temperature, 2 MHz of drift.
@@ -91,7 +91,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - With settle below 32 the fall of fast_start wraps in 8 bits, so the filter can stay bypassed after done.
      - medium
      - fast_start falls at cycle 0 when settle is 32 or less, and is always low after done.
-     - Logic bench cases for settle 0, 12, 31, 32, 33, 96 and 255, with fast_start compared on every reference cycle and after done. The count bench runs settle 4.
+     - Logic bench cases for settle 0, 12, 31, 32, 33, 96 and 255, with fast_start compared on every reference cycle and after done. The count bench runs settle 2.
    * - R13
      - Device stress margin. The largest sg13_lv terminal-pair voltage was 1.314 V at slow_cold, from gate to drain of the bit-2 switch at code 15, whose on-state gate rode 1.16 to 1.27 V on the second-harmonic ripple with the rail at 1.197 V. A rail at the top of its window (1.25 V) puts the same device over 1.32 V.
      - high

@@ -156,7 +156,7 @@ proc main {} {
 
     # transistor start-up: the rail at a coarse step, and beside it the oscillator's build-up at the
     # bench step from the operating point of that rail, 100 ns of the core bench
-    set core [model::start $directory cal_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc" "tran 9p 200n 0 9p" "tran 9p 100n 0 9p"] [model::adapt tb/core.spice]]]
+    set core [model::start $directory cal_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc" "tran 9p 160n 0 9p" "tran 9p 100n 0 9p"] [model::adapt tb/core.spice]]]
     set rail [model::start $directory cal_rail [rail_deck]]
     set model::jobs 1
     if {[catch {model::parameters $directory} parameters options]} {

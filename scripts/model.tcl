@@ -54,7 +54,9 @@ proc main {} {
     global directory vdig settled codes band_tunes
 
     # the transistor run takes longest, so it starts first and the parameter runs go one at a time beside it
-    set transistor [model::start $directory model_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc"] [model::adapt tb/core.spice]]]
+    # the core bench run for 200 ns and measured from 100 ns, longer than the core bench
+    # itself, because its frequency is held to 0.3% of the model's
+    set transistor [model::start $directory model_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc" "tran 9p 160n 0 9p" "tran 9p 200n 0 9p"] [model::adapt tb/core.spice]]]
     set model::jobs 1
     if {[catch {model::parameters $directory} parameters options]} {
         catch {model::finish $transistor}

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set plot [measure::plot alone.raw]
 set time [rawfile::vector $plot time]
-set settled 100e-9
+set settled 80e-9
 set tank [measure::difference [rawfile::vector $plot v(tank_p)] [rawfile::vector $plot v(tank_n)]]
 
 # device stress, over the whole run, on the netlist that was simulated

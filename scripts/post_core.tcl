@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set plot [measure::plot core.raw]
 set time [rawfile::vector $plot time]
 set tank [rawfile::vector $plot tank]
-set settled 100e-9
+set settled 80e-9
 set stop [lindex $time end]
 
 set frequency [measure::frequency $time $tank $settled]

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set settled 100e-9
+set settled 80e-9
 foreach end {cold hot} {
     set plot [measure::plot drift_$end.raw]
     set frequency($end) [measure::frequency [rawfile::vector $plot time] [rawfile::vector $plot tank] $settled]

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set plot [measure::plot edges.raw]
 set time [rawfile::vector $plot time]
-set settled 100e-9
+set settled 80e-9
 
 proc tank {plot name} {
     measure::difference [rawfile::vector $plot ${name}_p] [rawfile::vector $plot ${name}_n]

@@ -5,7 +5,7 @@ set boltzmann 1.380649e-23
 set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
 set coil_henry 5e-9
 set offset 1e6
-set settled 100e-9
+set settled 80e-9
 
 set plot [measure::plot pn_tran.raw]
 set time [rawfile::vector $plot time]

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set plot [measure::plot push.raw]
 set time [rawfile::vector $plot time]
-set settled 100e-9
+set settled 80e-9
 set stop [lindex $time end]
 
 set f_low [measure::frequency $time [rawfile::vector $plot tank_low] $settled]

@@ -6,7 +6,7 @@ set tank [rawfile::vector $plot tank]
 
 # the first window after a code change opens two reference cycles later and
 # lasts 16, and its count is judged against the band's settled frequency
-set step 50e-9
+set step 30e-9
 set reference 26e6
 set open [expr {$step + 2.0 / $reference}]
 set close [expr {$open + 16.0 / $reference}]

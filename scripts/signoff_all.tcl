@@ -32,13 +32,13 @@ proc bench_times {name} {
 
 # the configurations run side by side, so the drawn core's runs fill the cores
 # that the whole macro's last long runs leave idle
-# the drawn core gets two cores and the whole macro the rest, because each model
-# and cal run holds two simulations, and an oversubscribed machine would stretch
-# the count runs toward signoff's 30 min limit of a run
+# the drawn core gets two cores beside the whole macro's full count, which
+# oversubscribes the machine while both run but leaves no core idle once the
+# drawn core is done
 file mkdir build/signoff_logs
 set cores [exec nproc]
 set small {vco_core 2}
-set rest [expr {$cores - [tcl::mathop::+ 0 {*}[dict values $small]]}]
+set rest $cores
 set running {}
 foreach configuration $configurations {
     set name [file rootname [file tail $configuration]]

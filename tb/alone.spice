@@ -45,7 +45,7 @@ ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 
 .control
 set num_threads=1
-tran 9p 200n 0 9p
+tran 9p 160n 0 9p
 write alone.raw
 .endc
 .end

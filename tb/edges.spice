@@ -14,7 +14,7 @@ xswing swing_p swing_n macro_bench code=0 tune=1.0 supply={vdd} digital={vdig}
 
 .control
 set num_threads=1
-tran 9p 200n 0 9p
+tran 9p 160n 0 9p
 write edges.raw
 .endc
 .end

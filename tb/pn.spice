@@ -15,13 +15,13 @@ set num_threads=1
 
 * large signal: amplitude, frequency and tail current
 save tank_p tank_n v.xbench.vtail#branch
-tran 9p 200n 0 9p
+tran 9p 160n 0 9p
 let tank = v(tank_p) - v(tank_n)
 let tail = i(v.xbench.vtail)
 write pn_tran.raw tank tail
-meas tran first_edge when tank=0 rise=90
-meas tran last_edge when tank=0 rise=165
-let offset = 75 / (last_edge - first_edge) + 1e6
+meas tran first_edge when tank=0 rise=75
+meas tran last_edge when tank=0 rise=130
+let offset = 55 / (last_edge - first_edge) + 1e6
 set offset_hz = $&offset
 
 * small signal at the operating point, 1 MHz from the carrier

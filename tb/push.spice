@@ -16,7 +16,7 @@ xhigh high_p high_n macro_bench code=8 tune=0.6 supply={supply_high} digital={vd
 .control
 set num_threads=1
 save low_p low_n high_p high_n xlow.vdd xhigh.vdd
-tran 9p 200n 0 9p
+tran 9p 160n 0 9p
 let tank_low = v(low_p) - v(low_n)
 let tank_high = v(high_p) - v(high_n)
 let supply_low = v(xlow.vdd)

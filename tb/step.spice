@@ -19,11 +19,11 @@ xdivbias ibp_div ibp_div 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u
 * tuning and band code through their source resistance
 vtune_source tune_source 0 {tune}
 rtune tune_source vtune 1k
-* code 7 to code 8 at 50 ns, the step that switches the largest bit on
-vcode0 code0_source 0 pwl(0 {vdig} 50n {vdig} 50.1n 0)
-vcode1 code1_source 0 pwl(0 {vdig} 50n {vdig} 50.1n 0)
-vcode2 code2_source 0 pwl(0 {vdig} 50n {vdig} 50.1n 0)
-vcode3 code3_source 0 pwl(0 0 50n 0 50.1n {vdig})
+* code 7 to code 8 at 30 ns, the step that switches the largest bit on
+vcode0 code0_source 0 pwl(0 {vdig} 30n {vdig} 30.1n 0)
+vcode1 code1_source 0 pwl(0 {vdig} 30n {vdig} 30.1n 0)
+vcode2 code2_source 0 pwl(0 {vdig} 30n {vdig} 30.1n 0)
+vcode3 code3_source 0 pwl(0 0 30n 0 30.1n {vdig})
 rcode0 code0_source code0 1k
 rcode1 code1_source code1 1k
 rcode2 code2_source code2 1k
@@ -46,7 +46,7 @@ ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 .control
 set num_threads=1
 save tank_p tank_n
-tran 9p 750n 0 9p
+tran 9p 730n 0 9p
 let tank = v(tank_p) - v(tank_n)
 write step.raw tank
 .endc
