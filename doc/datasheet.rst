@@ -129,10 +129,10 @@ Reset is released when the supply reaches 3.0 V. fast_start then closes the regu
 
 .. image:: plot_timeline.png
 
-Electrical characteristics, band table, calibration and rail
---------------------------------------------------------------
-
 .. include:: datasheet_tables.rst
+
+Notes on the figures
+--------------------
 
 The phase noise figure is a Leeson estimate built from .noise of the tank at its operating point and the large-signal amplitude, frequency and tail current of a transient. ngspice has no periodic noise analysis and its devices are silent in transient, so no phase noise is simulated directly. The drift figure misses its stretch limit of 1.5 MHz and stands in signoff/pending.
 

@@ -98,6 +98,8 @@ def main():
             continue
         numbers = [float(entry["value"]) for entry in entries]
         typical = [float(entry["value"]) for entry in entries if entry["where"].split()[0] == "typ"]
+        if any("sample" in entry["where"] for entry in entries):
+            typical = [statistics.mean(typical)] if typical else []
         unit = entries[0]["unit"]
         rows.append([figure, number(min(numbers)), number(typical[0]) if typical else "",
                      number(max(numbers)), unit, conditions, source])
@@ -120,9 +122,8 @@ def main():
     rows = []
     for corner in CORNERS:
         figures, notes = command_figures(out, "cal", corner)
-        rows.append([corner, figures.get("startup_us", ""), figures.get("window_us", ""),
-                     figures.get("code_282", ""), figures.get("done_282_us", ""), figures.get("reach_282_mhz", ""),
-                     figures.get("code_267", ""), figures.get("done_267_us", ""), figures.get("reach_267_mhz", "")])
+        names = ["startup_us", "window_us", "code_282", "done_282_us", "reach_282_mhz", "code_267", "done_267_us", "reach_267_mhz"]
+        rows.append([corner] + [number(figures[name]) if name in figures else "" for name in names])
     print(table(["Corner", "Start-up (us)", "First window (us)", "Code, 282", "Done (us)", "Reach (MHz)",
                  "Code, 267", "Done (us)", "Reach (MHz)"], rows))
 

@@ -8,7 +8,7 @@ Run time
 
 One core run (whole macro at typical, code 8, 300 ns at a 9 ps maximum step, 33 k time points) takes 2.0 min of CPU time on one thread (``signoff sim signoff/gaurix.toml core --corner typ``, the first whole-macro run, and 118 s in the sign-off run). The VCO core, coil and buffer alone take 22 to 37 s for the same 300 ns. A count run takes about 10.4 min, because every div_clk edge passes through the d_cosim bridges and breaks the time step (130 k points in 1.3 us). An edges run takes 7.9 min for its three macros and a push run 4.8 min for two. The sign-off run of the first cut used 132 CPU minutes in all and 18.3 min of wall time on 8 cores, so two cores need about 66 min, inside the 100 min budget. The divider rows add core runs at the three other corners and ten mismatch samples at typical, about 17 CPU minutes at 80 s a run. Note that ``signoff sim`` given all four corners ran the ten samples at each of them (44 runs, 64 CPU minutes).
 
-With the drawn core the sign-off runs took longer. The first sign-off run with the extracted core (300 ns oscillator runs, count bench at settle 12 over 1.3 us) took 25.3 min for signoff/gaurix.toml and 28.3 min for both configurations on an otherwise idle machine, with the count run at fast_cold alone taking 19 min. Since the varactor gates settle within 100 ns, the oscillator benches run 240 ns and measure from 120 ns, the core-alone bench runs 200 ns, and the count bench runs settle 4 over 1.0 us at a 20 ps step. The sign-off run at commit 4bef0b2, which adds the core-alone step bench (750 ns, 3.5 min a run), took 29.9 min for both configurations and .ci/run 30.7 min in all, while other simulations shared the machine. Its runs add up to 185 min for signoff/gaurix.toml (count 53, edges 43, push 29, core with its ten samples 28, drift 18, pn 9) and 28 min for signoff/vco_core.toml, as wall time of each run under that load.
+With the drawn core the sign-off runs took longer. The first sign-off run with the extracted core (300 ns oscillator runs, count bench at settle 12 over 1.3 us) took 25.3 min for signoff/gaurix.toml and 28.3 min for both configurations on an otherwise idle machine, with the count run at fast_cold alone taking 19 min. The run at commit 4bef0b2 (240 ns runs, count at settle 4 over 1.0 us, the new core-alone step bench) took 30.7 min while other simulations shared the machine. The model, cal, logic, reset and flow benches and two more faults then added about 55 min of runs. The oscillator benches now run 160 ns and measure from 80 ns, the count bench runs settle 2 over 0.93 us at a 20 ps step, the cal bench's oscillator part runs 100 ns, and the two configurations run side by side, the drawn core on two extra cores. The sign-off run at commit 58b735f took 27.1 min and .ci/run 28.3 min on 8 cores. Its whole-macro runs add up to 183 min (count 51, edges 35, push 21, core with its ten samples 18, model 14, drift 14, cal 10, pn 7, flow 7) and its core-alone runs to 38 min, as wall time of each run on the shared cores, and the three faults of signoff/gaurix.toml took 3.6 min after the rows.
 
 Benches
 -------
