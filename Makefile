@@ -3,6 +3,13 @@ TEMP ?=
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
+# the whole-macro and core benches simulate the drawn core from its extracted netlist
+EXTRACTED = build/layout/vco_core.spice
+LAYOUT_SOURCES = layout/vco_core.tcl layout/finish_gds.py layout/extract.toml ip/vco_core.spice scripts/layout.tcl scripts/merge_fingers.tcl
+
+# a layout run that fails after the extraction must not leave a netlist that looks built
+.DELETE_ON_ERROR:
+
 .PHONY: all cosim model-build model cal core push push-null regnoise pn crossings layout layout-gds rules logic reset flow measure-test test clean
 
 all: cosim
@@ -14,31 +21,34 @@ model-build:
 	$(TCLSH) scripts/build_model.tcl
 
 # one corner at a time, because each model bench runs two simulations at once
-model: model-build
+model: model-build $(EXTRACTED)
 	JOBS=1 $(TCLSH) scripts/bench.tcl model --corners all
 
-cal: cosim model-build
+cal: cosim model-build $(EXTRACTED)
 	CORNER=$(CORNER) TEMP=$(TEMP) $(TCLSH) scripts/cal_corner.tcl
 
-core:
+core: $(EXTRACTED)
 	$(TCLSH) scripts/bench.tcl core --sweep code 0 15
 
-push:
+push: $(EXTRACTED)
 	$(TCLSH) scripts/bench.tcl push --corners all
 
-push-null:
+push-null: $(EXTRACTED)
 	$(TCLSH) scripts/bench.tcl push --sweep null 1 1
 
-regnoise:
+regnoise: $(EXTRACTED)
 	$(TCLSH) scripts/bench.tcl regnoise --corners all
 
-pn:
+pn: $(EXTRACTED)
 	$(TCLSH) scripts/bench.tcl pn --corners all
 
-crossings:
+crossings: $(EXTRACTED)
 	$(TCLSH) scripts/crossings.tcl $(BENCHES)
 
 layout:
+	$(TCLSH) scripts/layout.tcl
+
+$(EXTRACTED): $(LAYOUT_SOURCES)
 	$(TCLSH) scripts/layout.tcl
 
 layout-gds:

@@ -83,6 +83,68 @@ def table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
+TUNES = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+
+
+def band_curves(out, corner):
+    curves = {}
+    figures, notes = command_figures(out, "model", corner)
+    for note in notes:
+        match = re.match(r"band +(\d+) from 0.2 to 1.0 V in 0.1 V steps: ([\d. ]+) MHz", note)
+        if match:
+            points = [float(word) for word in match.group(2).split()]
+            if len(points) != len(TUNES):
+                raise ValueError(f"band {match.group(1)} at {corner} has {len(points)} points")
+            curves[int(match.group(1))] = points
+    return curves
+
+
+def tune_at(points, frequency):
+    # points fall with tuning; None where the band does not reach the frequency
+    for index in range(len(TUNES) - 1):
+        high, low = points[index], points[index + 1]
+        if low <= frequency <= high:
+            return TUNES[index] + (high - frequency) / (high - low) * (TUNES[index + 1] - TUNES[index])
+    return None
+
+
+def tuning_tables(out, found, label):
+    print("Tuning gain\n-----------\n")
+    print(f"Tuning gain in MHz/V over each 0.1 V step of vtune, at code 8 and in parentheses the least and largest over the 16 codes, from the model's band table at each corner (model bench of the {label}).\n")
+    curves = {corner: band_curves(out, corner) for corner in CORNERS}
+    rows = []
+    for index in range(len(TUNES) - 1):
+        row = [f"{TUNES[index]:.1f} to {TUNES[index + 1]:.1f} V"]
+        for corner in CORNERS:
+            gains = {code: (points[index] - points[index + 1]) / (TUNES[index + 1] - TUNES[index])
+                     for code, points in curves[corner].items()}
+            if 8 in gains:
+                row.append(f"{gains[8]:.1f} ({min(gains.values()):.1f} to {max(gains.values()):.1f})")
+            else:
+                row.append("")
+        rows.append(row)
+    print(table(["vtune"] + CORNERS, rows))
+
+    print(f"After calibration the band's frequency at 0.6 V lies within half a bank step of the target, and the drift over -40 to 125 C can add to that in either direction. The table gives the largest half step between adjacent codes at 0.6 V, the drift at that corner (drift bench), and the vtune range over which the PLL must then pull the band, the widest over the 16 codes (model and drift benches of the {label}).\n")
+    drift = {entry["where"].split()[0]: float(entry["value"]) for entry in found.get("drift", [])}
+    rows = []
+    for corner in CORNERS:
+        bands = curves[corner]
+        middle = TUNES.index(0.6)
+        steps = [abs(bands[code][middle] - bands[code + 1][middle]) / 2 for code in sorted(bands) if code + 1 in bands]
+        if not steps or corner not in drift:
+            rows.append([corner, "", "", "", "not measured"])
+            continue
+        offset = max(steps) + drift[corner]
+        lows = [tune_at(points, points[middle] + offset) for points in bands.values()]
+        highs = [tune_at(points, points[middle] - offset) for points in bands.values()]
+        # a band that does not reach the offset within 0.2 to 1.0 V is shown beyond the range
+        low = "below 0.20" if None in lows else f"{min(lows):.2f}"
+        high = "above 1.00" if None in highs else f"{max(highs):.2f}"
+        rows.append([corner, f"{max(steps):.2f}", f"{drift[corner]:.2f}", f"{offset:.2f}", f"{low} to {high}"])
+    print(table(["Corner", "Half step (MHz)", "Drift (MHz)", "Offset (MHz)", "vtune range (V)"], rows))
+
+
 def main():
     out, core_out, label = sys.argv[1:4]
     found = values(out, core_out)
@@ -116,6 +178,8 @@ def main():
                 bands.setdefault(int(match.group(1)), {})[corner] = "/".join(match.group(index) for index in (2, 3, 4))
     rows = [[str(code)] + [bands[code].get(corner, "") for corner in CORNERS] for code in sorted(bands)]
     print(table(["Code"] + CORNERS, rows))
+
+    tuning_tables(out, found, label)
 
     print("Calibration\n-----------\n")
     print(f"Times from the supply reaching 3.0 V on a 1 us ramp, settle 96 (cal bench of the {label}). The start-up is the transistor rail settling at a coarse step plus the oscillator's build-up at the bench step, and the model's div_clk is held off until then.\n")

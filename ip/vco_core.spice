@@ -8,8 +8,9 @@ xm2 n p vss vss sg13_lv_nmos w=192u l=0.13u ng=32 ad=36.5p as=38.3p pd=204.2u ps
 * reference mirror
 * 8u/0.5u is the tail unit, 50 uA each
 xref ibn ibn vreg vreg sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-* 20 kohm with 2 pF to the rail filters reference noise above 4 MHz
-xrbias ibn pb vss rppd w=1u l=76u
+* 5 kohm with 2 pF to the rail filters reference noise above 16 MHz and lets
+* pb recover within 20 ns from the rail's dip when the tank starts
+xrbias ibn pb vss rppd w=1u l=19u
 xcbias pb vreg cap_cmim w=36.5u l=36.5u
 
 * tail
@@ -122,24 +123,27 @@ xcfix2 n p cap_cmim w=36.4u l=36.4u
 xvref vr6 pb vreg vreg sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrvref vr6 vss vss rppd w=1u l=92u
 xcvref vr6 vss cap_cmim w=25.8u l=25.8u
-* about 6 uA holds the follower at threshold, so vsd sits 0.6 V minus one
-* vth and the steep part of the c-v curve stays at 0.6 V tuning
+* about 6 uA a 4u finger holds the follower at threshold, so vsd sits 0.6 V
+* minus one vth and the steep part of the c-v curve stays at 0.6 V tuning
+* the 1:4 sink and four fingers give 25 uA, so vsd recovers from the varactors'
+* rectified charge at start-up within about 30 ns
 xfolbias fb pb vreg vreg sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsinkd fb fb vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xsinkd fb fb vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=1.9p pd=21.36u ps=10.76u
 xsink vsd fb vss vss sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xfol vreg vr6 vsd vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfol vreg vr6 vsd vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=4.24p as=3.04p pd=26.12u ps=17.52u
 * vsd carries the second-harmonic current of both varactors
 xcvsd vsd vss cap_cmim w=44.7u l=44.7u
 
 * varactors
 * the 2.8 pF coupling caps keep the gate within 1.25 V of vss at
 * 1.0 V tuning and 0.5 V tank swing, and give 2.5 lsb of range
-* 5.4 kohm gate resistors settle the gate's mean within 100 ns of start-up,
-* for 1.6% of tank loss
+* the gate's mean drops about 60 mV as the tank starts, because the varactor's
+* charge is convex, and 1.4 kohm gate resistors bring it back within about 30 ns
+* for about 6% of tank loss
 xccp p gp cap_cmim w=42.9u l=42.9u
 xccn n gn cap_cmim w=42.9u l=42.9u
-xrgp vtune gp vss rhigh w=1u l=4u
-xrgn vtune gn vss rhigh w=1u l=4u
+xrgp vtune gp vss rhigh w=1u l=1u
+xrgn vtune gn vss rhigh w=1u l=1u
 xvarp vsd gp vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
 xvarn vsd gn vsd vss sg13_lv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=645.6u ps=656.2u
 

@@ -314,9 +314,9 @@ foreach {sign name} {-1 p 1 n} {
     }
 
     # vtune resistor under the varactor, gate end toward the axis
-    place rg$name rhigh $x 134.5 [concat $resistor w 1 l 4] 90
-    set gate_end [expr {$x - $sign * 2.24}]
-    set tune_end [expr {$x + $sign * 2.24}]
+    place rg$name rhigh $x 134.5 [concat $resistor w 1 l 1] 90
+    set gate_end [expr {$x - $sign * 0.74}]
+    set tune_end [expr {$x + $sign * 0.74}]
     head $gate_end 134.5
     cut via2 $gate_end 134.5 0.6 0.4
     rect m3 [expr {$gate_end - 0.3}] 134.3 [expr {$gate_end + 0.3}] [expr {[lindex $var_rows end] - 2.6}]
@@ -573,28 +573,32 @@ rect m1 -12.0 -58.85 $east -58.35
 
 # follower bias east of the dividers
 set yb -68.0
-place sinkd sg13_lv_nmos 33.0 $yb [concat $long w 5 l 1 nf 8]
+place sinkd sg13_lv_nmos 33.0 $yb [concat $long w 5 l 1 nf 2]
 place sink sg13_lv_nmos 46.0 $yb [concat $long w 5 l 1 nf 8]
-place fol sg13_lv_nmos 56.0 $yb [concat $long w 4 l 0.5 nf 1]
-foreach x {33.0 46.0} {
-    strap [contacts $x 8 1 1] [expr {$yb - 1.2}] [expr {$yb - 0.6}]
-    gate_cuts [expr {$x - 5.52}] [expr {$x + 5.52}] [expr {$yb + 2.72}]
+place fol sg13_lv_nmos 56.0 $yb [concat $long w 4 l 0.5 nf 4]
+foreach {x count} {33.0 2 46.0 8} {
+    strap [contacts $x $count 1 1] [expr {$yb - 1.2}] [expr {$yb - 0.6}]
+    set half [expr {$count * 0.69}]
+    gate_cuts [expr {$x - $half}] [expr {$x + $half}] [expr {$yb + 2.72}]
     # sources down to the tie
-    rect m3 [expr {$x - 4.29}] [expr {$yb - 4.5}] [expr {$x - 3.99}] [expr {$yb - 0.6}]
-    stack 1 3 [expr {$x - 4.14}] [expr {$yb - 4.5}] 0.3 0.3
+    set source [lindex [contacts $x $count 1 1] 0]
+    rect m3 [expr {$source - 0.15}] [expr {$yb - 4.5}] [expr {$source + 0.15}] [expr {$yb - 0.6}]
+    stack 1 3 $source [expr {$yb - 4.5}] 0.3 0.3
 }
 # fb: drain and gate of the diode, gate of the sink
-strap [contacts 33.0 8 1 0] [expr {$yb + 0.6}] [expr {$yb + 1.2}]
-rect m3 27.48 [expr {$yb + 0.6}] 38.52 [expr {$yb + 2.865}]
+strap [contacts 33.0 2 1 0] [expr {$yb + 0.6}] [expr {$yb + 1.2}]
+rect m3 31.475 [expr {$yb + 0.6}] 34.525 [expr {$yb + 2.865}]
 rect m3 21.17 [expr {$yb + 2.575}] 51.52 [expr {$yb + 2.865}]
 rect m3 [expr {$drain_x(folbias) - 0.15}] [expr {$yb + 2.575}] [expr {$drain_x(folbias) + 0.15}] [expr {$yt - 1.2}]
 # vsd: sink drain and follower source to the east vsd line
-strap [concat [contacts 46.0 8 1 0] 56.44] [expr {$yb + 0.6}] [expr {$yb + 1.2}] "" 62.3
+strap [concat [contacts 46.0 8 1 0] [contacts 56.0 4 0.5 1]] [expr {$yb + 0.6}] [expr {$yb + 1.2}] "" 62.3
 stack 3 5 62.0 [expr {$yb + 0.9}] 0.6 0.4
 # follower drain to vreg, gate from vr6
-strap 55.56 [expr {$yb - 1.2}] [expr {$yb - 0.6}] "" 69.3
+strap [contacts 56.0 4 0.5 0] [expr {$yb - 1.2}] [expr {$yb - 0.6}] "" 69.3
 cut via3 69.0 [expr {$yb - 0.9}] 0.4 0.4
 cut via2 56.0 [expr {$yb + 2.22}]
+# the pad spans the gate contacts on either side, so it leaves no notch in the bar
+rect m2 55.65 [expr {$yb + 2.07}] 56.35 [expr {$yb + 2.37}]
 rect m3 55.85 [expr {$yb + 2.22}] 56.15 -61.0
 cut via3 56.0 -61.0
 rect m4 24.2 -61.3 56.3 -60.7
@@ -607,7 +611,7 @@ foreach y [list [expr {$yb + 4.5}] [expr {$yb - 4.5}]] {
 set channel 73.5
 place rsw rppd -$channel 13.43 [concat $resistor w 1 l 156]
 place rvref rppd $channel 6.0 [concat $resistor w 1 l 92]
-place rbias rppd $channel -81.5 [concat $resistor w 1 l 76]
+place rbias rppd $channel -110.0 [concat $resistor w 1 l 19]
 rect m1 $west 91.52 -$channel 91.82
 rect m1 $channel 52.09 $east 52.39
 # vsw from rsw down to the switch cap and up to the buffers
@@ -622,9 +626,9 @@ cut via3 24.5 -40.24 0.3 0.3
 # pb from the tail gate line to rbias and down to its cap
 rect m4 71.2 -101.0 71.8 [expr {$yt + 6.3}]
 cut via3 71.5 [expr {$yt + 6.3}] 0.4 0.4
-stack 2 3 $channel -43.26 0.6 0.4
-rect m3 71.35 -43.41 $channel -43.11
-cut via3 71.5 -43.26 0.3 0.3
+stack 2 3 $channel -100.26 0.6 0.4
+rect m3 71.35 -100.41 $channel -100.11
+cut via3 71.5 -100.26 0.3 0.3
 # ibn from rbias to the reference line
 rect m2 18.0 -119.89 $channel -119.59
 cut via2 18.14 -119.74 0.2 0.2

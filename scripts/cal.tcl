@@ -119,28 +119,6 @@ proc logic_deck {card target t_start stop} {
     return $text
 }
 
-# the model's frequency at each code of the list, at 0.2, 0.6 and 1.0 V tuning
-proc band_deck {card codes} {
-    global vdd vdig
-    set text "gaurix calibration, chosen bands of the model\n"
-    append text ".include [model::environment SIGNOFF_HEADER]\n$card\n"
-    append text "vhigh high 0 $vdig\nvlow low 0 0\nvrun run 0 $vdig\nvsupply vdd 0 $vdd\nvtune_source vtune 0 0.6\n"
-    foreach code $codes {
-        set lines {}
-        foreach bit {3 2 1 0} {
-            lappend lines [expr {($code >> $bit) & 1 ? "high" : "low"}]
-        }
-        append text "nvco$code vdd 0 vtune [join $lines] run clk$code f$code gaurix_model\n"
-    }
-    append text ".control\nset num_threads=1\ndc vtune_source 0.2 1.0 0.4\n"
-    foreach code $codes {
-        append text "let f = v(f$code) * 1000\nlet first = f\[0\]\nlet middle = f\[1\]\nlet last = f\[2\]\n"
-        append text "echo \"band_point $code \$&first \$&middle \$&last\"\n"
-    }
-    append text "echo \"model run done\"\n.endc\n.end\n"
-    return $text
-}
-
 # level of a saved vector at time, from the sample at or after it
 proc level_at {time values when} {
     foreach t $time v $values {
@@ -156,7 +134,7 @@ proc main {} {
 
     # transistor start-up: the rail at a coarse step, and beside it the oscillator's build-up at the
     # bench step from the operating point of that rail, 100 ns of the core bench
-    set core [model::start $directory cal_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc" "tran 9p 160n 0 9p" "tran 9p 100n 0 9p"] [model::adapt tb/core.spice]]]
+    set core [model::start $directory cal_core [model::adapt tb/core.spice 100n]]
     set rail [model::start $directory cal_rail [rail_deck]]
     set model::jobs 1
     if {[catch {model::parameters $directory} parameters options]} {
@@ -222,11 +200,11 @@ proc main {} {
 
     # reach of each chosen band, from the model's band at that code
     set codes [lsort -unique -integer [lmap {target entry} $chosen {dict get $entry code}]]
-    set result [model::simulate $directory [list cal_band [band_deck $card $codes]]]
+    set result [model::simulate $directory [list cal_band [model::band_deck "gaurix calibration, chosen bands of the model" $card $codes]]]
+    set middle [lsearch -real $model::table_tunes 0.6]
     set bands {}
-    foreach values [model::lines [lindex [dict get $result cal_band] 0] band_point 4] {
-        lassign $values code high middle low
-        dict set bands [expr {int($code)}] [list $high $middle $low]
+    dict for {code values} [model::bands [lindex [dict get $result cal_band] 0] $codes] {
+        dict set bands $code [list [lindex $values 0] [lindex $values $middle] [lindex $values end]]
     }
     set cpu [expr {$cpu + [lindex [dict get $result cal_band] 1]}]
 

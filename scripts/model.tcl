@@ -2,41 +2,15 @@ source [file join [file dirname [info script]] model_params.tcl]
 
 set directory [model::environment SIGNOFF_DIR]
 set vdig [model::environment SIGNOFF_VDIG]
-set settled 100e-9
+set settled 120e-9
 set codes {}
 for {set code 0} {$code < 16} {incr code} {
     lappend codes $code
 }
-set band_tunes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 
 # a deck of the compiled model at this corner
 proc model_deck {title card body} {
     return "$title\n.include [model::environment SIGNOFF_HEADER]\n$card\n$body"
-}
-
-proc band_deck {card} {
-    global codes band_tunes
-    set body "vhigh high 0 {vdig}\nvlow low 0 0\nvsupply vdd 0 {vdd}\nvtune_source vtune 0 0.6\n"
-    foreach code $codes {
-        set lines {}
-        foreach bit {3 2 1 0} {
-            lappend lines [expr {($code >> $bit) & 1 ? "high" : "low"}]
-        }
-        append body "nvco$code vdd 0 vtune [join $lines] low clk$code f$code gaurix_model\n"
-    }
-    append body ".control\nset num_threads=1\n"
-    append body "dc vtune_source [lindex $band_tunes 0] [lindex $band_tunes end] 0.1\n"
-    foreach code $codes {
-        append body "let f = v(f$code) * 1000\n"
-        set points {}
-        for {set index 0} {$index < [llength $band_tunes]} {incr index} {
-            append body "let point$index = f\[$index\]\n"
-            lappend points "\$&point$index"
-        }
-        append body "echo \"band_point $code [join $points]\"\n"
-    }
-    append body "echo \"model run done\"\n.endc\n.end\n"
-    return [model_deck "gaurix model, band table" $card $body]
 }
 
 # div_clk is held low for 5 ns and then runs
@@ -51,12 +25,12 @@ proc transient_deck {card} {
 }
 
 proc main {} {
-    global directory vdig settled codes band_tunes
+    global directory vdig settled codes
 
     # the transistor run takes longest, so it starts first and the parameter runs go one at a time beside it
-    # the core bench run for 200 ns and measured from 100 ns, longer than the core bench
-    # itself, because its frequency is held to 0.3% of the model's
-    set transistor [model::start $directory model_core [string map [list "\n.endc" "\necho \"model run done\"\n.endc" "tran 9p 160n 0 9p" "tran 9p 200n 0 9p"] [model::adapt tb/core.spice]]]
+    # the core bench's run, 200 ns measured from 120 ns as in the core bench, where the
+    # frequency at code 8 is within 0.05 MHz of its value at 600 ns at every corner
+    set transistor [model::start $directory model_core [model::adapt tb/core.spice 200n]]
     set model::jobs 1
     if {[catch {model::parameters $directory} parameters options]} {
         catch {model::finish $transistor}
@@ -68,7 +42,7 @@ proc main {} {
     foreach key {c_fixed c_bit0 c_bit1 c_bit2 c_bit3 c_pair_ls} {
         measure::report ${key}_pf [expr {[dict get $parameters $key] * 1e12}]
     }
-    foreach tune {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0} {
+    foreach tune $model::table_tunes {
         set key c_var_[string map {. p} $tune]
         measure::report ${key}_pf [expr {[dict get $parameters $key] * 1e12}]
     }
@@ -89,20 +63,17 @@ proc main {} {
     close $channel
 
     # band table and the model's own transient
-    set results [model::simulate $directory [list model_band [band_deck $card] model_tran [transient_deck $card]]]
+    set band_text [model::band_deck "gaurix model, band table" $card $codes]
+    set results [model::simulate $directory [list model_band $band_text model_tran [transient_deck $card]]]
+    set table [model::bands [lindex [dict get $results model_band] 0] $codes]
+    set middle [lsearch -real $model::table_tunes 0.6]
     set bands {}
-    foreach values [model::lines [lindex [dict get $results model_band] 0] band_point [expr {[llength $band_tunes] + 1}]] {
-        set code [lindex $values 0]
-        set first [lindex $values 1]
-        set middle [lindex $values 5]
+    dict for {code values} $table {
+        set first [lindex $values 0]
         set last [lindex $values end]
-        set code [expr {int($code)}]
         dict set bands $code [list $first $last]
-        puts [format "note: code %2d at 0.2, 0.6 and 1.0 V: %.1f, %.1f, %.1f MHz" $code $first $middle $last]
-        puts "note: band $code from 0.2 to 1.0 V in 0.1 V steps: [join [lmap value [lrange $values 1 end] {format %.2f $value}]] MHz"
-    }
-    if {[dict size $bands] != [llength $codes]} {
-        error "the band run gave [dict size $bands] codes, not [llength $codes]"
+        puts [format "note: code %2d at 0.2, 0.6 and 1.0 V: %.1f, %.1f, %.1f MHz" $code $first [lindex $values $middle] $last]
+        puts "note: band $code from 0.2 to 1.0 V in 0.1 V steps: [join [lmap value $values {format %.2f $value}]] MHz"
     }
     lassign [model::overlap $bands] overlap where
     puts "note: least overlap between codes $where and [expr {$where + 1}]"

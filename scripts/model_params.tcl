@@ -206,8 +206,9 @@ proc model::deck_head {title parts} {
     return $text
 }
 
-# a deck of tb/ with the header and netlist after its title and its includes made absolute
-proc model::adapt {path} {
+# a deck of tb/ with the header and netlist after its title, its includes made absolute and
+# the end line that model::finish looks for; with stop, its one tran line runs to stop instead
+proc model::adapt {path {stop ""}} {
     variable root
     set channel [open [file join $root $path]]
     set lines [split [read $channel] "\n"]
@@ -215,11 +216,29 @@ proc model::adapt {path} {
     set text "[lindex $lines 0]\n"
     append text ".include [environment SIGNOFF_HEADER]\n"
     append text ".include [environment SIGNOFF_NETLIST]\n"
+    set transients 0
+    set ends 0
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
             set line ".include [file join $root $file]"
         }
+        if {[regexp -nocase {^(\s*tran\s+\S+\s+)(\S+)(.*)$} $line -> head old tail]} {
+            incr transients
+            if {$stop ne ""} {
+                set line "$head$stop$tail"
+            }
+        }
+        if {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            incr ends
+            append text "echo \"model run done\"\n"
+        }
         append text "$line\n"
+    }
+    if {$ends != 1} {
+        error "$path has $ends .endc lines, not one"
+    }
+    if {$stop ne "" && $transients != 1} {
+        error "$path has $transients tran lines, not one, so its stop time cannot be set"
     }
     return $text
 }
@@ -335,6 +354,61 @@ proc model::lines {log tag count} {
     return $found
 }
 
+# the compiled model's frequency at each code of codes over table_tunes, from one .dc;
+# the log carries a band_point line a code: the code, then one frequency in MHz a tuning point
+proc model::band_deck {title card codes} {
+    variable table_tunes
+    set first [lindex $table_tunes 0]
+    set last [lindex $table_tunes end]
+    set step [format %.4g [expr {[lindex $table_tunes 1] - $first}]]
+    set text "$title\n.include [environment SIGNOFF_HEADER]\n$card\n"
+    append text "vhigh high 0 {vdig}\nvlow low 0 0\nvsupply vdd 0 {vdd}\nvtune_source vtune 0 0.6\n"
+    foreach code $codes {
+        set lines {}
+        foreach bit {3 2 1 0} {
+            lappend lines [expr {($code >> $bit) & 1 ? "high" : "low"}]
+        }
+        append text "nvco$code vdd 0 vtune [join $lines] low clk$code f$code gaurix_model\n"
+    }
+    append text ".control\nset num_threads=1\n"
+    append text "dc vtune_source $first $last $step\n"
+    foreach code $codes {
+        append text "let f = v(f$code) * 1000\n"
+        set points {}
+        for {set index 0} {$index < [llength $table_tunes]} {incr index} {
+            # an indexed vector in an echo prints nothing, so each point is copied first
+            append text "let point$index = f\[$index\]\n"
+            lappend points "\$&point$index"
+        }
+        append text "echo \"band_point $code [join $points]\"\n"
+    }
+    append text "echo \"model run done\"\n.endc\n.end\n"
+    return $text
+}
+
+# band_point lines of a band run as a dict of code -> frequencies over table_tunes;
+# every code of codes must be there once
+proc model::bands {log codes} {
+    variable table_tunes
+    set bands {}
+    foreach values [lines $log band_point [expr {[llength $table_tunes] + 1}]] {
+        set code [lindex $values 0]
+        if {$code != int($code) || [dict exists $bands [expr {int($code)}]]} {
+            error "garbled or repeated band_point line for code $code"
+        }
+        dict set bands [expr {int($code)}] [lrange $values 1 end]
+    }
+    foreach code $codes {
+        if {![dict exists $bands $code]} {
+            error "the band run gave no line for code $code"
+        }
+    }
+    if {[dict size $bands] != [llength $codes]} {
+        error "the band run gave [dict size $bands] codes, not [llength $codes]"
+    }
+    return $bands
+}
+
 proc model::code_lines {code} {
     set text ""
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -442,12 +516,6 @@ echo \"model run done\"
     return $text
 }
 
-proc model::line_deck {} {
-    set text [adapt tb/line.spice]
-    set text [string map [list "\n.endc" "\necho \"model run done\"\n.endc"] $text]
-    return $text
-}
-
 # the loaded tank from a set rail, driven by a differential sine of amplitude (single-ended peak)
 proc model::driven_deck {amplitude frequency rail} {
     variable drive_code
@@ -527,7 +595,7 @@ proc model::parameters {directory} {
     set line_rails {}
     set results [simulate $directory [list \
         model_coil [coil_deck] \
-        model_line [line_deck] \
+        model_line [adapt tb/line.spice] \
         model_ac [ac_deck $points]]]
     set cpu 0.0
     dict for {name result} $results {

@@ -3,7 +3,9 @@ source [file join [file dirname [info script]] measure.tcl]
 set plot [measure::plot core.raw]
 set time [rawfile::vector $plot time]
 set tank [rawfile::vector $plot tank]
-set settled 80e-9
+# the varactor bias settles with a time constant of about 30 ns when cold, so the
+# span starts four of those after the kick (20 ns slices to 600 ns in the design notes)
+set settled 120e-9
 set stop [lindex $time end]
 
 set frequency [measure::frequency $time $tank $settled]

@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set settled 80e-9
+# the varactor bias settles with a time constant of about 30 ns when cold,
+# so the span starts four of those after the kick
+set settled 120e-9
 foreach end {cold hot} {
     set plot [measure::plot drift_$end.raw]
     set frequency($end) [measure::frequency [rawfile::vector $plot time] [rawfile::vector $plot tank] $settled]

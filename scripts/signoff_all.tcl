@@ -12,20 +12,63 @@ if {[llength $configurations] == 0} {
     exit 1
 }
 
-# run seconds of each bench, from the times of its run files: a deck's run is one
-# single-threaded ngspice, a command's run holds up to two simulations at once
-proc bench_times {name} {
-    set folder build/signoff/$name/spec
-    set totals {}
-    foreach start [concat [glob -nocomplain -directory $folder */*/run.sp] [glob -nocomplain -directory $folder */*/command.log.cmd]] {
-        set log [file join [file dirname $start] [expr {[file tail $start] eq "run.sp" ? "run.log" : "command.log"}]]
-        if {![file exists $log]} {
+# CPU time of every ngspice run that the sign-off runs start, sampled from /proc every
+# two seconds: utime and stime of each ngspice process, kept at their last reading, and
+# the bench from its working folder build/signoff/NAME/spec/BENCH/...; a run that ends
+# within two seconds of its start can be missed, so a bench's figure is a lower bound
+set ticks [exec getconf CLK_TCK]
+set samples {}
+proc sample {} {
+    global samples ticks
+    foreach folder [glob -nocomplain -directory /proc {[0-9]*}] {
+        set pid [file tail $folder]
+        if {[catch {
+            set channel [open $folder/stat]
+            set stat [read $channel]
+            close $channel
+        }]} {
             continue
         }
-        set bench [lindex [file split $start] end-2]
-        set seconds [expr {[file mtime $log] - [file mtime $start]}]
-        dict incr totals $bench $seconds
-        dict incr totals _runs_$bench 1
+        # the command name may hold spaces: the fields after it start past the last ')'
+        set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+        set name [string range $stat [expr {[string first "(" $stat] + 1}] [expr {[string last ")" $stat] - 1}]]
+        if {$name ne "ngspice"} {
+            continue
+        }
+        if {[catch {file readlink $folder/cwd} cwd]} {
+            continue
+        }
+        # utime and stime are fields 14 and 15 of stat, 12 and 13 after the name
+        set seconds [expr {([lindex $fields 11] + [lindex $fields 12]) / double($ticks)}]
+        dict set samples $pid [list $cwd $seconds]
+    }
+}
+
+# CPU seconds and runs of each bench of configuration name, from the samples
+proc bench_times {name} {
+    global samples
+    set totals {}
+    dict for {pid sample} $samples {
+        lassign $sample cwd seconds
+        # the bench is the folder after spec, or the folder and its first subfolder
+        # for other runs (faults)
+        set parts [file split $cwd]
+        set bench ""
+        foreach index [lsearch -all -exact $parts $name] {
+            if {[lindex $parts $index-1] ne "signoff" || [llength $parts] < $index + 3} {
+                continue
+            }
+            if {[lindex $parts $index+1] eq "spec"} {
+                set bench [lindex $parts $index+2]
+            } else {
+                set bench [join [lrange $parts $index+1 $index+2] /]
+            }
+        }
+        if {$bench eq ""} {
+            continue
+        }
+        dict set totals $bench seconds [expr {([dict exists $totals $bench] ? [dict get $totals $bench seconds] : 0.0) + $seconds}]
+        dict set totals $bench runs [expr {([dict exists $totals $bench runs] ? [dict get $totals $bench runs] : 0) + 1}]
     }
     return $totals
 }
@@ -45,11 +88,37 @@ foreach configuration $configurations {
     set log build/signoff_logs/$name.log
     set jobs [expr {max(1, [dict exists $small $name] ? [dict get $small $name] : $rest)}]
     set channel [open |[list sh -c "signoff run $configuration -j $jobs > $log 2>&1"] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finished $channel]
     lappend running $configuration $name $log $channel
 }
-foreach {configuration name log channel} $running {
+
+set open_runs [expr {[llength $running] / 4}]
+set statuses {}
+proc finished {channel} {
+    global open_runs statuses
     read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
+    dict set statuses $channel [list $status $message]
+    incr open_runs -1
+}
+proc tick {} {
+    global open_runs
+    sample
+    if {$open_runs > 0} {
+        after 2000 tick
+    }
+}
+tick
+while {$open_runs > 0} {
+    vwait open_runs
+}
+foreach {configuration name log channel} $running {
+    lassign [dict get $statuses $channel] status message
     puts "signoff run $configuration"
     set file [open $log]
     puts -nonewline [read $file]
@@ -59,17 +128,14 @@ foreach {configuration name log channel} $running {
         set failed 1
     }
     set totals [bench_times $name]
-    puts "\nrun time of each bench, signoff/$name.toml"
-    set sum 0
+    puts "\nCPU time of each bench's ngspice runs, signoff/$name.toml (sampled every 2 s)"
+    set sum 0.0
     foreach bench [lsort [dict keys $totals]] {
-        if {[string match _runs_* $bench]} {
-            continue
-        }
-        set seconds [dict get $totals $bench]
-        incr sum $seconds
-        puts [format "  %-10s %6d s in %d runs" $bench $seconds [dict get $totals _runs_$bench]]
+        set seconds [dict get $totals $bench seconds]
+        set sum [expr {$sum + $seconds}]
+        puts [format "  %-10s %8.0f s in %d runs" $bench $seconds [dict get $totals $bench runs]]
     }
-    puts [format "  %-10s %6d s" total $sum]
+    puts [format "  %-10s %8.0f s, %.1f min" total $sum [expr {$sum / 60.0}]]
 }
 
 puts "\nsignoff/pending"

@@ -11,7 +11,7 @@ xbench tank_p tank_n macro_bench code={code} tune={tune} supply={vdd} digital={v
 .control
 set num_threads=1
 save tank_p tank_n xbench.xmacro.vreg xbench.div_clk v.xbench.vsupply#branch
-tran 9p 160n 0 9p
+tran 9p 200n 0 9p
 let tank = v(tank_p) - v(tank_n)
 let rail = v(xbench.xmacro.vreg)
 let supply = -i(v.xbench.vsupply)

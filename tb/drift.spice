@@ -13,7 +13,7 @@ save tank_p tank_n
 
 * cold end
 option temp=-40
-tran 9p 160n 0 9p
+tran 9p 200n 0 9p
 let tank = v(tank_p) - v(tank_n)
 write drift_cold.raw tank
 
@@ -21,7 +21,7 @@ write drift_cold.raw tank
 * reset first: without it the second run at fast_cold read 1560 MHz where a fresh run reads 909 MHz
 reset
 option temp=125
-tran 9p 160n 0 9p
+tran 9p 200n 0 9p
 let tank = v(tank_p) - v(tank_n)
 write drift_hot.raw tank
 .endc

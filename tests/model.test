@@ -161,4 +161,56 @@ test card_missing_key {a card without every parameter is an error} -body {
     model::card {vdig 1.2} gaurix_model
 } -returnCodes error -result {the parameters lack l_coil}
 
+test adapt_stop {the one tran line of the core bench runs to the stop time, and the end line comes before .endc} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    set text [model::adapt tb/core.spice 200n]
+    list [regexp -all -line {^tran 9p 200n 0 9p$} $text] [regexp -all -line {^tran} $text] \
+        [regexp {echo "model run done"\n\.endc\n} $text] [regexp -line {^\.include header\.spice$} $text]
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {1 1 1 1}
+
+test adapt_no_tran {a stop time for a deck without a tran line is an error} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    model::adapt tests/cases/deck_without_tran.spice 200n
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -returnCodes error -result {tests/cases/deck_without_tran.spice has 0 tran lines, not one, so its stop time cannot be set}
+
+test adapt_without_stop {a deck without a tran line adapts when no stop time is asked} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    regexp -all -line {^echo "model run done"$} [model::adapt tests/cases/deck_without_tran.spice]
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result 1
+
+test bands_known {band_point lines give each code its frequencies over the table} -body {
+    set log "band_point 0 9 8 7 6 5 4 3 2 1\nnoise\nband_point 1 19 18 17 16 15 14 13 12 11\n"
+    model::bands $log {0 1}
+} -result {0 {9 8 7 6 5 4 3 2 1} 1 {19 18 17 16 15 14 13 12 11}}
+
+test bands_missing_code {a code without its band_point line is an error} -body {
+    model::bands "band_point 0 9 8 7 6 5 4 3 2 1\n" {0 1}
+} -returnCodes error -result {the band run gave no line for code 1}
+
+test bands_repeated_code {a code given twice is an error} -body {
+    model::bands "band_point 0 9 8 7 6 5 4 3 2 1\nband_point 0 9 8 7 6 5 4 3 2 1\n" {0}
+} -returnCodes error -result {garbled or repeated band_point line for code 0}
+
+test bands_short_line {a band_point line short of a tuning point is an error} -body {
+    model::bands "band_point 0 9 8 7 6 5 4 3 2\n" {0}
+} -returnCodes error -match glob -result {garbled band_point line*}
+
 cleanupTests
