@@ -134,7 +134,7 @@ Reset is released when the supply reaches 3.0 V. fast_start then closes the regu
 Notes on the figures
 --------------------
 
-The phase noise figure is a Leeson estimate built from .noise of the tank at its operating point and the large-signal amplitude, frequency and tail current of a transient. ngspice has no periodic noise analysis and its devices are silent in transient, so no phase noise is simulated directly. The drift figure misses its stretch limit of 1.5 MHz and stands in signoff/pending.
+The phase noise figure is a Leeson estimate built from .noise of the tank at its operating point and the large-signal amplitude, frequency and tail current of a transient. ngspice has no periodic noise analysis and its devices are silent in transient, so no phase noise is simulated directly. The frequency at code 8, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias has settled (a time constant of about 20 ns at typ and 27 ns at slow_cold), and the figures at codes 0 and 15, pushing and phase noise from 80 to 160 ns. The tuning gain and the vtune range that calibration leaves to the PLL are in the section "Tuning gain" above.
 
 .. image:: plot_bands.png
 

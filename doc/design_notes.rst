@@ -57,6 +57,41 @@ Pushing budget
 
    The largest share was the centring level, because vr6 is the bias current through a resistor and the bias currents moved 0.9%/V. It was cut at its cause, the bias mirrors (see "Bias currents against the supply"). The same step in the deck, bandgap at 3.6 V against 3.0 V, moved the frequency by less than the deck's own resolution (about 20 kHz between decks with other perturbations). The whole-macro push bench now reads 3.0 to 4.5 kHz/V over the corners on the schematic core (the clean run of ``signoff run signoff/gaurix.toml --only faults``).
 
+Drift budget
+   Before the settling change at code 8 the drift row read 2.58, 2.30 and 2.57 MHz at typ, slow and fast against 1.5 MHz, and the settled ends gave 1.98, 1.34 and 2.26 MHz. Since that change the drift bench reads 1.36 MHz at typ (881.01 MHz at -40 C, 879.65 MHz at 125 C), 0.86 MHz at slow (850.15 and 849.29 MHz) and 1.41 MHz at fast (913.97 and 912.56 MHz), from 120 to 200 ns of 200 ns runs (``signoff sim signoff/gaurix.toml drift --corner typ,slow_hot,slow_cold,fast_cold -j 4``). The row is met at every corner.
+
+   Each term was traced at code 8 and 0.6 V in a scratch copy of the drift bench's run folder at fast_cold, the worst corner: the whole macro ran at 125 C with one group of devices at a time held at -40 C, and the term is the frequency with the whole macro at 125 C less the frequency with that group held cold (120 to 200 ns). A negative term lowers the frequency when hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group held at -40 C
+        - Term at fast_cold (MHz)
+      * - cross-coupled pair (its capacitance and junctions)
+        - -3.82
+      * - varactor centring (vr6, its follower and sink)
+        - +1.46
+      * - varactor gate resistors
+        - +0.53
+      * - bank switches and plate devices
+        - +0.39
+      * - core's bias mirrors
+        - +0.21
+      * - bias currents from the bandgap
+        - -0.19
+      * - cap_cmim capacitors
+        - -0.22
+      * - buffer and divider load
+        - +0.03
+      * - rail (regulator)
+        - 0.00
+      * - sum of the terms
+        - -1.61
+      * - whole macro, 125 C less -40 C
+        - -1.41
+
+   The terms add to within 0.2 MHz of the whole, the rest being their interaction. At typical the pair read -3.42, the gate resistors +0.37, the bank +0.63 and the caps -0.22 MHz in the same way; the other groups were not run at typical. The largest term is the pair's capacitance, and the centring level's rise with temperature cancels about 40% of it. The pair was not cut. Its capacitance falls with its width, but its width sets the start-up gain: 192 um gives gm·Rp/2 of 3.3 with the tank alone at slow_hot and code 15 and 48 um gave 1.9 (VCO core, "Start-up gain"), so a pair narrow enough to halve the term would bring the gain with the tank alone below the 3 that the design review's start-up case asks for. By the sum of the terms, halving the pair term would move the drift at fast_cold from -1.41 to about +0.3 MHz. The cut was not simulated, and a narrower pair would need the layout's pair redrawn and the start-up rows rerun at every corner.
+
 Bandgap
 -------
 
@@ -100,7 +135,7 @@ Bank pull-downs
    With 100 kohm pull-downs the bank's bottom plates were pumped below ground at start-up and took about 300 ns to recover, longer when cold. This lowered the code 0 swing by 20 mV and put 1.305 V on a switch at slow_cold. The pull-downs are now 40 kohm (about 120 ns) with a 20 kohm gate resistor.
 
 Centring follower current
-   A 3 uA follower centred the C-V curve near 0.65 V and 12.5 uA near 0.55 V. The follower now carries 6.25 uA into 4u/0.5u, with a weak-inversion sink (40u/1u) that stays saturated at 0.2 V at slow_cold.
+   A 3 uA follower centred the C-V curve near 0.65 V and 12.5 uA near 0.55 V. The follower now carries 6.25 uA into 4u/0.5u, with a weak-inversion sink (40u/1u) that stays saturated at 0.2 V at slow_cold. Since the settling change at code 8 it carries 25 uA into four such fingers, the same current density and so the same centring level.
 
 Start-up gain
    A 48 um pair gave a loop gain of 1.9 at slow_hot and code 15 once the pair's own output conductance is counted. Width gains slowly because gds grows with it. The pair is now 192 um (gm·Rp/2 of 3.3 with the tank alone, 2.7 with gds).
@@ -128,6 +163,266 @@ Amplitude window (open)
 
 Varactor gate settling
    In the sign-off run with the drawn core, the frequency at code 8 was still falling at the end of the 300 ns core run, by 0.2 MHz every 25 ns at typical, and the measured 881.7 MHz lay about 2 MHz above the settled value. When the oscillation starts, the tank's common mode drops, and the step reaches the varactor gates through the coupling caps. The gates' mean fell 66 mV below vtune and came back through the 39 kohm gate resistors with a time constant of about 230 ns (scratch copy of the core bench's run folder at typical, saving the inner nodes for 600 ns). The gate resistors are now 5.4 kohm (rhigh 1u/4u), which settles the gates within 100 ns and costs about 1.6% of tank loss. Their noise at 1 MHz is lower as well, because 4kTR falls faster with R than the RC corner rises. The same scratch run with the short resistors read 880.5 MHz over 100 to 150 ns and 879.9 MHz after 250 ns. The oscillator benches now run 160 ns and measure from 80 ns, the model bench's transistor run 200 ns from 100 ns, because its frequency is held to 0.3% of the model's. The centring node vsd (about 60 ns) and the on bits' bottom plates (about 350 ns, through the 40 kohm plate resistors and the 50 kohm plate divider) still settle, but they move the frequency by less than 0.1 MHz after 120 ns.
+
+Settling at code 8
+   After the gate resistor change the frequency at code 8 and 0.6 V tuning still fell through the spans that were read: at slow_cold 851.7 MHz over 80 to 160 ns against 849.74 MHz after about 500 ns, while codes 0 and 15 settled within 40 ns. The claim above that vsd and the plates move the frequency by less than 0.1 MHz after 120 ns was wrong at code 8. Scratch copies of the core bench's run folder (whole macro, extracted core, 600 ns, inner nodes saved) showed three slow nodes. The varactor gates' mean still fell about 60 mV when the tank started and came back through the 5.4 kohm gate resistors. The centring node vsd was pulled up by the varactors' rectified current, and the follower's 6.25 uA sink took about 100 ns to remove the charge from about 3 pF of cap and wells. The mirror gate pb dipped with the rail through its 2 pF cap to the rail when the tail current stepped up, and came back through the 20 kohm filter resistor. One change at a time at slow_cold, the error over 80 to 160 ns against the settled frequency was +1.9 MHz before, about 1.9 MHz with a 5 kohm pb filter alone, 1.5 MHz with 2 um gate resistors alone and 1.75 MHz with a four times larger follower alone. The three together gave 0.7 MHz with 2 um gate resistors and 0.22 MHz with 1 um. Halving vr6's filter cap changed little.
+
+   The gate resistors are now rhigh 1u/1u (1.4 kohm, about 6% of tank loss), the follower carries 25 uA (four 4u fingers and a 1:4 sink, 19 uA more from the rail), and the pb filter is 5 kohm of rppd (1u/19u), so reference noise is filtered above 16 MHz instead of 4 MHz. The time constant at code 8 fell from about 65 ns to about 20 ns at typical and from about 80 ns to about 27 ns at slow_cold. The core, drift and model benches now run 200 ns and read from 120 ns, five time constants or more at every corner. The push bench keeps 80 to 160 ns, because its figure is the difference of two macros on one time grid that settle alike (push_null, both at 3.3 V, reads 2.7e-6 kHz/V at slow_cold). The edges and core-alone benches, whose rows are read at codes 0 and 15, and the pn bench, whose carrier at 80 to 160 ns lies within 0.22 MHz of the settled one (about 0.005 dB of phase noise), keep 80 to 160 ns.
+
+   Frequency at code 8 and 0.6 V in 20 ns slices (MHz, twice the divided frequency over whole periods of each slice). "Before" is the core at commit 43590dc, "after" the core of this note. The runs are copies of the core bench's run folder (``signoff sim signoff/gaurix.toml core --corner slow_cold``) with the stop time at 600 ns and the corner lines edited for the other corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Slice (ns)
+        - typ before
+        - typ after
+        - slow_cold before
+        - slow_cold after
+        - slow_hot after
+        - fast_cold after
+
+      * - 0 to 20
+        - 886.51
+        - 915.42
+        - 883.53
+        - 853.62
+        - 850.42
+        - 952.34
+
+      * - 20 to 40
+        - 883.44
+        - 883.08
+        - 855.27
+        - 853.92
+        - 851.65
+        - 915.77
+
+      * - 40 to 60
+        - 882.28
+        - 881.68
+        - 854.01
+        - 851.95
+        - 850.30
+        - 914.55
+
+      * - 60 to 80
+        - 881.60
+        - 881.16
+        - 853.12
+        - 851.04
+        - 849.77
+        - 914.18
+
+      * - 80 to 100
+        - 881.12
+        - 880.95
+        - 852.42
+        - 850.58
+        - 849.52
+        - 914.05
+
+      * - 100 to 120
+        - 880.77
+        - 880.86
+        - 851.86
+        - 850.35
+        - 849.40
+        - 914.00
+
+      * - 120 to 140
+        - 880.50
+        - 880.82
+        - 851.40
+        - 850.22
+        - 849.33
+        - 913.98
+
+      * - 140 to 160
+        - 880.31
+        - 880.80
+        - 851.04
+        - 850.16
+        - 849.30
+        - 913.97
+
+      * - 160 to 180
+        - 880.17
+        - 880.79
+        - 850.76
+        - 850.12
+        - 849.28
+        - 913.97
+
+      * - 180 to 200
+        - 880.07
+        - 880.78
+        - 850.54
+        - 850.10
+        - 849.27
+        - 913.97
+
+      * - 200 to 220
+        - 879.99
+        - 880.78
+        - 850.37
+        - 850.10
+        - 849.26
+        - 913.97
+
+      * - 220 to 240
+        - 879.93
+        - 880.78
+        - 850.23
+        - 850.09
+        - 849.26
+        - 913.97
+
+      * - 240 to 260
+        - 879.89
+        - 880.78
+        - 850.12
+        - 850.09
+        - 849.26
+        - 913.97
+
+      * - 260 to 280
+        - 879.86
+        - 880.78
+        - 850.04
+        - 850.09
+        - 849.26
+        - 913.97
+
+      * - 280 to 300
+        - 879.83
+        - 880.78
+        - 849.98
+        - 850.09
+        - 849.26
+        - 913.97
+
+      * - 300 to 320
+        - 879.82
+        - 880.79
+        - 849.92
+        - 850.09
+        - 849.26
+        - 913.97
+
+      * - 320 to 340
+        - 879.80
+        - 880.79
+        - 849.88
+        - 850.10
+        - 849.26
+        - 913.98
+
+      * - 340 to 360
+        - 879.79
+        - 880.79
+        - 849.85
+        - 850.10
+        - 849.26
+        - 913.98
+
+      * - 360 to 380
+        - 879.79
+        - 880.79
+        - 849.83
+        - 850.10
+        - 849.26
+        - 913.98
+
+      * - 380 to 400
+        - 879.78
+        - 880.79
+        - 849.81
+        - 850.10
+        - 849.26
+        - 913.98
+
+      * - 400 to 420
+        - 879.78
+        - 880.79
+        - 849.79
+        - 850.10
+        - 849.27
+        - 913.98
+
+      * - 420 to 440
+        - 879.77
+        - 880.79
+        - 849.78
+        - 850.10
+        - 849.27
+        - 913.98
+
+      * - 440 to 460
+        - 879.77
+        - 880.79
+        - 849.77
+        - 850.11
+        - 849.27
+        - 913.98
+
+      * - 460 to 480
+        - 879.77
+        - 880.79
+        - 849.76
+        - 850.11
+        - 849.27
+        - 913.98
+
+      * - 480 to 500
+        - 879.77
+        - 880.79
+        - 849.76
+        - 850.11
+        - 849.27
+        - 913.98
+
+      * - 500 to 520
+        - 879.77
+        - 880.79
+        - 849.75
+        - 850.11
+        - 849.27
+        - 913.98
+
+      * - 520 to 540
+        - 879.76
+        - 880.79
+        - 849.75
+        - 850.11
+        - 849.27
+        - 913.98
+
+      * - 540 to 560
+        - 879.76
+        - 880.80
+        - 849.75
+        - 850.11
+        - 849.27
+        - 913.98
+
+      * - 560 to 580
+        - 879.76
+        - 880.80
+        - 849.74
+        - 850.11
+        - 849.27
+        - 913.98
+
+      * - 580 to 600
+        - 879.76
+        - 880.80
+        - 849.74
+        - 850.11
+        - 849.27
+        - 913.98
+
+   The 0 to 20 ns slice holds the start-up, in which the divider runs free near 1.25 GHz until the growing tank takes it over (Divider and converter, "Metastable start"), so it is not a settling figure. Over the spans that are now read (120 to 200 ns) the new core reads 880.79 MHz at typ, 850.15 at slow_cold, 849.29 at slow_hot and 913.97 at fast_cold, within 0.04 MHz of its value at 600 ns. The old core read 880.26 and 850.94 MHz over the same span, 0.50 and 1.20 MHz above its own value at 600 ns.
 
 Bank switching during calibration
    With the off-state plate bias, a bit switched on had to pull its bottom plates from about 0.5 V to 0 V through the 40 kohm plate resistors and the 50 kohm plate divider, and its switch stayed nearly off until they fell below its threshold. The sign-off run after the gate resistor change failed the count row at slow_hot (3.65 counts), where the count bench's bit 3 came on at time zero and the tank amplitude fell to 0.08 V at the window. A scratch copy of the core bench's run folder at typical, stepping code 8 to 12 at 100 ns with the bit-2 plate saved, read 846.9 MHz 145 ns after the step against 839.8 MHz settled, and the plate was still at 0.2 V after 250 ns. Every window after a code change would have counted a band still on its way. Each bottom plate now has a 1u/0.13u sg13_lv_nmos to ground with its gate on the switch gate, drawn beside the switch. The same step then read 840.98 MHz 70 ns after the step and 839.33 MHz settled, with the plate at 0 V within 70 ns. The core-alone step bench (code 7 to 8) still read 1.58 counts at typical, because the 4u hv PMOS that pulls sel up from vsw had under 0.9 V of gate drive and its bulk on the rail, so it charged the bit-3 switch gate with about 5 uA and took over 100 ns. A 10u hv PMOS with vsw raised from 0.89 to 0.95 V (rppd 156u) read 0.06 counts at typical and 3.08 counts at slow_cold, where sel3 still needed 50 ns to reach 0.45 V (scratch copy of the step run saving sel3, gate3 and vsw). The buffer PMOS is now a 10u/0.45u sg13_lv_pmos, which read 0.14 counts at slow_cold and 0.005 counts at fast_cold (``signoff sim signoff/vco_core.toml step --corner slow_cold,fast_cold -j 2``). Its gate sits on codeb, and its worst pair is drain to bulk, 1.265 V from a 1.25 V rail at slow_hot, code 0 and 0.2 V tuning (``signoff sim signoff/vco_core.toml alone -j 8``, every corner, code and tuning). A bit switched off leaves its plates near 0 V, and they rise toward 0.6 V over several hundred ns, but its off switch is open and the frequency moved by only 0.4 MHz over that time (code 8 to 0). The own row code_step (core-alone bench step, code 7 to 8, which switches bit 3 on and the three lower bits off) holds the count error over the first window after the step to 0.25 counts at every corner. The count bench now also sets the bridges' undefined level to the reset state (fast_start high, code 8), so its operating point has no code step at time zero.
@@ -253,7 +548,7 @@ Divider and converter
 Metastable start
    The divider's latches are symmetric, so at the operating point both master nodes sit at the same voltage. The first cut made one master load 1% longer so that a run would leave this state, which put a bench aid into the product. With equal loads and nothing else changed, the typical core run still divided, but only because the operating point left 1.9e-13 V of solver residue across the master latch, which grew to 12 mV within 1 ns. A start that rests on residue can change with the order of the nodes, for example once the extracted core is simulated. The loads are now equal. Every whole-macro bench holds the master latch 50 mV apart during the operating point (an .ic on nodes of div2, which stays a schematic) and releases it at time zero, as the tank kick starts the tank. The divider then runs free near 1.25 GHz until the clock from the growing tank takes it over.
 
-   The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns in the runs below, 80 to 160 ns since the varactor gate change) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
+   The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns in the runs below, 80 to 160 ns after the varactor gate change, 120 to 200 ns since the settling change at code 8) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
 
    On the first cut's core, lv_swing at slow_cold read 1.3172 V with the new start against 1.3138 V before, on the same pair (gate to drain of the bit-2 switch at code 15), with the peak at 27.9 ns during start-up. The opposite start polarity gave the same 1.3172 V (``signoff sim signoff/gaurix.toml edges --corner slow_cold``). That pair no longer sees the rail since the switch gates moved to 0.95 V (VCO core, "Bank switch gate").
 
@@ -377,7 +672,7 @@ Parameters
    Each admittance is Y = (i_p - i_n) / 2 over v_p - v_n at 900 MHz, and the capacitance is Im(Y)/ω. The driven runs put a sine across the tank at the frequency that the small-signal tank gives at code 8 and 0.6 V, at 0.35 and 0.45 V single-ended, for 120 ns at a 9 ps maximum step with trapezoidal integration. They run the core with its buffer and loads from a set rail at the macro's own rail, because the whole macro took 42 s for 100 ns against 25 s. The fundamental of the tank current over whole cycles from 80 to 120 ns gives the large-signal conductance and capacitance at each swing. The swing of the oscillator is where the core's conductance balances the coil's loss, R/(R² + ω²L²). The switched pair's fundamental current saturates, so the core's conductance is taken as g_tank - k/A through the two driven points, and the capacitance and the varactor gate's swing are interpolated in A to that point. The varactor table is the small-signal C-V of the code-0 sweep averaged over that gate swing, C_eff = (2/π) ∫ C(V0 + A cos t) sin² t dt over 0 to π.
 
 Bench
-   The command bench ``model`` (scripts/model.tcl, ``make model`` at every corner, one corner at a time) starts the transistor run of tb/core.spice (code 8, 0.6 V, lengthened to 200 ns, 9 ps, trapezoidal, frequency from 100 ns) and runs the parameter runs one at a time beside it, so it uses two cores. It prints every term of the capacitance, the coil, the rail, the balance swing and the gate swing, the band table of the model's own .dc at 0.2, 0.6 and 1.0 V as note lines, and overlap_min_pct, the least overlap of adjacent bands, (f(k+1, 0.2 V) - f(k, 1.0 V)) over the narrower band's width. It runs the compiled model for 200 ns at code 8 and 0.6 V at the corner's supply, reads twice the div_clk frequency after 20 ns as f_model_mhz, and prints mid_error_pct against f_transistor_mhz. It exits with 1 when a run fails or a figure cannot be read. The ngspice runs load the kit's OSDI libraries and the compiled model from a .spiceinit of their own, because signoff hands a command bench no OSDI list.
+   The command bench ``model`` (scripts/model.tcl, ``make model`` at every corner, one corner at a time) starts the transistor run of tb/core.spice (code 8, 0.6 V, 200 ns, 9 ps, trapezoidal, frequency from 120 ns, through ``model::adapt`` with its stop time) and runs the parameter runs one at a time beside it, so it uses two cores. It prints every term of the capacitance, the coil, the rail, the balance swing and the gate swing, the band table of the model's own .dc at 0.2, 0.6 and 1.0 V as note lines, and overlap_min_pct, the least overlap of adjacent bands, (f(k+1, 0.2 V) - f(k, 1.0 V)) over the narrower band's width. It runs the compiled model for 200 ns at code 8 and 0.6 V at the corner's supply, reads twice the div_clk frequency after 20 ns as f_model_mhz, and prints mid_error_pct against f_transistor_mhz. It exits with 1 when a run fails or a figure cannot be read. The ngspice runs load the kit's OSDI libraries and the compiled model from a .spiceinit of their own, because signoff hands a command bench no OSDI list.
 
 Results
    The bench at each corner (``signoff sim signoff/gaurix.toml model --corner NAME``, one corner after another) gave:
@@ -504,6 +799,9 @@ Operating points in the admittance run
 
 Printed digits
    ngspice echoes six digits, so the rail at 3.0 and 3.6 V differ by only a few counts and their difference gave the line sensitivity to 10 uV. The bench takes the line run's own rail_line_mv_v, which is computed inside ngspice. An indexed vector in an echo (``$&f[0]``) printed nothing, so the band deck copies each point to a plain vector first.
+
+Deck rewriting
+   The model and cal commands once shortened or lengthened tb/core.spice by a literal map of its tran line. When the bench's line changed, the map did nothing and the transistor run kept the bench's stop time without a failure, and the band deck was written twice with two tuning grids. ``model::adapt PATH STOP`` (scripts/model_params.tcl) is now the one procedure that adapts a bench for both commands: it puts signoff's header and netlist after the title, makes the includes absolute, writes the end line before the one .endc, and sets the stop time of the one tran line. It fails when the deck has no .endc or more than one, and when a stop time is asked and the deck has not exactly one tran line. tests/model.test holds the cases adapt_stop (tb/core.spice to 200 ns), adapt_no_tran (tests/cases/deck_without_tran.spice with a stop time, which must fail) and adapt_without_stop. ``model::band_deck`` writes the one band deck (one .dc over 0.2 to 1.0 V in 0.1 V steps at the given codes) and ``model::bands`` reads it, for the model bench's table and for the cal command's chosen bands.
 
 Planted fault
    tests/faults/bank_ratio.patch draws the bit-2 capacitors at the size of bit 1 (22.15 um a side) in ip/vco_core.spice and layout/vco_core.tcl. ``make layout`` on a patched copy passed DRC and LVS and extracted 22.15 um caps. The model bench at typical on that copy (``signoff sim signoff/gaurix.toml model --corner typ``) read c_bit2_pf = 0.310 and overlap_min_pct = -20.2 between codes 7 and 8, and missed the overlap row. The [[fault]] entry in signoff/gaurix.toml rebuilds the layout with ``make layout``.

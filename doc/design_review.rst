@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, and a reading of the first whole-macro cut added R13 to R20. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, a reading of the first whole-macro cut added R13 to R20, and a review of the signed-off first release added R21 to R23 and R29. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
    * - R11
      - Separate push and drift runs at the step R3 needs push CI past its time limit on two cores.
      - high
-     - Two macros in one deck, 300 ns runs after the kick (160 ns since the varactor gate resistors settle within 100 ns), the CPU time of one core run recorded first.
-     - CI prints each bench's run time and the total wall time. doc/design_notes.rst records the core run.
+     - Two macros in one deck, 300 ns runs after the kick (160 ns after the varactor gate resistors settled within 100 ns; since the settling change at code 8 the core, drift and model benches run 200 ns and the push bench 160 ns), the CPU time of one core run recorded first.
+     - CI prints each bench's run time, the CPU time of each bench's ngspice runs and the total wall time. doc/design_notes.rst records the core run.
    * - R12
      - A replica follower at 100 mV overdrive moves the C-V centre by 67 mV over temperature, 2 MHz of drift.
      - medium
