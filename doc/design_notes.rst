@@ -10,6 +10,10 @@ One core run (whole macro at typical, code 8, 300 ns at a 9 ps maximum step, 33 
 
 With the drawn core the sign-off runs took longer. The first sign-off run with the extracted core (300 ns oscillator runs, count bench at settle 12 over 1.3 us) took 25.3 min for signoff/gaurix.toml and 28.3 min for both configurations on an otherwise idle machine, with the count run at fast_cold alone taking 19 min. The run at commit 4bef0b2 (240 ns runs, count at settle 4 over 1.0 us, the new core-alone step bench) took 30.7 min while other simulations shared the machine. The model, cal, logic, reset and flow benches and two more faults then added about 55 min of runs. The oscillator benches now run 160 ns and measure from 80 ns, the count bench runs settle 2 over 0.93 us at a 20 ps step, the cal bench's oscillator part runs 100 ns, and the two configurations run side by side, the drawn core on two extra cores. The sign-off run at commit 58b735f took 27.1 min and .ci/run 28.3 min on 8 cores. Its whole-macro runs add up to 183 min (count 51, edges 35, push 21, core with its ten samples 18, model 14, drift 14, cal 10, pn 7, flow 7) and its core-alone runs to 38 min, as wall time of each run on the shared cores, and the three faults of signoff/gaurix.toml took 3.6 min after the rows.
 
+The settling change at code 8 lengthened the core and drift runs from 160 to 200 ns. .ci/run at commit 0fdd9fc then took 35.5 min on 8 cores and its sign-off runs 34.6 min, while a scratch push run of 600 ns shared the machine for its first 20 minutes. signoff_all.tcl now samples the CPU time of every ngspice process every 2 s and adds it up by the bench folder it runs in. The whole-macro benches used 195 CPU minutes (count 2800 s in 4 runs, edges 1670, core 1473 in 14, model 1305 in 27, push 1144, drift 1007, cal 857, pn 362, the bank_ratio fault 805 in 22) and the core-alone benches 33 minutes (step 1019 s, alone 956). 228 CPU minutes on 8 cores need at least 28.5 min, so the runs had to cost less. The count run at fast_cold, the longest run, started 9.7 min after the sign-off run and took 20.6 min on the shared cores.
+
+KLU as the linear solver (``.option klu``) gave the same figures in less CPU time, each pair run alone on an idle machine from a copy of the sign-off run's folder: core at typ 84.0 s against 67.4 s with f_mid_mhz, amp_v, vrail_v and idd_ma equal to six digits; edges at slow_cold 311 s against 203 s with every figure equal, lv_devices and vlv_max_v included; count at typ 610 s against 466 s with the same count of 271 and count_error 0.0187 against 0.0187. A regnoise run with KLU stopped with "Noise simulation is not (yet) supported with 'option KLU'", so the option is set in the transient decks (core, edges, count, push, drift, alone, step) and the model's driven runs, and not in pn and regnoise, which run .noise, nor in signoff's [spice] options, which reach every deck.
+
 Benches
 -------
 
@@ -167,7 +171,7 @@ Varactor gate settling
 Settling at code 8
    After the gate resistor change the frequency at code 8 and 0.6 V tuning still fell through the spans that were read: at slow_cold 851.7 MHz over 80 to 160 ns against 849.74 MHz after about 500 ns, while codes 0 and 15 settled within 40 ns. The claim above that vsd and the plates move the frequency by less than 0.1 MHz after 120 ns was wrong at code 8. Scratch copies of the core bench's run folder (whole macro, extracted core, 600 ns, inner nodes saved) showed three slow nodes. The varactor gates' mean still fell about 60 mV when the tank started and came back through the 5.4 kohm gate resistors. The centring node vsd was pulled up by the varactors' rectified current, and the follower's 6.25 uA sink took about 100 ns to remove the charge from about 3 pF of cap and wells. The mirror gate pb dipped with the rail through its 2 pF cap to the rail when the tail current stepped up, and came back through the 20 kohm filter resistor. One change at a time at slow_cold, the error over 80 to 160 ns against the settled frequency was +1.9 MHz before, about 1.9 MHz with a 5 kohm pb filter alone, 1.5 MHz with 2 um gate resistors alone and 1.75 MHz with a four times larger follower alone. The three together gave 0.7 MHz with 2 um gate resistors and 0.22 MHz with 1 um. Halving vr6's filter cap changed little.
 
-   The gate resistors are now rhigh 1u/1u (1.4 kohm, about 6% of tank loss), the follower carries 25 uA (four 4u fingers and a 1:4 sink, 19 uA more from the rail), and the pb filter is 5 kohm of rppd (1u/19u), so reference noise is filtered above 16 MHz instead of 4 MHz. The time constant at code 8 fell from about 65 ns to about 20 ns at typical and from about 80 ns to about 27 ns at slow_cold. The core, drift and model benches now run 200 ns and read from 120 ns, five time constants or more at every corner. The push bench keeps 80 to 160 ns, because its figure is the difference of two macros on one time grid that settle alike (push_null, both at 3.3 V, reads 2.7e-6 kHz/V at slow_cold). The edges and core-alone benches, whose rows are read at codes 0 and 15, and the pn bench, whose carrier at 80 to 160 ns lies within 0.22 MHz of the settled one (about 0.005 dB of phase noise), keep 80 to 160 ns.
+   The gate resistors are now rhigh 1u/1u (1.4 kohm, about 6% of tank loss), the follower carries 25 uA (four 4u fingers and a 1:4 sink, 19 uA more from the rail), and the pb filter is 5 kohm of rppd (1u/19u), so reference noise is filtered above 16 MHz instead of 4 MHz. The time constant at code 8 fell from about 65 ns to about 20 ns at typical and from about 80 ns to about 27 ns at slow_cold. The core, drift and model benches now run 200 ns and read from 120 ns, five time constants or more at every corner. The push bench keeps 80 to 160 ns, because its figure is the difference of two macros on one time grid that settle alike. A 600 ns copy of the push run folder at slow_cold (3.0 and 3.6 V macros) read a difference of 2.27 kHz over 80 to 160 ns, 2.48 kHz over 120 to 200 ns and 2.38 kHz over 400 to 600 ns, so the pushing it reports, 3.78 kHz/V, lies 0.18 kHz/V below the settled 3.97 kHz/V, against a limit of 400 kHz/V. The edges and core-alone benches, whose rows are read at codes 0 and 15, and the pn bench, whose carrier at 80 to 160 ns lies within 0.22 MHz of the settled one (about 0.005 dB of phase noise), keep 80 to 160 ns.
 
    Frequency at code 8 and 0.6 V in 20 ns slices (MHz, twice the divided frequency over whole periods of each slice). "Before" is the core at commit 43590dc, "after" the core of this note. The runs are copies of the core bench's run folder (``signoff sim signoff/gaurix.toml core --corner slow_cold``) with the stop time at 600 ns and the corner lines edited for the other corners.
 

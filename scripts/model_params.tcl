@@ -533,7 +533,8 @@ rtune tune_source vtune 1k
     append text "xbench tank_p tank_n vtune code0 code1 code2 code3 model_rail_tank rail=$rail supply={vdd}
 vdrive tank_p tank_n sin(0 [expr {2.0 * $amplitude}] $frequency 0 0 0)
 
-.option method=trap
+* KLU as in the oscillator benches (ngspice runs no .noise with it)
+.option method=trap klu
 
 .control
 set num_threads=1

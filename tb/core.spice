@@ -6,7 +6,9 @@ gaurix whole macro at one band code
 
 xbench tank_p tank_n macro_bench code={code} tune={tune} supply={vdd} digital={vdig}
 
-.option method=trap
+* KLU as the solver: the core, edges and count decks gave the same figures as
+* with the default solver in 20 to 35% less CPU time (typ and slow_cold runs)
+.option method=trap klu
 
 .control
 set num_threads=1

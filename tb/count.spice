@@ -56,7 +56,9 @@ areport [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 gate] [a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 gate
 .model to_levels dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 bcount count_level 0 v=512*v(a9)+256*v(a8)+128*v(a7)+64*v(a6)+32*v(a5)+16*v(a4)+8*v(a3)+4*v(a2)+2*v(a1)+v(a0)
 
-.option method=trap
+* KLU as the solver: the core, edges and count decks gave the same figures as
+* with the default solver in 20 to 35% less CPU time (typ and slow_cold runs)
+.option method=trap klu
 
 .control
 set num_threads=1

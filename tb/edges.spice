@@ -10,7 +10,9 @@ xlow low_p low_n macro_bench code=15 tune=1.0 supply={vdd} digital={vdig}
 xswing swing_p swing_n macro_bench code=0 tune=1.0 supply={vdd} digital={vdig}
 
 .save v(high_p) v(high_n) v(low_p) v(low_n) v(swing_p) v(swing_n)
-.option method=trap
+* KLU as the solver: the core, edges and count decks gave the same figures as
+* with the default solver in 20 to 35% less CPU time (typ and slow_cold runs)
+.option method=trap klu
 
 .control
 set num_threads=1

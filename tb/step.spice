@@ -41,7 +41,9 @@ cdiv_n lo_n 0 60f
 * differential kick, 0.3 pC into the tank once the run starts
 ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 
-.option method=trap
+* KLU as the solver: the core, edges and count decks gave the same figures as
+* with the default solver in 20 to 35% less CPU time (typ and slow_cold runs)
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -93,7 +93,7 @@ python3 doc/datasheet_tables.py build/signoff/gaurix build/signoff/vco_core LABE
 
 The logic bench drives gaurix_cal from a behavioural VCO whose frequency at each code comes from tb/logic/band_table.txt, which holds the model's frequency at 0.6 V for each code at typical, written by scripts/band_table.tcl from the model bench's log. A case can replace that table with its own, as the ties and the repeated counts do.
 
-The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction with the fingers of each multi-finger transistor merged into one device (scripts/merge_fingers.tcl). The kit's model gives a varactor simulated finger by finger about 8% more capacitance than the same device with its finger count, and the finger-by-finger netlist runs about four times slower.
+Every target that simulates the drawn core (core, cal, model, push, push-null, regnoise, pn, crossings) first builds build/layout/vco_core.spice with the layout run when it is missing or older than the core's sources, so on a fresh clone `make core` draws, checks and extracts the core before its runs. The drawn core is simulated from build/layout/vco_core.spice, Magic's extraction with the fingers of each multi-finger transistor merged into one device (scripts/merge_fingers.tcl). The kit's model gives a varactor simulated finger by finger about 8% more capacitance than the same device with its finger count, and the finger-by-finger netlist runs about four times slower.
 
 ## Layout of the project
 
