@@ -14,6 +14,8 @@ The settling change at code 8 lengthened the core and drift runs from 160 to 200
 
 KLU as the linear solver (``.option klu``) gave the same figures in less CPU time, each pair run alone on an idle machine from a copy of the sign-off run's folder: core at typ 84.0 s against 67.4 s with f_mid_mhz, amp_v, vrail_v and idd_ma equal to six digits; edges at slow_cold 311 s against 203 s with every figure equal, lv_devices and vlv_max_v included; count at typ 610 s against 466 s with the same count of 271 and count_error 0.0187 against 0.0187. A regnoise run with KLU stopped with "Noise simulation is not (yet) supported with 'option KLU'", so the option is set in the transient decks (core, edges, count, push, drift, alone, step) and the model's driven runs, and not in pn and regnoise, which run .noise, nor in signoff's [spice] options, which reach every deck.
 
+With KLU, .ci/run at commit dd98982 on a fresh clone with an empty HOME took 23.2 min on 8 cores, and its sign-off runs 22.3 min with both configurations side by side, nothing else running. The whole-macro benches used 124 CPU minutes (count 1770 s in 4 runs, core 1118 s in 14, edges 865, push 666, drift 670, model 653 in 26, cal 576, the bank_ratio fault 575 in 22, pn 339) and the core-alone benches 21 minutes (step 696 s, alone 580 s). Both runs ended SIGNOFF PASS for both configurations, and the model bench's f_model_mhz, f_transistor_mhz and mid_error_pct at every corner, the drift and the phase noise are equal to the digits printed in both.
+
 Benches
 -------
 
@@ -679,7 +681,7 @@ Bench
    The command bench ``model`` (scripts/model.tcl, ``make model`` at every corner, one corner at a time) starts the transistor run of tb/core.spice (code 8, 0.6 V, 200 ns, 9 ps, trapezoidal, frequency from 120 ns, through ``model::adapt`` with its stop time) and runs the parameter runs one at a time beside it, so it uses two cores. It prints every term of the capacitance, the coil, the rail, the balance swing and the gate swing, the band table of the model's own .dc at 0.2, 0.6 and 1.0 V as note lines, and overlap_min_pct, the least overlap of adjacent bands, (f(k+1, 0.2 V) - f(k, 1.0 V)) over the narrower band's width. It runs the compiled model for 200 ns at code 8 and 0.6 V at the corner's supply, reads twice the div_clk frequency after 20 ns as f_model_mhz, and prints mid_error_pct against f_transistor_mhz. It exits with 1 when a run fails or a figure cannot be read. The ngspice runs load the kit's OSDI libraries and the compiled model from a .spiceinit of their own, because signoff hands a command bench no OSDI list.
 
 Results
-   The bench at each corner (``signoff sim signoff/gaurix.toml model --corner NAME``, one corner after another) gave:
+   The model bench of the sign-off run of .ci/run at commit dd98982 gave, with the transistor frequency read from 120 to 200 ns of the 200 ns run at every corner:
 
    .. list-table::
       :header-rows: 1
@@ -690,55 +692,55 @@ Results
         - slow_cold
         - fast_cold
       * - c_fixed (pF)
-        - 4.926
-        - 5.332
+        - 4.930
         - 5.336
-        - 4.524
+        - 5.339
+        - 4.527
       * - c_bit0 (pF)
-        - 0.1665
-        - 0.1843
-        - 0.1844
-        - 0.1486
+        - 0.1659
+        - 0.1837
+        - 0.1839
+        - 0.1480
       * - c_bit1 (pF)
-        - 0.3352
-        - 0.3709
-        - 0.3710
-        - 0.2992
+        - 0.3346
+        - 0.3704
+        - 0.3706
+        - 0.2986
       * - c_bit2 (pF)
-        - 0.6713
-        - 0.7428
-        - 0.7430
-        - 0.5992
+        - 0.6708
+        - 0.7424
+        - 0.7427
+        - 0.5986
       * - c_bit3 (pF)
-        - 1.3397
-        - 1.4827
-        - 1.4831
-        - 1.1955
+        - 1.3394
+        - 1.4826
+        - 1.4832
+        - 1.1950
       * - c_var at 0.2 V (pF)
-        - 0.0009
-        - 0.0014
-        - 0.0004
         - 0.0007
-      * - c_var at 0.6 V (pF)
-        - 0.2436
-        - 0.2477
-        - 0.2549
-        - 0.2386
-      * - c_var at 1.0 V (pF)
-        - 0.4444
-        - 0.4558
-        - 0.4790
-        - 0.4222
-      * - c_pair_ls (pF)
         - 0.0011
-        - -0.0651
-        - -0.1121
-        - 0.0970
+        - 0.0003
+        - 0.0005
+      * - c_var at 0.6 V (pF)
+        - 0.2412
+        - 0.2417
+        - 0.2559
+        - 0.2374
+      * - c_var at 1.0 V (pF)
+        - 0.4438
+        - 0.4548
+        - 0.4790
+        - 0.4214
+      * - c_pair_ls (pF)
+        - -0.0006
+        - -0.0639
+        - -0.0945
+        - 0.0841
       * - c_rail (fF/V)
-        - -176
-        - -167
-        - -230
-        - -161
+        - -185
+        - -177
+        - -235
+        - -170
       * - l_coil (nH)
         - 5.0001
         - 5.0001
@@ -750,50 +752,50 @@ Results
         - 0.024
         - 0.021
       * - balance swing (V)
-        - 0.385
-        - 0.327
-        - 0.362
-        - 0.448
+        - 0.371
+        - 0.313
+        - 0.347
+        - 0.432
       * - gate swing (V)
-        - 0.233
-        - 0.210
-        - 0.234
-        - 0.250
-      * - overlap_min_pct
-        - 62.8
-        - 59.8
-        - 61.9
-        - 65.2
-      * - f_model_mhz
-        - 881.36
-        - 850.07
-        - 852.25
-        - 913.98
-      * - f_transistor_mhz
-        - 880.12
-        - 848.95
-        - 850.55
-        - 912.82
-      * - mid_error_pct
-        - 0.141
-        - 0.132
+        - 0.221
         - 0.199
-        - 0.127
+        - 0.217
+        - 0.237
+      * - overlap_min_pct
+        - 62.7
+        - 59.6
+        - 61.8
+        - 65.0
+      * - f_model_mhz
+        - 881.42
+        - 850.14
+        - 850.91
+        - 914.80
+      * - f_transistor_mhz
+        - 880.79
+        - 849.29
+        - 850.15
+        - 913.97
+      * - mid_error_pct
+        - 0.072
+        - 0.100
+        - 0.089
+        - 0.091
       * - parameter runs, CPU s
-        - 85
-        - 87
+        - 89
+        - 86
         - 106
-        - 99
+        - 85
       * - transistor run, CPU s
-        - 97
-        - 125
-        - 132
-        - 137
+        - 75
+        - 74
+        - 75
+        - 82
 
-   The model reads high at every corner. The coil reads 1.15 ohm of series loss at every corner. Code 15 lies within 2 fF of code 0 plus the four bits, so the bits add. Each corner took about 1.8 to 2.3 min of wall time on two cores.
+   The model reads high at every corner, by 0.072 to 0.100%. The coil reads 1.15 ohm of series loss at every corner. Code 15 lies within 2 fF of code 0 plus the four bits, so the bits add. The CPU times are those of the runs on the shared cores of CI. Before the settling change at code 8, the bench read mid_error_pct of 0.141, 0.132, 0.199 and 0.127% at typ, slow_hot, slow_cold and fast_cold against a transistor run read from 100 to 200 ns that had not settled, and 0.31% at slow_cold against the settled frequency. The parameter runs were not changed. At slow_cold the changed core moved the model's frequency from 852.25 to 850.91 MHz, and the transistor frequency, read from the new span, from 850.55 to 850.15 MHz.
 
 Driven runs before they settle
-   The driven capacitance still rises after the drive starts, by about 14 fF from 40 to 60 ns and by less than 1 fF from 280 to 300 ns at typical. The gate's mean drops 65 mV when the drive starts and recovers with a tail of about 65 ns, as in the transistor start-up (VCO core, "Varactor gate settling"). A 300 ns run reached 6.467 pF at 0.35 V against 6.452 pF at 100 to 120 ns. The transistor frequency drifts the same way, 849.8, 849.1 and 848.8 MHz over 60 to 120, 120 to 180 and 180 to 240 ns at slow_hot. The driven runs stop at 120 ns to keep their CPU time under a minute each, so the capacitance reads about 10 fF below its mean over the transistor run's 120 to 240 ns, and the model about 0.08% high in frequency. That is the main share of mid_error_pct, and it is left in.
+   The driven capacitance still rises after the drive starts, by about 14 fF from 40 to 60 ns and by less than 1 fF from 280 to 300 ns at typical. The gate's mean drops 65 mV when the drive starts and recovers with a tail of about 65 ns, as in the transistor start-up (VCO core, "Varactor gate settling"). A 300 ns run reached 6.467 pF at 0.35 V against 6.452 pF at 100 to 120 ns. The transistor frequency drifts the same way, 849.8, 849.1 and 848.8 MHz over 60 to 120, 120 to 180 and 180 to 240 ns at slow_hot. The driven runs stop at 120 ns to keep their CPU time under a minute each, so the capacitance reads about 10 fF below its mean over the transistor run's 120 to 240 ns, and the model about 0.08% high in frequency. That is the main share of mid_error_pct, and it is left in. These figures are of the core before the settling change at code 8, with 5.4 kohm gate resistors; the driven runs were not timed again on the changed core, whose gates recover faster in the oscillator runs (VCO core, "Settling at code 8").
 
 Balance swing
    The first cut interpolated the core's conductance linearly in A between the two driven swings. At slow_hot the balance fell outside them, at 0.318 V, while the transistor run's tank swings 0.329 V single-ended over 120 to 240 ns, and mid_error_pct read 0.212%. With g_tank - k/A through the same two points the balance reads 0.327 V there. At typical the same change moved the balance from 0.391 to 0.386 V and mid_error_pct from 0.078% to 0.141%, because the capacitance grows by about 1.4 fF per mV of swing.

@@ -132,3 +132,23 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - low
      - The port is removed from the cell and its instance.
      - Every whole-macro run since (core, count, edges, push, drift, pn). LVS of any later drawn level.
+   * - R21
+     - Settling at code 8. At code 8 and 0.6 V tuning the whole macro's frequency still fell through the spans in which the core, drift, push and model benches read it (slow_cold: 851.7 MHz over 80 to 160 ns, 849.74 MHz after about 500 ns), while codes 0 and 15 settled within 40 ns. Against the settled frequency the model read 0.31% high at slow_cold, over the 0.3% limit, and the drift ends read 0.3 to 1.0 MHz wider than they settle.
+     - high
+     - Three slow nodes were found in 600 ns copies of the core bench's run folder: the varactor gates' mean (through the gate resistors), the centring node vsd (the follower's 6.25 uA against the varactors' rectified current) and the mirror gate pb (its 20 kohm filter against the rail's dip). Gate resistors 1.4 kohm, follower 25 uA, pb filter 5 kohm. The time constant at code 8 fell from about 65 to 20 ns at typ and from about 80 to 27 ns at slow_cold. The core, drift and model benches run 200 ns and read from 120 ns. The model's parameter runs were not changed. The longer runs are paid for by KLU as the solver of the transient benches (design notes, Run time), and .ci/run took 23.2 min on 8 cores, against 35.5 min at commit 0fdd9fc without it (while a scratch run shared the machine).
+     - Frequency against time at code 8 in 20 ns slices to 600 ns, typ and slow_cold before and after, slow_hot and fast_cold after (design notes, "Settling at code 8"). Rows model_agreement, core_typical and drift at every corner in the sign-off run of .ci/run at commit dd98982: model_agreement 0.072, 0.100, 0.089 and 0.091% at typ, slow_hot, slow_cold and fast_cold (0.31% at slow_cold against the settled frequency before); core_typical 880.795 MHz at typ, within 0.01 MHz of the core at 600 ns; drift 1.36, 0.86 and 1.41 MHz at typ, slow and fast, met at every corner against 1.5 MHz (2.58, 2.30 and 2.57 MHz read before, 1.98, 1.34 and 2.26 MHz settled). The push bench keeps 80 to 160 ns, and a 600 ns copy of its run at slow_cold read 3.78 kHz/V there against 3.97 kHz/V settled (design notes).
+   * - R22
+     - Deck rewriting. The model and cal commands changed tb/core.spice's stop time by a literal map of its tran line, which did nothing without a failure once the line changed, and the band deck was written twice with two tuning grids.
+     - medium
+     - One procedure, ``model::adapt PATH STOP``, adapts a bench for both commands, sets the stop time of its one tran line, and fails without exactly one tran line or one .endc. One band deck (``model::band_deck``) serves both commands.
+     - tests/model.test case adapt_no_tran (tests/cases/deck_without_tran.spice with a stop time must fail), with adapt_stop and adapt_without_stop, in make test. The model and cal benches of the sign-off run of .ci/run at commit dd98982.
+   * - R23
+     - Tuning gain. At code 8 and typical the model's band gives about 4 MHz/V at the low end of the tuning range, 73 MHz/V at 0.5 V and 8 MHz/V at the top, and the datasheet gave no tuning gain, from which a PLL designer sets the loop bandwidth.
+     - low
+     - The datasheet gives the tuning gain over each 0.1 V step at each corner, at code 8 with the least and largest over the codes, and the vtune range in which calibration leaves the PLL (the largest half bank step and the drift either side of 0.6 V), written by doc/datasheet_tables.py from the model and drift benches.
+     - Datasheet section "Tuning gain" from the model and drift benches of the sign-off run of .ci/run at commit dd98982: at code 8 and typ 2.7 MHz/V from 0.2 to 0.3 V, 75.5 MHz/V from 0.5 to 0.6 V and 7.9 MHz/V from 0.9 to 1.0 V; the PLL is left within 0.42 to 0.86 V over the corners (half step 7.6 to 7.8 MHz and drift 0.86 to 1.41 MHz).
+   * - R29
+     - Make targets on a fresh clone. ``make core`` stopped at once with "there is no file build/layout/vco_core.spice", and so did cal, push, pn and model, because nothing built the extracted core before ``make layout`` or ``make test``.
+     - medium
+     - Every target that simulates the drawn core (core, cal, model, push, push-null, regnoise, pn, crossings) depends on build/layout/vco_core.spice, whose rule runs the layout build when the netlist is missing or older than the core's sources. A layout run that fails removes the netlist (.DELETE_ON_ERROR).
+     - A fresh clone with an empty HOME: a git clone of commit 0fdd9fc with HOME empty ran ``make core``, which drew the core, passed DRC, LVS, extraction and the own rule check, wrote build/layout/vco_core.spice and printed the band table from 982.99 MHz at code 0 to 812.19 MHz at code 15 (5.75 to 6.44 mA), with core_typical, supply_current and divider met at code 8 (880.795 MHz), and exited with 0 after 5.5 min on 8 cores. ``make cal CORNER=slow TEMP=125`` then built the logic's cosim library and the compiled model and printed code 3 for target 282 and code 6 for target 267, done at 7.197 us, reach 16.67 and 8.451 MHz, with cal_time and cal_reach met, and exited with 0 after 2.2 min.

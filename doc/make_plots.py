@@ -77,7 +77,7 @@ def spectrum(out, corner):
     source = os.path.join(out, "spec", "regnoise", corner, "run.sp")
     with open(source) as stream:
         deck = stream.read()
-    deck = deck.replace(".include cells.spice", ".include " + os.path.join(os.path.dirname(source), "cells.spice"))
+    deck = deck.replace(".include cells.spice", ".include " + os.path.join(os.path.abspath(os.path.dirname(source)), "cells.spice"))
     swept, replaced = re.subn(r"^noise v\(vreg\) vsup lin 1 1e6 1e6$",
                               "noise v(vreg) vsup dec 10 1e4 1e8\nsetplot noise1\nwrite spectrum.raw onoise_spectrum",
                               deck, flags=re.M)

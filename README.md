@@ -16,22 +16,22 @@ Gaurix is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the 8
 
 ## Results
 
-Figures from the sign-off run of .ci/run at commit 58b735f (`signoff run signoff/gaurix.toml` and `signoff run signoff/vco_core.toml`, 2026-12-25), which ended SIGNOFF PASS for both configurations. The VCO core is simulated from its extracted layout in every whole-macro bench, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and, for the rail, over 30 mismatch samples at each. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table at each corner and the calibration timeline from the same run.
+Figures from the sign-off run of .ci/run at commit dd98982 (`signoff run signoff/gaurix.toml` and `signoff run signoff/vco_core.toml`, 2026-12-25, fresh clone, empty HOME), which ended SIGNOFF PASS for both configurations. The frequency at code 8, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (its time constant is about 20 ns at typ and 27 ns at slow_cold, doc/design_notes.rst, "Settling at code 8"), and each lies within 0.04 MHz of the frequency after 600 ns in the slice runs recorded there. The band edges, device stress, pushing and phase noise are read from 80 to 160 ns. The VCO core is simulated from its extracted layout in every whole-macro bench, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and, for the rail, over 30 mismatch samples at each. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table at each corner and the calibration timeline from the same run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at code 8, 0.6 V tuning | 850 to 960 MHz | 880.7 MHz | typ | whole macro, extracted core | met |
-| Supply current, oscillating | at most 10 mA | 6.11 mA | typ | whole macro, extracted core | met |
-| Lowest frequency, code 15 | at most 850 MHz | 836.3 MHz | fast_cold | whole macro, extracted core | met |
-| Highest frequency, code 0 | at least 960 MHz | 971.8 MHz | slow_hot | whole macro, extracted core | met |
+| Frequency at code 8, 0.6 V tuning | 850 to 960 MHz | 880.8 MHz | typ | whole macro, extracted core | met |
+| Supply current, oscillating | at most 10 mA | 6.12 mA | typ | whole macro, extracted core | met |
+| Lowest frequency, code 15 | at most 850 MHz | 836.8 MHz | fast_cold | whole macro, extracted core | met |
+| Highest frequency, code 0 | at least 960 MHz | 974.2 MHz | slow_hot | whole macro, extracted core | met |
 | Band overlap | at least 25% | 59.6% | slow_hot | model | met |
-| Model against transistors, code 8, 0.6 V | at most 0.3% | 0.152% | slow_cold | model and whole macro, extracted core | met |
+| Model against transistors, code 8, 0.6 V | at most 0.3% | 0.100% | slow_hot | model and whole macro, extracted core | met |
 | Calibration done after the supply reaches 3.0 V | at most 10 us | 7.21 us | typ | model with logic, transistor start-up | met |
-| Reach of the chosen band, 915 and 868.3 MHz | at least 0 MHz | 8.0 MHz | fast_cold, 868.3 MHz | model with logic | met |
-| sg13_lv terminal-pair voltage in the core | at most 1.32 V | 1.239 V | fast_cold | whole macro, extracted core | met |
+| Reach of the chosen band, 915 and 868.3 MHz | at least 0 MHz | 7.6 MHz | fast_cold, 868.3 MHz | model with logic | met |
+| sg13_lv terminal-pair voltage in the core | at most 1.32 V | 1.232 V | fast_cold | whole macro, extracted core | met |
 | The same, core alone from a 1.25 V rail (core_swing) | at most 1.32 V | 1.265 V | slow_hot, code 0, 0.2 V | extracted core alone | met |
-| Calibration window count error | at most 2 counts | 0.70 | typ | whole macro, extracted core, with the logic | met |
-| Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 3.50 kHz/V | slow_hot | whole macro, extracted core | met |
+| Calibration window count error | at most 2 counts | 0.78 | fast_cold | whole macro, extracted core, with the logic | met |
+| Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 4.12 kHz/V | slow_hot | whole macro, extracted core | met |
 | Rail, untrimmed, full load | 1.15 to 1.25 V | 1.192 V | fast_cold | schematic | met |
 | Rail under mismatch | 1.15 to 1.25 V | 1.175 to 1.225 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
 | Rail noise at 1 MHz | at most 50 nV/rtHz | 42.0 nV/rtHz | slow_hot | schematic, .noise | met |
@@ -46,14 +46,14 @@ Figures from the sign-off run of .ci/run at commit 58b735f (`signoff run signoff
 | Rail peak during the ramp (own row) | at most 1.32 V | 1.207 V | slow_hot, 1 ms | schematic | met |
 | Rail line rejection (own row) | at most 1 mV/V | 0.092 mV/V | slow_hot | schematic | met |
 | Bias current line sensitivity (own row) | at most 0.1 %/V | 0.020 %/V | slow_hot | schematic | met |
-| Divider ratio (own row) | at most 0.1% | 0.004% | slow_cold | whole macro, extracted core | met |
-| Divider ratio, 10 mismatch samples at typ (own row) | at most 0.1% | 0.002% | typ | whole macro, extracted core | met |
-| Count error after a code step (own row code_step) | at most 0.25 counts | 0.16 | slow_cold | extracted core alone | met |
-| Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0.00001 kHz/V | typ | whole macro, extracted core | met |
-| Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -133.1 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
-| Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 2.58 MHz | typ | whole macro, extracted core | missed, listed in signoff/pending |
+| Divider ratio (own row) | at most 0.1% | 0.0002% | slow_hot | whole macro, extracted core | met |
+| Divider ratio, 10 mismatch samples at typ (own row) | at most 0.1% | 0.0002% | typ | whole macro, extracted core | met |
+| Count error after a code step (own row code_step) | at most 0.25 counts | 0.043 | slow_cold | extracted core alone | met |
+| Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0 kHz/V | typ | whole macro, extracted core | met |
+| Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -132.8 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
+| Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.41 MHz | fast_cold | whole macro, extracted core | met |
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill (15 density markers on the unfilled 195 x 195 um block). The three planted faults of signoff/gaurix.toml and the layout fault of signoff/vco_core.toml were each caught. .ci/run took 28.3 min on 8 cores, of which the sign-off runs took 27.1 min with both configurations side by side. The whole-macro runs add up to 183 min and the core-alone runs to 38 min, from each run's start and end on the shared cores (count 51, edges 35, push 21, core with its ten samples 18, model 14, drift 14, cal 10, pn 7 and flow 7). Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill (15 density markers on the unfilled 195 x 195 um block). The three planted faults of signoff/gaurix.toml and the layout fault of signoff/vco_core.toml were each caught. .ci/run took 23.2 min on 8 cores, of which the sign-off runs took 22.3 min with both configurations side by side. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 124 CPU minutes (count 29.5, core with its ten samples 18.6, edges 14.4, drift 11.2, push 11.1, model 10.9, cal 9.6, the bank_ratio fault 9.6, pn 5.7) and the core-alone runs 21.3 (step 11.6, alone 9.7). The transient benches use KLU as the solver, which gave the same figures in 20 to 35% less CPU time (doc/design_notes.rst, Run time). Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds one row: the locked row div_quadrature of signoff/div2.limits.toml, whose drawn divider, configuration and bench come with the quadrature mode.
 
 ## Blocks
 
