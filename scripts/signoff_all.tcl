@@ -44,7 +44,7 @@ proc sample {} {
     }
 }
 
-# CPU seconds and runs of each bench of configuration name, from the samples
+# the CPU seconds of each run of each bench of configuration name, from the samples
 proc bench_times {name} {
     global samples
     set totals {}
@@ -67,8 +67,7 @@ proc bench_times {name} {
         if {$bench eq ""} {
             continue
         }
-        dict set totals $bench seconds [expr {([dict exists $totals $bench] ? [dict get $totals $bench seconds] : 0.0) + $seconds}]
-        dict set totals $bench runs [expr {([dict exists $totals $bench runs] ? [dict get $totals $bench runs] : 0) + 1}]
+        dict lappend totals $bench $seconds
     }
     return $totals
 }
@@ -131,9 +130,10 @@ foreach {configuration name log channel} $running {
     puts "\nCPU time of each bench's ngspice runs, signoff/$name.toml (sampled every 2 s)"
     set sum 0.0
     foreach bench [lsort [dict keys $totals]] {
-        set seconds [dict get $totals $bench seconds]
+        set runs [dict get $totals $bench]
+        set seconds [tcl::mathop::+ {*}$runs]
         set sum [expr {$sum + $seconds}]
-        puts [format "  %-10s %8.0f s in %d runs" $bench $seconds [dict get $totals $bench runs]]
+        puts [format "  %-10s %8.0f s in %d runs" $bench $seconds [llength $runs]]
     }
     puts [format "  %-10s %8.0f s, %.1f min" total $sum [expr {$sum / 60.0}]]
 }
