@@ -3,9 +3,9 @@ TEMP ?=
 GDS ?= build/layout/vco_core.gds
 TCLSH ?= tclsh
 
-# the whole-macro and core benches simulate the drawn core from its extracted netlist
-EXTRACTED = build/layout/vco_core.spice
-LAYOUT_SOURCES = layout/vco_core.tcl layout/finish_gds.py layout/extract.toml ip/vco_core.spice scripts/layout.tcl scripts/merge_fingers.tcl
+# the benches simulate the drawn blocks from their extracted netlists
+EXTRACTED = build/layout/vco_core.spice build/layout/div2.spice
+LAYOUT_SOURCES = layout/finish_gds.py layout/extract.toml scripts/layout.tcl scripts/merge_fingers.tcl
 
 # a layout run that fails after the extraction must not leave a netlist that looks built
 .DELETE_ON_ERROR:
@@ -48,8 +48,8 @@ crossings: $(EXTRACTED)
 layout:
 	$(TCLSH) scripts/layout.tcl
 
-$(EXTRACTED): $(LAYOUT_SOURCES)
-	$(TCLSH) scripts/layout.tcl
+$(EXTRACTED): build/layout/%.spice: layout/%.tcl ip/%.spice $(LAYOUT_SOURCES)
+	$(TCLSH) scripts/layout.tcl $*
 
 layout-gds:
 	$(TCLSH) scripts/layout.tcl --draw-only

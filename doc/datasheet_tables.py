@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# usage: python3 doc/datasheet_tables.py OUT CORE_OUT LABEL > doc/datasheet_tables.rst
-# OUT and CORE_OUT are the signoff output folders of signoff/gaurix.toml and
-# signoff/vco_core.toml after signoff run, LABEL names that run
+# usage: python3 doc/datasheet_tables.py OUT CORE_OUT DIVIDER_OUT LABEL > doc/datasheet_tables.rst
+# OUT, CORE_OUT and DIVIDER_OUT are the signoff output folders of signoff/gaurix.toml,
+# signoff/vco_core.toml and signoff/div2.toml after signoff run, LABEL names that run
 import csv
 import os
 import re
@@ -12,17 +12,17 @@ CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 
 # row: figure, conditions, source
 ROWS = [
-    ("core_typical", "Frequency at code 8", "0.6 V tuning, 3.3 V, 27 C", "whole macro, extracted core"),
-    ("band_high", "Highest frequency, code 0", "0.2 V tuning", "whole macro, extracted core"),
-    ("band_low", "Lowest frequency, code 15", "1.0 V tuning", "whole macro, extracted core"),
+    ("core_typical", "Frequency at code 8", "0.6 V tuning, 3.3 V, 27 C", "whole macro, extracted core and divider"),
+    ("band_high", "Highest frequency, code 0", "0.2 V tuning", "whole macro, extracted core and divider"),
+    ("band_low", "Lowest frequency, code 15", "1.0 V tuning", "whole macro, extracted core and divider"),
     ("overlap", "Overlap of adjacent bands", "0.2 to 1.0 V tuning", "model"),
     ("model_agreement", "Model against transistors", "code 8, 0.6 V tuning", "model and whole macro"),
-    ("pushing", "Frequency pushing", "vdd 3.0 to 3.6 V, code 8, 0.6 V", "whole macro, extracted core"),
-    ("supply_current", "Supply current from vdd", "oscillating, 3.3 V, 27 C", "whole macro, extracted core"),
+    ("pushing", "Frequency pushing", "vdd 3.0 to 3.6 V, code 8, 0.6 V", "whole macro, extracted core and divider"),
+    ("supply_current", "Supply current from vdd", "oscillating, 3.3 V, 27 C", "whole macro, extracted core and divider"),
     ("cal_time", "Calibration done", "from vdd reaching 3.0 V, targets 282 and 267", "model with logic, transistor start-up"),
     ("cal_reach", "Reach of the chosen band", "915 and 868.3 MHz within 0.2 to 1.0 V", "model with logic"),
-    ("count", "Window count error", "one window at code 8", "whole macro, extracted core, logic"),
-    ("lv_swing", "sg13_lv terminal-pair voltage", "codes 0 and 15, both tuning ends", "whole macro, extracted core"),
+    ("count", "Window count error", "one window at code 8", "whole macro, extracted core and divider, logic"),
+    ("lv_swing", "sg13_lv terminal-pair voltage", "codes 0 and 15, both tuning ends", "whole macro, extracted core and divider"),
     ("core_swing", "sg13_lv terminal-pair voltage, 1.25 V rail", "codes 0 and 15, both tuning ends", "extracted core alone"),
     ("code_step", "Count error after a code step", "code 7 to 8, first window", "extracted core alone"),
     ("rail", "Rail, untrimmed", "full load", "schematic"),
@@ -33,9 +33,20 @@ ROWS = [
     ("regulator_stability", "Regulator loop phase margin", "1 mA and 8 mA", "schematic, .ac"),
     ("startup", "Rail after power-up", "1 us and 1 ms ramps from 0 V", "schematic"),
     ("startup_peak", "Rail peak during power-up", "1 us and 1 ms ramps from 0 V", "schematic"),
-    ("divider", "Divider ratio error", "code 8, 0.6 V", "whole macro, extracted core"),
-    ("phase_noise", "Phase noise (Leeson estimate built from .noise)", "1 MHz offset, code 8", "whole macro, extracted core, .noise"),
-    ("drift", "Drift over -40 to 125 C", "code 8, 0.6 V", "whole macro, extracted core"),
+    ("divider", "Divider ratio error", "code 8, 0.6 V", "whole macro, extracted core and divider"),
+    ("phase_noise", "Phase noise (Leeson estimate built from .noise)", "1 MHz offset, code 8", "whole macro, extracted core and divider, .noise"),
+    ("drift", "Drift over -40 to 125 C", "code 8, 0.6 V", "whole macro, extracted core and divider"),
+    ("quad_image", "Image rejection, quadrature mode", "code 8, 0.6 V, at the mixer loads", "whole macro, extracted core and divider"),
+    ("quad_frequency", "I and Q against half the tank frequency", "code 8, 0.6 V", "whole macro, extracted core and divider"),
+    ("quad_amplitude", "I and Q single-ended amplitude", "code 8, 0.6 V, at the mixer loads", "whole macro, extracted core and divider"),
+    ("quad_current", "Supply current, quadrature mode", "oscillating, 3.3 V, 27 C", "whole macro, extracted core and divider"),
+    ("quad_toggle", "div_clk period error at a mode change", "quad_en raised and lowered", "whole macro, extracted core and divider"),
+    ("div_quadrature", "Image rejection, divider alone", "868 MHz in, 10 samples a corner", "extracted divider, schematic LO buffer and loads"),
+    ("div_top", "Division at 1.05 GHz", "smallest tank amplitude", "extracted divider, schematic LO buffer and loads"),
+    ("rail_quadrature", "Rail, untrimmed, about 10 mA", "above the quadrature load", "schematic"),
+    ("rail_quadrature_mismatch", "Rail under mismatch, about 10 mA", "30 samples a corner", "schematic"),
+    ("regulator_noise_quadrature", "Rail noise density, 10 mA", "1 MHz", "schematic, .noise"),
+    ("regulator_stability_quadrature", "Regulator loop phase margin, 10 mA", "", "schematic, .ac"),
     ("logic_bench", "Logic bench failures", "Verilator, behavioural VCO", "logic"),
     ("logic_reset", "Outputs unknown after reset", "Icarus", "logic"),
     ("logic_setup", "Setup slack, 520 MHz count clock", "slow and fast, 5% derate", "logic, routed"),
@@ -146,8 +157,8 @@ def tuning_tables(out, found, label):
 
 
 def main():
-    out, core_out, label = sys.argv[1:4]
-    found = values(out, core_out)
+    out, core_out, divider_out, label = sys.argv[1:5]
+    found = values(out, core_out, divider_out)
     print(f".. generated by doc/datasheet_tables.py from the {label}\n")
 
     print("Electrical characteristics\n--------------------------\n")
@@ -190,6 +201,28 @@ def main():
         rows.append([corner] + [number(figures[name]) if name in figures else "" for name in names])
     print(table(["Corner", "Start-up (us)", "First window (us)", "Code, 282", "Done (us)", "Reach (MHz)",
                  "Code, 267", "Done (us)", "Reach (MHz)"], rows))
+
+    print("Quadrature mode\n---------------\n")
+    print(f"Whole macro at code 8 and 0.6 V tuning with quad_en high (quad bench, 120 to 200 ns of 200 ns), the mode change (toggle bench) and the drawn divider alone at 868 MHz with 10 fixed-seed mismatch samples and at 1.05 GHz without (alone bench of signoff/div2.toml), from the {label}.\n")
+    rows = []
+    for corner in CORNERS:
+        def at(row):
+            return [float(entry["value"]) for entry in found.get(row, []) if entry["where"].split()[0] == corner]
+        def cell(row, pick=min):
+            picked = at(row)
+            return number(pick(picked)) if picked else ""
+        load = ""
+        path = os.path.join(out, "spec", "quad", corner, "post.log")
+        if os.path.exists(path):
+            with open(path) as stream:
+                match = re.search(r"^rail_load_ma = (\S+)$", stream.read(), flags=re.M)
+            if match:
+                load = number(match.group(1))
+        rows.append([corner, cell("quad_image"), cell("quad_frequency", max), cell("quad_amplitude"),
+                     cell("quad_current", max), load, cell("quad_toggle", max), cell("div_quadrature"), cell("div_top", max)])
+    print(table(["Corner", "Image rejection (dB)", "Frequency error (%)", "Amplitude (V)", "Supply (mA)",
+                 "Rail load (mA)", "Mode change (tank cycles)", "Divider alone, worst of 10 (dB)",
+                 "Division at 1.05 GHz (%)"], rows))
 
     print("Rail under mismatch\n-------------------\n")
     print(f"30 fixed-seed samples at each corner, full load, schematic (rail bench of the {label}).\n")

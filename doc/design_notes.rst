@@ -552,7 +552,7 @@ Divider and converter
 ---------------------
 
 Metastable start
-   The divider's latches are symmetric, so at the operating point both master nodes sit at the same voltage. The first cut made one master load 1% longer so that a run would leave this state, which put a bench aid into the product. With equal loads and nothing else changed, the typical core run still divided, but only because the operating point left 1.9e-13 V of solver residue across the master latch, which grew to 12 mV within 1 ns. A start that rests on residue can change with the order of the nodes, for example once the extracted core is simulated. The loads are now equal. Every whole-macro bench holds the master latch 50 mV apart during the operating point (an .ic on nodes of div2, which stays a schematic) and releases it at time zero, as the tank kick starts the tank. The divider then runs free near 1.25 GHz until the clock from the growing tank takes it over.
+   The divider's latches are symmetric, so at the operating point both master nodes sit at the same voltage. The first cut made one master load 1% longer so that a run would leave this state, which put a bench aid into the product. With equal loads and nothing else changed, the typical core run still divided, but only because the operating point left 1.9e-13 V of solver residue across the master latch, which grew to 12 mV within 1 ns. A start that rests on residue can change with the order of the nodes, for example once the extracted core is simulated. The loads are now equal. Every whole-macro bench holds the master latch 50 mV apart during the operating point (an .ic on the master outputs, divq_p and divq_n, which are ports of the drawn divider and so reach its extracted netlist) and releases it at time zero, as the tank kick starts the tank. The divider then runs free near 1.25 GHz until the clock from the growing tank takes it over.
 
    The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns in the runs below, 80 to 160 ns after the varactor gate change, 120 to 200 ns since the settling change at code 8) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
 
@@ -566,6 +566,127 @@ Starved latch stack
 
 Racing with slow edges
    With equal track and hold pairs both latches were half transparent during a slow sine edge, so the loop failed at 800 MHz at slow_hot. The hold pair is now four times the track pair.
+
+Quadrature mode
+---------------
+
+In quadrature mode the two latches of div2 drive the mixers of an image-reject receiver: the slave latch (div_p, div_n) through one iq_buffer to lo_i and the master latch (divq_p, divq_n) through an identical one to lo_q. Each latch output carries one iq_buffer input and one converter input, the real cml2cmos on the slave and a second, complete cml2cmos on the master whose output drives only its own wire. quad_en switches both iq_buffer tails through an sg13_hv level shift on the rail. The rows judge the whole macro at code 8 and 0.6 V tuning (quad bench, 200 ns read from 120 ns) and the drawn divider alone (signoff/div2.toml, 40 ns read from 20 ns).
+
+Divider top frequency
+   The plan expected the added loads to pull the 640 ohm latches down to 0.8 to 0.9 GHz at slow_hot. On the schematic with every load in place the first-cut latches still divided 2.4 GHz at slow_hot, so the tails stay at 0.7 mA and no current was added for the quadrature loads. After the resize below they divide 1.8 GHz at slow_hot on the schematic, and the div_top row holds 1.05 GHz at every corner on the extracted divider.
+
+Latch mismatch
+   With mismatch in div2 alone, 20 paired seeds at slow_hot gave a phase error spread of 0.62 degrees at 1 sigma (worst 1.83 degrees) for the first-cut pairs (clock 20u/0.13u, data 6u/0.13u, hold 24u/0.13u, loads rppd 1u/2.2u). Every pair and load now has four times that area at the same ratios (40u/0.26u, 12u/0.26u, 48u/0.26u, rppd 2u/4.4u), and the same seeds gave 0.36 degrees (worst 1.29 degrees). The divider's clock inputs now load the LO buffer with 163 fF a side at 868 MHz against 79 fF before (.ac of the schematic with its quadrature loads), so the core-alone and model rail benches load lo_p and lo_n with 180 fF instead of 60 fF.
+
+LO buffer offset
+   The LO buffer's input pair sets the clock duty cycle at the divider, and one percent of duty error is 1.8 degrees of I/Q phase. The pair went from 20u/0.13u to 40u/0.26u, and the shunt caps from 12.9 um to 10.8 um a side, so the tank sees the same load: 149.9 fF a node at typ against 150.5 fF before, 139.7 against 137.2 fF at fast_cold and 160.5 against 163.5 fF at slow_hot. Mismatch in this pair alone moved the phase by 0.04 degrees at 1 sigma.
+
+Unequal wire estimates
+   On the schematic the slave outputs carried 20 fF of estimated wiring (10 fF in div2 and 10 fF between blocks) and the master outputs 16 fF. That alone gave 0.31 to 0.39 degrees of phase error over the corners, and 0.009 degrees with equal estimates. The drawn divider puts 22.1 fF of wiring on each of master_p, master_n, out_p and out_n, and its schematic has no wire estimates since it is drawn.
+
+Tail switch
+   The first iq_buffer switched its tail gate between the divider's reference line ibp_div and vss. When quad_en rose, the two tail gates (about 1 pF) took their charge from the line, which holds about 1 pF of divider tail gates, and pulled it from 0.47 to 0.31 V at typ. The divider's swing collapsed for about 15 ns and div_clk lost cycles: the toggle bench read 5.04 tank cycles of period error at slow_cold (``signoff sim signoff/gaurix.toml toggle --corner slow_cold``). The tail gate now stays on the reference line in both modes and a 40u/0.13u switch in the tail's drain turns the current on and off. The same run then read 0.24 tank cycles, a step in the divider's delay when quad_en falls and the rail load drops by 2 mA, with no lost edge. The quad_toggle row allows 0.5 tank cycles, half the reading of a half-cycle jump.
+
+Tail and loads
+   22 units of the 4u/0.5u reference make about 1.0 mA at typ, because the tail node sits near 0.2 V against the diode's 0.47 V and loses about 9% of the ratio. The 0.94 kohm rppd loads give 0.35 V single-ended amplitude at the mixer at slow_hot from the macro's rail. A larger load leaves the tail too little headroom at the low output level. Longer input pairs, tried for a smaller gain spread, lost amplitude at slow_hot: the divider-alone bench at a 1.15 V rail read 0.339 V with 10u/0.13u, 0.322 V with 20u/0.18u and 0.295 V with 20u/0.26u (``signoff sim signoff/div2.toml alone --corner slow_hot --schematic --samples 0 --at fin=0.868e9``), so the pair stays at 10u/0.13u. With quad_en low each buffer draws 0.06 uA at typ and 0.39 uA at slow_hot.
+
+Rail load
+   The quad bench read a rail load of 7.0 to 8.9 mA in quadrature mode, 8.9 mA at fast_cold, above the 8 mA full load of the rail, regulator noise and regulator stability rows. Those rows are repeated at about 10 mA (rail_quadrature, rail_quadrature_mismatch with 30 samples at each corner, regulator_noise_quadrature, regulator_stability_quadrature), and the startup bench runs the same load between its full and 1 mA loads. The 20u/9.1u rppd load draws 9.83 mA at typ and 10.92 mA at fast_cold (``signoff sim signoff/gaurix.toml rail --corner typ`` and ``--corner fast_cold``, ``--at load_length=9.1e-6``).
+
+Planted faults
+   The first fault tried was the dummy converter left off the master latch. It moved image rejection at typ from 48.95 to 40.10 dB, which the 35 dB row does not catch, so it is kept as tests/faults/quad_no_dummy.patch and listed as a miss, outside signoff/gaurix.toml. The fault in the configuration is a copied instance line, in which the Q buffer takes the slave latch (tests/faults/quad_copied_input.patch): image rejection reads 0 dB and quad_image fails (slow_hot, ``signoff sim signoff/gaurix.toml quad`` on a patched copy).
+
+.. list-table:: Settled span of the quad bench, typ, one 400 ns copy of the deck in 20 ns slices
+   :header-rows: 1
+
+   * - Slice (ns)
+     - Image rejection (dB)
+     - Phase error (deg)
+     - I (MHz)
+   * - 20 to 40
+     - 49.99
+     - 0.355
+     - 441.617
+   * - 60 to 80
+     - 49.12
+     - 0.394
+     - 440.612
+   * - 100 to 120
+     - 48.98
+     - 0.401
+     - 440.461
+   * - 120 to 140
+     - 48.96
+     - 0.402
+     - 440.440
+   * - 140 to 200, each slice
+     - 48.95
+     - 0.402
+     - 440.429 to 440.422
+   * - 200 to 400, each slice
+     - 48.95
+     - 0.403
+     - 440.421 to 440.425
+
+The 120 to 200 ns span of the 400 ns copy gave the 200 ns run's 48.952 dB. These runs used the first iq_buffer and the first-cut divider schematic. The divider-alone bench read 0.351 degrees of phase error over 5 to 10 ns, 0.342 degrees over 35 to 40 ns and 0.339 degrees over 75 to 80 ns at typ in one 80 ns run, with the I output within 434.000 to 434.004 MHz after 5 ns, and reads 0.343 degrees over its 20 to 40 ns span.
+
+.. list-table:: Quadrature budget at 868 MHz, slow_hot, divider schematic, mismatch in one block at a time
+   :header-rows: 1
+
+   * - Term
+     - Measured
+     - Plan, 3 sigma
+   * - load and wiring imbalance, nominal
+     - 0.31 to 0.39 deg with the schematic's wire estimates, 0.009 deg with equal ones
+     - 0.3 deg
+   * - latch mismatch
+     - 0.36 deg at 1 sigma (1.1 deg at 3 sigma)
+     - 0.2 deg
+   * - LO buffer offset
+     - 0.04 deg at 1 sigma
+     - 0.6 deg
+   * - iq_buffers and converters
+     - 0.07 deg and 0.06 dB at 1 sigma
+     - 0.3 deg
+   * - gain ratio
+     - 0.07 dB at 1 sigma (0.22 dB at 3 sigma)
+     - 0.1 dB
+
+All terms at 3 sigma together give about 36 dB with equal wiring, against the 35 dB of the div_quadrature row. Latch mismatch and the gain ratio are larger than the plan allowed, and the LO buffer's term is smaller.
+
+Drawn divider
+-------------
+
+ip/div2.spice is drawn by layout/div2.tcl in the manner of the core, and ``make layout`` builds, extracts and checks both drawn blocks (``tclsh scripts/layout.tcl div2`` builds the divider alone). The cell is 81.9 x 64.3 um (5263 um2). The master latch lies west of the cell axis and the slave east of it as mirror images, each latch with its p half on the outer side. The four outputs run on a Metal5 bus of equal-length tracks, each between two vss shields, and every output has one drain column, one cross-gate column and one data-gate column that cross the whole bus. Extra vss columns on the axis and outside the latches give the inner and outer halves the same neighbours. Each clock device is drawn as two halves either side of its latch axis, all with the same orientation, and the clocks run on a shielded bus of their own fed by mirrored lines from the coupling caps under the latches. The reference diode sits on the axis between the tails, a tie row runs under the tails and a guard ring round the cell.
+
+Drains sit on the inner contact strips, as the schematic's junction areas assume, which keeps the larger outer junctions off the latch outputs. The extracted junction areas equal the schematic's for the data pairs, hold pairs and tails. The clock pairs' source side is 10.6 pF um2 of junction against 9.1 in the schematic, because the two halves put four outer strips on each tail node. Metal2 strips over half the finger width take about 6.5 fF off each output, and the kit's full-length strips on the 0.5 um devices come within 0.15 um of their gate bars (M2.b), so those use 70% strips.
+
+.. list-table:: Extracted wiring of the drawn divider (build/layout/div2.spice)
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+   * - master_p
+     - 37.16
+     - 16.61
+   * - master_n
+     - 37.13
+     - 16.65
+   * - out_p
+     - 37.11
+     - 16.65
+   * - out_n
+     - 37.14
+     - 16.62
+   * - clk_p
+     - 30.54
+     - 21.82
+   * - clk_n
+     - 30.49
+     - 21.70
+
+The largest couplings are from each latch's hold node to its outputs (10.5 fF, from the straps of the 16-finger hold pair) and between the two outputs of a latch (4.7 fF). The first drawing, for the first-cut sizes, put about 22 fF on each output, and before the shields were added the outputs differed by 0.77 fF with up to 2.3 fF between adjacent tracks. ``signoff run signoff/div2.toml --only drc,lvs,pex`` reports no DRC error, 26 devices and 9 ports matched and 324.9 fF of wiring in all, and the own rule check finds no LU.b and no wide-space violation. ``make layout`` takes about 21 s for both blocks. Magic moves a few port labels onto the cut beneath them (master_n onto via4, ibp onto via2), which LVS accepts.
 
 Calibration logic
 -----------------

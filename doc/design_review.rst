@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, a reading of the first whole-macro cut added R13 to R20, and a review of the signed-off first release added R21 to R23 and R29. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, a reading of the first whole-macro cut added R13 to R20, a review of the signed-off first release added R21 to R23 and R29, a review of the quadrature and power-down plan added R24 to R28, and a reading of the quadrature mode as built added R30 to R35. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,60 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - medium
      - Every target that simulates the drawn core (core, cal, model, push, push-null, regnoise, pn, crossings) depends on build/layout/vco_core.spice, whose rule runs the layout build when the netlist is missing or older than the core's sources. A layout run that fails removes the netlist (.DELETE_ON_ERROR).
      - A fresh clone with an empty HOME: a git clone of commit 0fdd9fc with HOME empty ran ``make core``, which drew the core, passed DRC, LVS, extraction and the own rule check, wrote build/layout/vco_core.spice and printed the band table from 982.99 MHz at code 0 to 812.19 MHz at code 15 (5.75 to 6.44 mA), with core_typical, supply_current and divider met at code 8 (880.795 MHz), and exited with 0 after 5.5 min on 8 cores. ``make cal CORNER=slow TEMP=125`` then built the logic's cosim library and the compiled model and printed code 3 for target 282 and code 6 for target 267, done at 7.197 us, reach 16.67 and 8.451 MHz, with cal_time and cal_reach met, and exited with 0 after 2.2 min.
+   * - R24
+     - Divider top frequency. The added iq_buffer and converter loads were expected to lower the top frequency of the 640 ohm latches to about 0.8 to 0.9 GHz at slow_hot, under the top of the band at the crossings.
+     - high
+     - No current was added: with every load in place the first-cut latches still divided 2.4 GHz at slow_hot on the schematic, and 1.8 GHz after the resize of R31. Every latch output carries one iq_buffer input and one converter input or its dummy, with equal drawn wiring.
+     - Own row div_top in signoff/div2.toml (extracted divider alone at 1.05 GHz, every corner): at most 0.00046% at slow_hot (``signoff sim signoff/div2.toml alone --samples 0 --at fin=0.868e9,1.05e9``). The count row.
+   * - R25
+     - Clock duty cycle. The LO buffer's 20u/0.13u pair has about 3.4 mV of offset at 1 sigma, which moves the divider's clock crossings and the I/Q phase by about 0.4 degrees at 1 sigma. A bench that drives the divider from a symmetric source cannot see it.
+     - medium
+     - The LO buffer's pair is 40u/0.26u with smaller shunt caps, so the tank sees the same load (149.9 against 150.5 fF a node at typ). The divider-alone bench drives the divider through the LO buffer's schematic with its mismatch at the corner's smallest tank amplitude. The budget was recomputed from runs (design notes, Quadrature mode).
+     - Locked row div_quadrature (10 samples at every corner). Mismatch in the LO buffer alone moved the phase by 0.04 degrees at 1 sigma at slow_hot.
+   * - R26
+     - Sleep current from vdd through the bandgap's cascode-gate diode and the start-up's sink.
+     - high
+     - Power-down, not built yet.
+     - Power-down, not built yet.
+   * - R27
+     - Converter in sleep: static inputs leave the self-biased stages drawing class-A current from vdd_dig.
+     - medium
+     - Power-down, not built yet. The dummy converter on the master latch (R34) needs the same gating.
+     - Power-down, not built yet.
+   * - R28
+     - CI time. The added benches and about 30 added devices in every whole-macro run were estimated at about 33 CPU minutes more, against 28 of the 30 minutes of CI.
+     - medium
+     - The new benches were costed from measured runs before they landed (design notes, Run time). The quadrature rows run in a deck of their own (quad, 200 ns) rather than in the core bench with its ten samples, div_quadrature runs at one frequency over 40 ns, and the divider's configuration runs beside the other two.
+     - CI's printed CPU time of each bench and its wall time: RUNTIME_PLACEHOLDER
+   * - R30
+     - Mode change. The first iq_buffer switched its tail gates between ibp_div and vss. When quad_en rose, the two gates (about 1 pF) took their charge from the divider's reference line and pulled it from 0.47 to 0.31 V at typ, and div_clk lost cycles.
+     - medium
+     - The tail gates stay on the reference line in both modes, and a switch in each tail's drain turns the current on and off.
+     - Own row quad_toggle (toggle bench, quad_en raised at 70 ns and lowered at 140 ns, every corner, at most 0.5 tank cycles of period error). At slow_cold it read 5.04 tank cycles before the change and 0.24 after (``signoff sim signoff/gaurix.toml toggle --corner slow_cold``).
+   * - R31
+     - Quadrature budget at 3 sigma. Latch mismatch at 0.13 um lengths gave 0.62 degrees of phase spread at 1 sigma at slow_hot, and the gain ratio reached 0.19 dB in mismatch samples, against the plan's 0.2 degrees and 0.1 dB.
+     - medium
+     - Every pair and load of both latches has four times its first-cut area (0.36 degrees at 1 sigma on the same seeds). Larger iq_buffer input pairs lost amplitude at slow_hot (0.295 V with 20u/0.26u, 0.322 V with 20u/0.18u against 0.339 V) and were not kept. With equal drawn wiring all terms at 3 sigma add up to about 36 dB.
+     - Locked row div_quadrature, 10 fixed-seed samples at every corner on the extracted divider.
+   * - R32
+     - The iq_buffers' own mismatch could escape a row that measures at the divider.
+     - medium
+     - div_quadrature reads I and Q at the mixer loads after both iq_buffers, and the buffers, converters and LO buffer are simulated with their mismatch.
+     - Locked row div_quadrature.
+   * - R33
+     - Unequal wire estimates. On the schematic the slave outputs carried 20 fF of estimated wiring and the master outputs 16 fF, which gave 0.31 to 0.39 degrees of phase error at every corner.
+     - low
+     - The drawn divider puts 37.1 fF of wiring on each output, equal within 0.05 fF, and its schematic no longer carries wire estimates.
+     - quad_image on the extracted divider: 84.6 dB and -0.006 degrees at slow_hot without mismatch (``signoff sim signoff/gaurix.toml quad --corner slow_hot``).
+   * - R34
+     - The dummy converter draws class-A current from vdd_dig when its inputs are static: 156 uA at typ and 544 uA at ff, 125 C and 1.32 V, against a 5 uA sleep limit.
+     - low
+     - Power-down, not built yet. The dummy gets the same pd gating as the real converter.
+     - Power-down, not built yet.
+   * - R35
+     - The rail rows are shown at the 8 mA full load, while the quadrature mode's rail load was simulated at up to 8.9 mA (fast_cold), and neither mismatch nor start-up was shown at that load.
+     - low
+     - Own rows at about 10 mA: rail_quadrature, rail_quadrature_mismatch (30 samples at each corner), regulator_noise_quadrature and regulator_stability_quadrature. The startup bench runs the same load between its full and 1 mA loads.
+     - Those rows at every corner, and the startup and startup_peak rows.
+
+The reading of the quadrature mode as built took the netlists and rows of the mode against the specification and the plan, with hand-check decks of the divider, LO buffer, iq_buffers, converters and loads and a sine for the tank. Besides R30 to R35 it worked through these cases and found no fault in them: the level shift at vdig 1.08 and 1.32 V against a 1.15 and 1.25 V rail at ss and ff, -40 and 125 C; the iq_buffer tail current (0.85 mA at slow_cold to 1.16 mA at ff and 125 C) and its tail node (at least 0.19 V); the single-ended amplitude at the mixer (0.349 V at slow_hot to 0.402 V at slow_cold, and 0.305 V at the fast-and-hot crossing with a 1.15 V rail); image rejection without mismatch (47.6 to 49.8 dB on the schematic's wire estimates); the LO buffer's offset term (0.19 degrees at 3 sigma); sg13_lv terminal pairs (at most 1.25 V); the LO buffer's tail headroom (at least 0.24 V); division at 1.05 GHz at slow_hot and 0.8 GHz at fast_cold; and a falling quad_en (8 mV on the reference line, no lost edge). It did not run the rail's transient when quad_en switches, pushing, band edges or drift in quadrature mode, start-up with quad_en high, or the supply current at the code that calibration picks for 867.84 MHz.

@@ -97,6 +97,59 @@ def spectrum(out, corner):
     return raw["frequency"].real, abs(raw["onoise_spectrum"])
 
 
+# rising zero crossings, linearly interpolated
+def numpy_crossings(time, values):
+    found = []
+    for index in range(1, len(values)):
+        if values[index - 1] < 0 <= values[index]:
+            fraction = -values[index - 1] / (values[index] - values[index - 1])
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    if len(found) < 3:
+        raise ValueError("too few rising crossings for a frequency")
+    return found
+
+
+# the quad bench's deck of a sign-off run, at the code that calibration picks for 267 counts
+# and the model's tuning voltage for a 867.84 MHz tank, so I and Q sit at 433.92 MHz
+def quadrature_run(out, corner):
+    calibration = os.path.join(out, "spec", "cal", corner, "command.log")
+    with open(calibration) as stream:
+        match = re.search(r"^code_267 = (\d+)$", stream.read(), flags=re.M)
+    if not match:
+        raise ValueError(f"{calibration}: no code_267")
+    code = int(match.group(1))
+    values = bands(out, corner)[code]
+    target = 867.84
+    tune = None
+    for step in range(len(values) - 1):
+        high, low = values[step], values[step + 1]
+        if low <= target <= high:
+            tune = 0.2 + 0.1 * (step + (high - target) / (high - low))
+    if tune is None:
+        raise ValueError(f"code {code} does not reach {target} MHz at {corner}")
+    source = os.path.join(out, "spec", "quad", corner, "run.sp")
+    with open(source) as stream:
+        deck = stream.read()
+    deck = deck.replace(".include cells.spice", ".include " + os.path.join(os.path.abspath(os.path.dirname(source)), "cells.spice"))
+    deck, replaced = re.subn(r"macro_bench code=8 tune=0.6 ", f"macro_bench code={code} tune={tune:.4f} ", deck)
+    if replaced != 1:
+        raise ValueError(f"{source}: no macro_bench line at code 8 and 0.6 V")
+    folder = os.path.join(PLOTS, f"quadrature_{corner}")
+    os.makedirs(folder, exist_ok=True)
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
+        for name in sorted(os.listdir(kit)):
+            if name.endswith(".osdi"):
+                stream.write(f"osdi {os.path.join(kit, name)}\n")
+    with open(os.path.join(folder, "run.sp"), "w") as stream:
+        stream.write(deck)
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
+    run = read_raw(os.path.join(folder, "quad.raw"))
+    run["code"] = code
+    run["tune"] = tune
+    return run
+
+
 def main():
     out, label = sys.argv[1], sys.argv[2]
     if os.environ.get("GAURIX_PLOTS_INNER") != "1":
@@ -182,6 +235,28 @@ def main():
     figure.text(0.01, 0.01, caption, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(ROOT, "doc", "plot_timeline.png"), dpi=80)
+
+    # quadrature outputs at 433.92 MHz, typical
+    run = quadrature_run(out, "typ")
+    time = run["time"].real
+    in_phase = (run["v(i_p)"] - run["v(i_n)"]).real
+    quadrature = (run["v(q_p)"] - run["v(q_n)"]).real
+    settled = time >= 120e-9
+    rising = numpy_crossings(time[settled], in_phase[settled])
+    frequency = (len(rising) - 1) / (rising[-1] - rising[0])
+    shown = time >= time[-1] - 10e-9
+    figure, axis = pyplot.subplots(figsize=(7, 3.2))
+    axis.plot(time[shown] * 1e9, in_phase[shown], label="lo_i_p - lo_i_n")
+    axis.plot(time[shown] * 1e9, quadrature[shown], label="lo_q_p - lo_q_n")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("V")
+    axis.set_title(f"I and Q at the mixer loads, typ, code {run['code']} at {run['tune']:.3f} V "
+                   f"(I at {frequency / 1e6:.2f} MHz over 120 to 200 ns)", fontsize=9)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, caption + ", whole macro, quad_en high", fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(os.path.join(ROOT, "doc", "plot_quadrature.png"), dpi=80)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
-.subckt div2 vreg vss in_p in_n out_p out_n ibp
+.subckt div2 vreg vss in_p in_n out_p out_n master_p master_n ibp
 
 * tail reference
-* 50 uA into one 4u/0.5u unit, 14 equal units in each latch tail (0.7 mA)
-* the tails use the same unit width as the reference, because the narrow-width shift
+* 50 uA into one 4u/0.5u unit, 14 fingers of that unit in each latch tail (0.7 mA)
+* the fingers keep the reference's width, because the narrow-width shift
 * of the threshold otherwise moves the ratio by 20%
+* the iq_buffer tails mirror this reference as well, so its size must stay
 xmref ibp ibp vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtm tail_m ibp vss vss sg13_lv_nmos w=4u l=0.5u m=14 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmts tail_s ibp vss vss sg13_lv_nmos w=4u l=0.5u m=14 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtm tail_m ibp vss vss sg13_lv_nmos w=56u l=0.5u ng=14 ad=10.64p as=11.84p pd=61.32u ps=69.92u
+xmts tail_s ibp vss vss sg13_lv_nmos w=56u l=0.5u ng=14 ad=10.64p as=11.84p pd=61.32u ps=69.92u
 
 * clock bias
 * ac-coupled and re-biased near 0.97 V, so the tail keeps its headroom whatever
@@ -21,36 +22,29 @@ xrin_p clk_bias clk_p vss rhigh w=0.5u l=12u
 xrin_n clk_bias clk_n vss rhigh w=0.5u l=12u
 
 * master latch, tracks while clk_p is high
-* the hold pair is four times the track pair, so hold wins while a slow sine edge
+* the hold pair has four times the track pair's w/l, so hold wins while a slow sine edge
 * leaves both latches half on (with equal pairs the loop races below 1.1 GHz)
-xmcm_t track_m clk_p tail_m vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmcm_h hold_m clk_n tail_m vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmdm_p master_n out_n track_m vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdm_n master_p out_p track_m vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmxm_p master_n master_p hold_m vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmxm_n master_p master_n hold_m vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* pairs and loads have four times the area of the 0.13u first cut, because latch mismatch
+* set the i/q phase spread (about 0.55 degrees at 1 sigma then, 0.35 now, slow_hot)
+xmcm_t track_m clk_p tail_m vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xmcm_h hold_m clk_n tail_m vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xmdm_p master_n out_n track_m vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xmdm_n master_p out_p track_m vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xmxm_p master_n master_p hold_m vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
+xmxm_n master_p master_n hold_m vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
 * 640 ohm with 0.7 mA gives about 0.45 V single-ended swing
-xrlm_p vreg master_p vss rppd w=1u l=2.2u
-xrlm_n vreg master_n vss rppd w=1u l=2.2u
+* no more current for the quadrature loads, since the latches still divide 1.8 GHz at slow_hot
+xrlm_p vreg master_p vss rppd w=2u l=4.4u
+xrlm_n vreg master_n vss rppd w=2u l=4.4u
 
 * slave latch, tracks while clk_n is high
-xmcs_t track_s clk_n tail_s vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmcs_h hold_s clk_p tail_s vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmds_p out_n master_p track_s vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmds_n out_p master_n track_s vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmxs_p out_n out_p hold_s vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmxs_n out_p out_n hold_s vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xrls_p vreg out_p vss rppd w=1u l=2.2u
-xrls_n vreg out_n vss rppd w=1u l=2.2u
-
-* wire loads
-cw_clk_p clk_p vss 8f
-cw_clk_n clk_n vss 8f
-cw_master_p master_p vss 6f
-cw_master_n master_n vss 6f
-cw_out_p out_p vss 10f
-cw_out_n out_n vss 10f
-cw_tail_m tail_m vss 3f
-cw_tail_s tail_s vss 3f
+xmcs_t track_s clk_n tail_s vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xmcs_h hold_s clk_p tail_s vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xmds_p out_n master_p track_s vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xmds_n out_p master_n track_s vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xmxs_p out_n out_p hold_s vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
+xmxs_n out_p out_n hold_s vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
+xrls_p vreg out_p vss rppd w=2u l=4.4u
+xrls_n vreg out_n vss rppd w=2u l=4.4u
 
 .ends div2

@@ -11,18 +11,21 @@ xrbot vcm vss vss rppd w=0.5u l=88u
 xcvcm vcm vss cap_cmim w=25.8u l=25.8u
 
 * ac coupling from the tank
-* the shunt caps roughly halve the tank swing, so the gate stays under
-* 1.25 V at 0.5 V tank amplitude, and each tank node sees only 0.15 pF
+* the shunt caps and the pair's gates roughly halve the tank swing, so the gate
+* stays under 1.25 V at 0.5 V tank amplitude, and each tank node sees only 0.15 pF
 xcinp in_p gp cap_cmim w=14.1u l=14.1u
 xcinn in_n gn cap_cmim w=14.1u l=14.1u
-xcshp gp vss cap_cmim w=12.9u l=12.9u
-xcshn gn vss cap_cmim w=12.9u l=12.9u
+* 10.8u leaves out about 75 fF, the gate capacitance that the larger pair adds
+xcshp gp vss cap_cmim w=10.8u l=10.8u
+xcshn gn vss cap_cmim w=10.8u l=10.8u
 xrinp vcm gp vss rhigh w=0.5u l=18u
 xrinn vcm gn vss rhigh w=0.5u l=18u
 
 * input pair
-xinp lo_n gp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-xinn lo_p gn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+* four times the area of a 20u/0.13u pair halves its offset,
+* which sets the duty cycle of the divider's clock and so the i/q phase
+xinp lo_n gp tail vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xinn lo_p gn tail vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 
 * loads
 * 250 ohm gives 0.5 V single-ended swing at 2 mA

@@ -1,4 +1,4 @@
-# klayout -zz -r layout/snapshot.py -rd gds=GDS -rd png=PNG -rd caption=TEXT
+# klayout -zz -r layout/snapshot.py -rd gds=GDS -rd png=PNG -rd caption=TEXT [-rd size=WIDTHxHEIGHT]
 import pya
 
 # layer, colour, fill pattern (0 solid, 1 hollow, 5 sparse hatch), name
@@ -17,8 +17,9 @@ LAYERS = [
     ((126, 0), 0x7f7f7f, 5, "TopMetal1"),
     ((134, 0), 0xff9896, 5, "TopMetal2"),
 ]
-LABELS = [(8, 25), (30, 25), (50, 25), (134, 25)]
+LABELS = [(8, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)]
 CAPTION = (255, 0)
+WIDTH, HEIGHT = (int(number) for number in globals().get("size", "560x1200").split("x"))
 
 view = pya.LayoutView()
 index = view.load_layout(gds, False)
@@ -74,4 +75,4 @@ view.set_config("apply-text-trans", "true")
 view.set_config("default-text-size", "3")
 view.max_hier()
 view.zoom_box(pya.DBox(box.left - 4, box.bottom - 30, box.right + 4, box.top + 8))
-view.save_image(png, 560, 1200)
+view.save_image(png, WIDTH, HEIGHT)

@@ -10,6 +10,7 @@ set benches {
     regstab  regulator
     alone    vco_core
     core     {lo_buffer, div2, cml2cmos}
+    quad     {iq_buffer, div2}
 }
 
 # the core-alone bench lives in the drawn core's own configuration

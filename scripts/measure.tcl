@@ -108,6 +108,65 @@ proc measure::mean {time values from to} {
     return [expr {$area / $span}]
 }
 
+# amplitude and phase of the fundamental at frequency over from to to, trapezoidal
+proc measure::fundamental {time values frequency from to} {
+    set pi [expr {acos(-1)}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set span 0.0
+    set previous_time ""
+    foreach t $time v $values {
+        if {$previous_time ne ""} {
+            set start [expr {max($previous_time, $from)}]
+            set stop [expr {min($t, $to)}]
+            if {$stop > $start} {
+                set slope [expr {($v - $previous_value) / ($t - $previous_time)}]
+                foreach edge [list $start $stop] weight {0.5 0.5} {
+                    set value [expr {$previous_value + $slope * ($edge - $previous_time)}]
+                    set angle [expr {2 * $pi * $frequency * $edge}]
+                    set in_phase [expr {$in_phase + $weight * ($stop - $start) * $value * cos($angle)}]
+                    set quadrature [expr {$quadrature + $weight * ($stop - $start) * $value * sin($angle)}]
+                }
+                set span [expr {$span + $stop - $start}]
+            }
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    if {$span <= 0} {
+        error "no points between $from and $to s"
+    }
+    set real [expr {2 * $in_phase / $span}]
+    set imaginary [expr {2 * $quadrature / $span}]
+    return [list [expr {hypot($real, $imaginary)}] [expr {atan2($real, $imaginary) * 180 / $pi}]]
+}
+
+# gain ratio, phase and image rejection of a quadrature pair over whole cycles of i after from
+# phase_deg is how far q leads i, error_deg its distance from the nearer of +90 and -90 degrees
+proc measure::quadrature {time i q from} {
+    set edges [crossings $time $i 0.0 rise $from]
+    if {[llength $edges] < 3} {
+        error "too few rising crossings of i after $from s for a quadrature reading ([llength $edges])"
+    }
+    set start [lindex $edges 0]
+    set stop [lindex $edges end]
+    set frequency [expr {([llength $edges] - 1) / ($stop - $start)}]
+    lassign [fundamental $time $i $frequency $start $stop] amplitude_i phase_i
+    lassign [fundamental $time $q $frequency $start $stop] amplitude_q phase_q
+    if {$amplitude_i <= 0 || $amplitude_q <= 0} {
+        error "no fundamental in i or q"
+    }
+    set lead [expr {$phase_q - $phase_i}]
+    while {$lead > 180} {set lead [expr {$lead - 360}]}
+    while {$lead <= -180} {set lead [expr {$lead + 360}]}
+    set error [expr {$lead >= 0 ? $lead - 90 : $lead + 90}]
+    set gain [expr {$amplitude_q / $amplitude_i}]
+    set cosine [expr {cos($error * acos(-1) / 180)}]
+    set irr [expr {10 * log10((1 + 2 * $gain * $cosine + $gain ** 2) / (1 - 2 * $gain * $cosine + $gain ** 2))}]
+    return [dict create frequency $frequency amplitude_i $amplitude_i amplitude_q $amplitude_q \
+        gain_db [expr {20 * log10($gain)}] phase_deg $lead error_deg $error irr_db $irr cycles [expr {[llength $edges] - 1}]]
+}
+
 # the worst of a list of values: its index and value
 # direction is max (largest is worst) or min (smallest is worst)
 proc measure::worst {values direction} {

@@ -72,14 +72,14 @@ proc bench_times {name} {
     return $totals
 }
 
-# the configurations run side by side, so the drawn core's runs fill the cores
+# the configurations run side by side, so the drawn blocks' runs fill the cores
 # that the whole macro's last long runs leave idle
-# the drawn core gets two cores beside the whole macro's full count, which
-# oversubscribes the machine while both run but leaves no core idle once the
-# drawn core is done
+# the drawn core and divider get two cores each beside the whole macro's full count,
+# which oversubscribes the machine while they run but leaves no core idle once they
+# are done
 file mkdir build/signoff_logs
 set cores [exec nproc]
-set small {vco_core 2}
+set small {vco_core 2 div2 2}
 set rest $cores
 set running {}
 foreach configuration $configurations {

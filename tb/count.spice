@@ -10,6 +10,7 @@ vdigital digital_source 0 {vdig}
 rdigital digital_source vdd_dig 1
 vtune_source tune_source 0 {tune}
 rtune tune_source vtune 1k
+rquad quad_en 0 1k
 
 * 26 MHz reference and reset from the system, with real edges
 vref ref_source 0 pulse(0 {vdig} 5n 100p 100p 19.13n 38.4615n)
@@ -18,9 +19,12 @@ cref ref_pin 0 20f
 vreset reset_source 0 pwl(0 0 20n 0 20.5n {vdig})
 rreset reset_source reset_pin 1k
 
-xmacro vdd vdd_dig 0 vtune fast_start code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk gaurix
+xmacro vdd vdd_dig 0 vtune fast_start quad_en code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk
++ lo_i_p lo_i_n lo_q_p lo_q_n gaurix
 xcoil tank_p tank_n ct coil
 xmixer lo_p lo_n 0 mixer_lo_load
+xmixer_i lo_i_p lo_i_n 0 mixer_lo_load
+xmixer_q lo_q_p lo_q_n 0 mixer_lo_load
 xlogic div_clk vdd_dig 0 logic_clock_load
 
 * differential kick, 0.3 pC into the tank once the run starts
@@ -28,7 +32,7 @@ ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 
 * divider start, 50 mV across the master latch at the operating point
 * the latches are symmetric, and without it only solver residue starts them
-.ic v(xmacro.xdivider.master_p)=1.0 v(xmacro.xdivider.master_n)=0.95
+.ic v(xmacro.divq_p)=1.0 v(xmacro.divq_n)=0.95
 
 * calibration logic: settle 2, target 282 (915 MHz)
 * the core runs from the kick on, so two cycles are enough before the window

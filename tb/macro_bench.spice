@@ -1,4 +1,4 @@
-.subckt macro_bench tank_p tank_n params: code=8 tune=0.6 supply=3.3 digital=1.2
+.subckt macro_bench tank_p tank_n params: code=8 tune=0.6 supply=3.3 digital=1.2 quad=0 toggle_on=1 toggle_off=2
 * supplies through their own source resistance
 vsupply supply_source 0 {supply}
 rsupply supply_source vdd 0.5
@@ -17,8 +17,13 @@ rcode0 code0_source code0 1k
 rcode1 code1_source code1 1k
 rcode2 code2_source code2 1k
 rcode3 code3_source code3 1k
+* quad_en at quad, and high from toggle_on to toggle_off
+vquad quad_source 0 pwl(0 {digital*quad} {toggle_on} {digital*quad} {toggle_on+100p} {digital}
++ {toggle_off} {digital} {toggle_off+100p} {digital*quad})
+rquad quad_source quad_en 1k
 
-xmacro vdd vdd_dig 0 vtune fast_start code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk gaurix
+xmacro vdd vdd_dig 0 vtune fast_start quad_en code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk
++ lo_i_p lo_i_n lo_q_p lo_q_n gaurix
 xcoil tank_p tank_n coil_tap coil
 
 * differential kick, 0.3 pC into the tank once the run starts
@@ -26,11 +31,13 @@ ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 
 * divider start, 50 mV across the master latch at the operating point
 * the latches are symmetric, and without it only solver residue starts them
-.ic v(xmacro.xdivider.master_p)=1.0 v(xmacro.xdivider.master_n)=0.95
+.ic v(xmacro.divq_p)=1.0 v(xmacro.divq_n)=0.95
 
 * tail current probe at the coil centre tap
 vtail ct coil_tap 0
 xmixer lo_p lo_n 0 mixer_lo_load
+xmixer_i lo_i_p lo_i_n 0 mixer_lo_load
+xmixer_q lo_q_p lo_q_n 0 mixer_lo_load
 xlogic div_clk vdd_dig 0 logic_clock_load
 
 .ends macro_bench

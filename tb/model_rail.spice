@@ -17,8 +17,9 @@ xcoil tank_p tank_n ct coil
 vsense_p tank_p macro_p 0
 vsense_n tank_n macro_n 0
 xmixer lo_p lo_n 0 mixer_lo_load
-* div2's coupled clock inputs
-cdiv_p lo_p 0 60f
-cdiv_n lo_n 0 60f
+* div2's coupled clock inputs with its quadrature loads, 163 fF a side at 868 MHz
+* in an .ac of the schematic, and about 180 fF with the drawn clock wiring
+cdiv_p lo_p 0 180f
+cdiv_n lo_n 0 180f
 
 .ends model_rail_tank

@@ -1,5 +1,7 @@
 regulated rail at full load after a supply ramp
 
+.param load_length=11.3u
+
 * supplies
 vsup vsrc 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 0.5
@@ -14,7 +16,9 @@ xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
 xreg vdd vdd_dig 0 vbg fast_start vreg regulator
 
 * full load, about 150 ohm
-xload vreg 0 0 rppd w=20u l=11.3u
+* 9.1u is about 120 ohm, the largest load of the quadrature mode
+vmload vreg load_top 0
+xload load_top 0 0 rppd w=20u l={load_length}
 
 * next stages of the bias outputs, each through an ammeter
 vmvco vreg vco_src 0
@@ -27,16 +31,18 @@ xdiv div_in div_in 0 0 sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.
 .control
 set num_threads=1
 option method=gear
-save v(vreg) v(vbg) i(vsup) i(vmvco) i(vmbuf) i(vmdiv)
+save v(vreg) v(vbg) i(vsup) i(vmload) i(vmvco) i(vmbuf) i(vmdiv)
 * the filter settles to 0.1 mV within 30 us at slow_cold
 tran 20n 40u 0 100n
 meas tran vrail avg v(vreg) from=38u to=40u
 meas tran vref avg v(vbg) from=38u to=40u
 meas tran isup avg i(vsup) from=38u to=40u
+meas tran iload avg i(vmload) from=38u to=40u
 meas tran ivco avg i(vmvco) from=38u to=40u
 meas tran ibuf avg i(vmbuf) from=38u to=40u
 meas tran idiv avg i(vmdiv) from=38u to=40u
 let idd = -isup*1e3
+let iload_ma = iload*1e3
 let ivco_ua = ivco*1e6
 let ibuf_ua = ibuf*1e6
 let idiv_ua = idiv*1e6
@@ -44,6 +50,7 @@ if vrail > 0
   echo "vrail_v = $&vrail"
   echo "vbg_v = $&vref"
   echo "idd_ma = $&idd"
+  echo "iload_ma = $&iload_ma"
   echo "ibn_vco_ua = $&ivco_ua"
   echo "ibp_buf_ua = $&ibuf_ua"
   echo "ibp_div_ua = $&idiv_ua"

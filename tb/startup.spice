@@ -19,7 +19,7 @@ rfs fs_src fast_start 1k
 xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
 xreg vdd vdd_dig 0 vbg fast_start vreg regulator
 
-* load, full (about 150 ohm) or 1 mA (about 1.2 kohm)
+* load, full (about 150 ohm), above the quadrature mode's largest (about 120 ohm) or 1 mA (about 1.2 kohm)
 .param load_length=11.3u
 xload vreg 0 0 rppd w=20u l={load_length}
 
@@ -42,10 +42,10 @@ set num_threads=1
 option method=gear
 save v(vreg) v(vbg)
 
-* full load, then 1 mA
+* full load, about 10 mA, then 1 mA
 * the light load matters most: in the macro the core draws its current only once its bias has come up,
 * and a full-load resistor from time zero holds the rail down while the pass gate is still uncontrolled
-foreach length 11.3u 92.3u
+foreach length 11.3u 9.1u 92.3u
   alterparam load_length = $length
   reset
   run

@@ -34,9 +34,10 @@ xcore vreg 0 tank_p tank_n ct vtune code0 code1 code2 code3 ibn vco_core
 xcoil tank_p tank_n ct coil
 xbuffer vreg 0 tank_p tank_n lo_p lo_n ibp_buf lo_buffer
 xmixer lo_p lo_n 0 mixer_lo_load
-* div2's coupled clock inputs
-cdiv_p lo_p 0 60f
-cdiv_n lo_n 0 60f
+* div2's coupled clock inputs with its quadrature loads, 163 fF a side at 868 MHz
+* in an .ac of the schematic, and about 180 fF with the drawn clock wiring
+cdiv_p lo_p 0 180f
+cdiv_n lo_n 0 180f
 
 * differential kick, 0.3 pC into the tank once the run starts
 ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)

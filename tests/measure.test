@@ -166,6 +166,98 @@ test too_few_edges {a flat signal has no frequency} -body {
     measure::frequency {0 1 2 3} {0 0 0 0} 0
 } -returnCodes error -match glob -result {too few rising crossings*}
 
+# quadrature pairs at 433.92 MHz on an uneven time step, with q leading i
+proc quadrature_columns {gain_db error_deg {swap 0}} {
+    set pi [expr {acos(-1)}]
+    set frequency 433.92e6
+    set gain [expr {10 ** ($gain_db / 20.0)}]
+    set time {}
+    set i {}
+    set q {}
+    set step 0
+    for {set t 0.0} {$t <= 100e-9} {set t [expr {$t + ($step % 3 + 1) * 3.1e-12}]} {
+        lappend time $t
+        lappend i [expr {0.3 * sin(2 * $pi * $frequency * $t) + 0.02 * sin(6 * $pi * $frequency * $t)}]
+        lappend q [expr {0.3 * $gain * sin(2 * $pi * $frequency * $t + (90 + $error_deg) * $pi / 180)}]
+        incr step
+    }
+    if {$swap} {
+        return [list $time $q $i]
+    }
+    return [list $time $i $q]
+}
+
+proc image_rejection {gain_db error_deg} {
+    set gain [expr {10 ** ($gain_db / 20.0)}]
+    set cosine [expr {cos($error_deg * acos(-1) / 180)}]
+    expr {10 * log10((1 + 2 * $gain * $cosine + $gain ** 2) / (1 - 2 * $gain * $cosine + $gain ** 2))}
+}
+
+proc quadrature_from_raw {name columns} {
+    global work
+    write_binary_raw [file join $work $name] {time v(i) v(q)} $columns
+    set plot [rawfile::read [file join $work $name]]
+    measure::quadrature [rawfile::vector $plot time] [rawfile::vector $plot v(i)] [rawfile::vector $plot v(q)] 10e-9
+}
+
+test quadrature_known {1 degree and 0.1 dB read back and give about 40 dB} -body {
+    set result [quadrature_from_raw iq.raw [quadrature_columns 0.1 1.0]]
+    list [near [dict get $result error_deg] 1.0 1e-2] [near [dict get $result gain_db] 0.1 1e-2] \
+        [near [dict get $result irr_db] [image_rejection 0.1 1.0] 1e-3] [expr {round([dict get $result irr_db])}]
+} -result {1 1 1 40}
+
+test quadrature_phase_doubled {2 degrees is told from 1 degree} -body {
+    set result [quadrature_from_raw iq_phase.raw [quadrature_columns 0.1 2.0]]
+    list [near [dict get $result error_deg] 2.0 1e-2] [near [dict get $result error_deg] 1.0 0.5] \
+        [near [dict get $result irr_db] [image_rejection 0.1 2.0] 1e-3]
+} -result {1 0 1}
+
+test quadrature_gain_doubled {0.2 dB is told from 0.1 dB} -body {
+    set result [quadrature_from_raw iq_gain.raw [quadrature_columns 0.2 1.0]]
+    list [near [dict get $result gain_db] 0.2 1e-2] [near [dict get $result gain_db] 0.1 0.5] \
+        [near [dict get $result irr_db] [image_rejection 0.2 1.0] 1e-3]
+} -result {1 0 1}
+
+test quadrature_swapped {i and q exchanged give the other sign of lead and error} -body {
+    set result [quadrature_from_raw iq_swapped.raw [quadrature_columns 0.1 1.0 1]]
+    list [near [dict get $result phase_deg] -91.0 1e-3] [near [dict get $result error_deg] -1.0 1e-2] \
+        [near [dict get $result gain_db] -0.1 1e-2]
+} -result {1 1 1}
+
+test quadrature_lag {q lagging i by 89 degrees reads a lead of -89 and an error of +1} -body {
+    lassign [quadrature_columns 0.0 1.0] time i q
+    set result [measure::quadrature $time $i [lmap value $q {expr {-$value}}] 10e-9]
+    list [near [dict get $result phase_deg] -89.0 1e-3] [near [dict get $result error_deg] 1.0 1e-2]
+} -result {1 1}
+
+test quadrature_frequency {the pair is read at 433.92 MHz over whole cycles} -body {
+    set result [quadrature_from_raw iq_frequency.raw [quadrature_columns 0.0 0.0]]
+    list [near [dict get $result frequency] 433.92e6 1e-4] [dict get $result cycles]
+} -result {1 38}
+
+test quadrature_flat {a stuck i gives no reading} -body {
+    lassign [quadrature_columns 0.0 0.0] time i q
+    measure::quadrature $time [lmap value $i {expr {1.0}}] $q 10e-9
+} -returnCodes error -match glob -result {too few rising crossings of i*}
+
+test quadrature_no_q {a raw file without the q vector fails} -body {
+    lassign [quadrature_columns 0.0 0.0] time i q
+    write_binary_raw [file join $work iq_no_q.raw] {time v(i)} [list $time $i]
+    set plot [rawfile::read [file join $work iq_no_q.raw]]
+    measure::quadrature [rawfile::vector $plot time] [rawfile::vector $plot v(i)] [rawfile::vector $plot v(q)] 10e-9
+} -returnCodes error -match glob -result {*has no vector v(q)*}
+
+test quadrature_garbled {a quadrature raw file cut short fails} -body {
+    write_binary_raw [file join $work iq_full.raw] {time v(i) v(q)} [quadrature_columns 0.1 1.0]
+    set channel [open [file join $work iq_full.raw] rb]
+    set content [read $channel]
+    close $channel
+    set channel [open [file join $work iq_cut.raw] wb]
+    puts -nonewline $channel [string range $content 0 end-64]
+    close $channel
+    rawfile::read [file join $work iq_cut.raw]
+} -returnCodes error -match glob -result {*data bytes*}
+
 # device stress scan on a known netlist: two benches of a core that was extracted
 # flat, with its devices renumbered and its tail split in two
 set cases [file join $root tests cases]
