@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 
 # the benches simulate the drawn blocks from their extracted netlists
 EXTRACTED = build/layout/vco_core.spice build/layout/div2.spice
-LAYOUT_SOURCES = layout/finish_gds.py layout/extract.toml scripts/layout.tcl scripts/merge_fingers.tcl
+LAYOUT_SOURCES = layout/shapes.tcl layout/finish_gds.py layout/extract.toml scripts/layout.tcl scripts/merge_fingers.tcl
 
 # a layout run that fails after the extraction must not leave a netlist that looks built
 .DELETE_ON_ERROR:

@@ -3,6 +3,42 @@ Gaurix LC VCO macro
 
 Gaurix is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the 868 and 915 MHz receiver of an automotive tyre-pressure and keyless-entry chip. A Brokaw bandgap and a series regulator inside the macro make a 1.2 V rail from the 3.0 to 3.6 V supply, and the VCO core, the LO buffer and the divider run from that rail, so a supply step reaches the tank only through the regulator's line rejection. At power-up the calibration logic counts the divided output against the 26 MHz reference over 16 reference cycles and binary-searches a 4-bit capacitor bank at 0.6 V tuning. After calibration the PLL drives only the varactors over 0.2 to 1.0 V.
 
+The macro has two modes. In direct mode the LO buffer drives the mixer of the 868 and 915 MHz receiver at the VCO frequency. In quadrature mode, for an image-reject receiver in the 433.92 MHz band, the two latches of the divide-by-two drive I and Q at half the VCO frequency through two identical iq_buffers, with the VCO at 867.84 MHz. Calibration runs the same way in both modes, and the count of 867.84 MHz equals that of 868.3 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - quad_en
+     - LO outputs
+     - LO frequency
+     - VCO
+     - Calibration target
+     - Supply current, typ
+   * - direct, 868 MHz
+     - low
+     - lo_p, lo_n
+     - 868.3 MHz
+     - 868.3 MHz
+     - 267
+     - 6.32 mA
+   * - direct, 915 MHz
+     - low
+     - lo_p, lo_n
+     - 915 MHz
+     - 915 MHz
+     - 282
+     - 6.32 mA
+   * - quadrature, 433.92 MHz
+     - high
+     - lo_i_p, lo_i_n, lo_q_p, lo_q_n (lo_p, lo_n keep running)
+     - 433.92 MHz
+     - 867.84 MHz
+     - 267
+     - 8.31 mA
+
+The supply currents are drawn from vdd with the macro oscillating at code 8 and 0.6 V tuning at typical (core and quad benches of the sign-off run named in the tables below). vdd_dig, which feeds the logic, the converter and its dummy, is not included.
+
 The VCO core is an NMOS cross-coupled pair with a code-scaled PMOS tail into the coil's centre tap, AC-coupled inversion-mode varactors with a replica-biased source node, and a binary cap_cmim bank whose switch gates sit at a bias-derived 0.95 V level and whose off-state plates are held at half the code level. The 5 nH centre-tapped coil is not part of the macro and is modelled with a Q of 25 at 915 MHz.
 
 .. code-block:: text
@@ -11,9 +47,13 @@ The VCO core is an NMOS cross-coupled pair with a code-scaled PMOS tail into the
                │ bias                                                                  │
                └──────────► vco_core ◄── vtune, code[3:0]        coil ═ tank_p, ct, tank_n
                                │
-                           lo_buffer ──► lo_p, lo_n
+                           lo_buffer ──► lo_p, lo_n (direct mixer)
                                │
-                             div2 ──► cml2cmos (vdd_dig) ──► div_clk ──► gaurix_cal ──► code, done, range_error
+                             div2 ── slave (I) ──┬──► cml2cmos (vdd_dig) ──► div_clk ──► gaurix_cal ──► code, done, range_error
+                               │                 └──► iq_buffer ──► lo_i_p, lo_i_n (mixer I)
+                               └──── master (Q) ─┬──► equal dummy of the converter
+                                                 └──► iq_buffer ──► lo_q_p, lo_q_n (mixer Q)
+    quad_en (vdd_dig) ──► level shift on the rail ──► both iq_buffer tails
 
 Ports
 -----
@@ -62,6 +102,18 @@ Ports
      - analog out
      - CML on the rail
      - LO to the mixer
+   * - quad_en
+     - digital in
+     - vdd_dig
+     - high: I and Q at half the VCO frequency; low: both iq_buffer tails off
+   * - lo_i_p, lo_i_n
+     - analog out
+     - CML on the rail
+     - in-phase LO from the divider's slave latch, for one mixer of an image-reject receiver
+   * - lo_q_p, lo_q_n
+     - analog out
+     - CML on the rail
+     - quadrature LO from the master latch, leading lo_i by 90 degrees
    * - div_clk
      - digital out
      - vdd_dig
@@ -136,6 +188,10 @@ Notes on the figures
 
 The phase noise figure is a Leeson estimate built from .noise of the tank at its operating point and the large-signal amplitude, frequency and tail current of a transient. ngspice has no periodic noise analysis and its devices are silent in transient, so no phase noise is simulated directly. The frequency at code 8, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias has settled (a time constant of about 20 ns at typ and 27 ns at slow_cold), and the figures at codes 0 and 15, pushing and phase noise from 80 to 160 ns. The tuning gain and the vtune range that calibration leaves to the PLL are in the section "Tuning gain" above.
 
+Image rejection is computed from the fundamentals of the differential I and Q outputs at the mixer loads over whole cycles of the settled span, from their gain ratio g and phase error p, as 10 log10((1 + 2g cos p + g^2) / (1 - 2g cos p + g^2)). The quadrature rows of the whole macro run at code 8 and 0.6 V tuning (I and Q near 440 MHz) and the divider's own rows at 868 MHz in. The plot below runs the quad bench's deck at typical at the code that calibration picks for 267 counts and the model's tuning voltage for 867.84 MHz. The amplitude at the mixer has its least margin at the fast-and-hot crossing (ff, 3.0 V, 125 C, bcs), where the quad bench read 0.301 V against the 0.3 V of quad_amplitude (``make crossings BENCHES=quad`` on the circuits of commit 587ae01), because the input pair's source follows the latch's high level and clamps the low output level.
+
+.. image:: plot_quadrature.png
+
 .. image:: plot_bands.png
 
 .. image:: plot_pushing.png
@@ -145,9 +201,11 @@ The phase noise figure is a Leeson estimate built from .noise of the tank at its
 Layout
 ------
 
-The VCO core with its bank is drawn by layout/vco_core.tcl in Magic, 154 x 367 um, with the cross-coupled pair interdigitated with dummies, the tank halves mirrored about the vertical axis, the tail legs beside the pair, a substrate ring and ties within 20 um of every N+ area, and tank_p, ct and tank_n brought out on TopMetal2 at the north edge toward the coil. It has no DRC error in the kit's deck and matches its schematic in netgen. The whole-macro benches simulate its extracted netlist (capacitance only). The bandgap, regulator, LO buffer, divider and converter are judged on their schematics with estimated wire loads, and gaurix_cal goes through the OpenROAD flow on sg13g2_stdcell as its own routed block.
+The VCO core with its bank is drawn by layout/vco_core.tcl in Magic, 154 x 367 um, with the cross-coupled pair interdigitated with dummies, the tank halves mirrored about the vertical axis, the tail legs beside the pair, a substrate ring and ties within 20 um of every N+ area, and tank_p, ct and tank_n brought out on TopMetal2 at the north edge toward the coil. It has no DRC error in the kit's deck and matches its schematic in netgen. The whole-macro benches simulate its extracted netlist (capacitance only). The divide-by-two is drawn by layout/div2.tcl, 82 x 64 um, with its master and slave latches mirrored about the cell axis so that the I and Q outputs carry equal wiring (37.1 fF each, within 0.05 fF), the clock pairs and loads of both latches alike, a guard ring and a tie row under the tails. It has no DRC error and matches its schematic, and every whole-macro bench and the divider's own bench simulate its extracted netlist. The bandgap, regulator, LO buffer, iq_buffers and converter are judged on their schematics with estimated wire loads, and gaurix_cal goes through the OpenROAD flow on sg13g2_stdcell as its own routed block.
 
 .. image:: vco_core_layout.png
+
+.. image:: div2_layout.png
 
 Plots and tables
 ----------------

@@ -41,7 +41,8 @@ ROWS = [
     ("quad_amplitude", "I and Q single-ended amplitude", "code 8, 0.6 V, at the mixer loads", "whole macro, extracted core and divider"),
     ("quad_current", "Supply current, quadrature mode", "oscillating, 3.3 V, 27 C", "whole macro, extracted core and divider"),
     ("quad_toggle", "div_clk period error at a mode change", "quad_en raised and lowered", "whole macro, extracted core and divider"),
-    ("div_quadrature", "Image rejection, divider alone", "868 MHz in, 10 samples a corner", "extracted divider, schematic LO buffer and loads"),
+    ("div_quadrature", "Image rejection, divider alone", "868 MHz in, 10 samples at typ", "extracted divider, schematic LO buffer and loads"),
+    ("div_quadrature_corners", "Image rejection, divider alone, every corner", "868 MHz in, 10 samples a corner", "extracted divider, schematic LO buffer and loads"),
     ("div_top", "Division at 1.05 GHz", "smallest tank amplitude", "extracted divider, schematic LO buffer and loads"),
     ("rail_quadrature", "Rail, untrimmed, about 10 mA", "above the quadrature load", "schematic"),
     ("rail_quadrature_mismatch", "Rail under mismatch, about 10 mA", "30 samples a corner", "schematic"),
@@ -208,8 +209,8 @@ def main():
     for corner in CORNERS:
         def at(row):
             return [float(entry["value"]) for entry in found.get(row, []) if entry["where"].split()[0] == corner]
-        def cell(row, pick=min):
-            picked = at(row)
+        def cell(*rows, pick=min):
+            picked = [value for row in rows for value in at(row)]
             return number(pick(picked)) if picked else ""
         load = ""
         path = os.path.join(out, "spec", "quad", corner, "post.log")
@@ -218,8 +219,8 @@ def main():
                 match = re.search(r"^rail_load_ma = (\S+)$", stream.read(), flags=re.M)
             if match:
                 load = number(match.group(1))
-        rows.append([corner, cell("quad_image"), cell("quad_frequency", max), cell("quad_amplitude"),
-                     cell("quad_current", max), load, cell("quad_toggle", max), cell("div_quadrature"), cell("div_top", max)])
+        rows.append([corner, cell("quad_image"), cell("quad_frequency", pick=max), cell("quad_amplitude"),
+                     cell("quad_current", pick=max), load, cell("quad_toggle", pick=max), cell("div_quadrature", "div_quadrature_corners"), cell("div_top", pick=max)])
     print(table(["Corner", "Image rejection (dB)", "Frequency error (%)", "Amplitude (V)", "Supply (mA)",
                  "Rail load (mA)", "Mode change (tank cycles)", "Divider alone, worst of 10 (dB)",
                  "Division at 1.05 GHz (%)"], rows))

@@ -16,6 +16,42 @@ KLU as the linear solver (``.option klu``) gave the same figures in less CPU tim
 
 With KLU, .ci/run at commit dd98982 on a fresh clone with an empty HOME took 23.2 min on 8 cores, and its sign-off runs 22.3 min with both configurations side by side, nothing else running. The whole-macro benches used 124 CPU minutes (count 1770 s in 4 runs, core 1118 s in 14, edges 865, push 666, drift 670, model 653 in 26, cal 576, the bank_ratio fault 575 in 22, pn 339) and the core-alone benches 21 minutes (step 696 s, alone 580 s). Both runs ended SIGNOFF PASS for both configurations, and the model bench's f_model_mhz, f_transistor_mhz and mid_error_pct at every corner, the drift and the phase noise are equal to the digits printed in both.
 
+The quadrature mode adds benches, and each was costed from one measured run before it landed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run, measured
+     - Added CPU time
+   * - quad, whole macro with quad_en high, 200 ns
+     - 4 corners
+     - 89 to 102 s (typ 92.8 s)
+     - about 6.4 min
+   * - toggle, whole macro with quad_en raised and lowered, 200 ns
+     - 4 corners
+     - 88 s at slow_cold (wall time, shared machine)
+     - about 6 min
+   * - quad_copied_input fault, quad bench
+     - 4 corners
+     - as quad
+     - about 6 min
+   * - alone of signoff/div2.toml, 40 ns
+     - 10 samples at typ for div_quadrature, 10 at each corner for div_quadrature_corners and 4 runs at 1.05 GHz
+     - 8.2 s
+     - about 7 min, on two cores of its own (``signoff run signoff/div2.toml -j 2`` took 3.5 min)
+   * - rail at about 10 mA
+     - 4 corners and 120 samples
+     - under 1 s
+     - about 2 min
+   * - startup with a third load, regnoise and regstab at 10 mA
+     - 8, 4 and 4
+     - seconds
+     - under 1 min
+
+The whole-macro runs also carry the iq_buffers, the dummy converter and the extracted divider. .ci/run at commit 587ae01 (fresh clone, empty HOME, nothing else running) took 26.7 min on 8 cores, and its sign-off runs 25.8 min with the three configurations side by side, all ending SIGNOFF PASS. The whole-macro benches used 153.2 CPU minutes against 118.2 at commit 7fe74f7: quad 296 s in 4 runs, toggle 296 s and the quad_copied_input fault 305 s, 15 min together, and the rest came from the added devices in every whole-macro run (count 2111 s against 1708, edges 1079 against 852, model 746 against 677, pn 459 against 302). The core-alone benches used 19.9 min and the divider's alone bench at least 2.1 min (its 8 s runs are often missed by the 2 s sampling). The own row div_quadrature_corners, added after that run, adds 30 runs of the divider-alone bench on its two cores.
+
 Benches
 -------
 
@@ -590,11 +626,17 @@ Tail switch
 Tail and loads
    22 units of the 4u/0.5u reference make about 1.0 mA at typ, because the tail node sits near 0.2 V against the diode's 0.47 V and loses about 9% of the ratio. The 0.94 kohm rppd loads give 0.35 V single-ended amplitude at the mixer at slow_hot from the macro's rail. A larger load leaves the tail too little headroom at the low output level. Longer input pairs, tried for a smaller gain spread, lost amplitude at slow_hot: the divider-alone bench at a 1.15 V rail read 0.339 V with 10u/0.13u, 0.322 V with 20u/0.18u and 0.295 V with 20u/0.26u (``signoff sim signoff/div2.toml alone --corner slow_hot --schematic --samples 0 --at fin=0.868e9``), so the pair stays at 10u/0.13u. With quad_en low each buffer draws 0.06 uA at typ and 0.39 uA at slow_hot.
 
+Crossings
+   ``make crossings BENCHES=quad`` ran the quad bench at the four crossings on the circuits of commit 587ae01, and every quadrature row was met: image rejection 80.8 to 94.6 dB, amplitude 0.301 V at cross_fast_hot (ff, 3.0 V, 125 C, bcs), 0.366 V at cross_ff_wcs, 0.377 V at cross_ss_bcs and 0.401 V at cross_slow_cold, and supply current 7.9 to 9.3 mA. The amplitude has only 1 mV of margin at cross_fast_hot. The buffer's inputs are DC-coupled, so the on device's source follows the latch's high level and clamps the low output level near the rail less a gate-source voltage, which is smallest at ff and 125 C. More margin would take AC-coupled inputs re-biased lower, which was not tried.
+
 Rail load
    The quad bench read a rail load of 7.0 to 8.9 mA in quadrature mode, 8.9 mA at fast_cold, above the 8 mA full load of the rail, regulator noise and regulator stability rows. Those rows are repeated at about 10 mA (rail_quadrature, rail_quadrature_mismatch with 30 samples at each corner, regulator_noise_quadrature, regulator_stability_quadrature), and the startup bench runs the same load between its full and 1 mA loads. The 20u/9.1u rppd load draws 9.83 mA at typ and 10.92 mA at fast_cold (``signoff sim signoff/gaurix.toml rail --corner typ`` and ``--corner fast_cold``, ``--at load_length=9.1e-6``).
 
+Mismatch at every corner
+   signoff runs the samples of a row without a corner list at the typical corner only, so the locked row div_quadrature judged ten samples at typ in the sign-off run of .ci/run at commit 587ae01 (45.97 dB at worst). The own row div_quadrature_corners runs the same ten seeds at each of the four corners, and read 43.81 dB at worst, at slow_hot (``signoff run signoff/div2.toml -j 2``).
+
 Planted faults
-   The first fault tried was the dummy converter left off the master latch. It moved image rejection at typ from 48.95 to 40.10 dB, which the 35 dB row does not catch, so it is kept as tests/faults/quad_no_dummy.patch and listed as a miss, outside signoff/gaurix.toml. The fault in the configuration is a copied instance line, in which the Q buffer takes the slave latch (tests/faults/quad_copied_input.patch): image rejection reads 0 dB and quad_image fails (slow_hot, ``signoff sim signoff/gaurix.toml quad`` on a patched copy).
+   The first fault tried was the dummy converter left off the master latch. It moved image rejection at typ from 48.95 to 40.10 dB, which the 35 dB row does not catch, so it is kept as tests/faults/quad_no_dummy.patch, listed as a miss in signoff/pending and left out of signoff/gaurix.toml. The fault in the configuration is a copied instance line, in which the Q buffer takes the slave latch (tests/faults/quad_copied_input.patch): image rejection reads 0 dB and quad_image fails (slow_hot, ``signoff sim signoff/gaurix.toml quad`` on a patched copy).
 
 .. list-table:: Settled span of the quad bench, typ, one 400 ns copy of the deck in 20 ns slices
    :header-rows: 1

@@ -161,7 +161,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - Clock duty cycle. The LO buffer's 20u/0.13u pair has about 3.4 mV of offset at 1 sigma, which moves the divider's clock crossings and the I/Q phase by about 0.4 degrees at 1 sigma. A bench that drives the divider from a symmetric source cannot see it.
      - medium
      - The LO buffer's pair is 40u/0.26u with smaller shunt caps, so the tank sees the same load (149.9 against 150.5 fF a node at typ). The divider-alone bench drives the divider through the LO buffer's schematic with its mismatch at the corner's smallest tank amplitude. The budget was recomputed from runs (design notes, Quadrature mode).
-     - Locked row div_quadrature (10 samples at every corner). Mismatch in the LO buffer alone moved the phase by 0.04 degrees at 1 sigma at slow_hot.
+     - Locked row div_quadrature (10 samples at typ) and own row div_quadrature_corners (10 samples at each corner). Mismatch in the LO buffer alone moved the phase by 0.04 degrees at 1 sigma at slow_hot.
    * - R26
      - Sleep current from vdd through the bandgap's cascode-gate diode and the start-up's sink.
      - high
@@ -176,7 +176,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - CI time. The added benches and about 30 added devices in every whole-macro run were estimated at about 33 CPU minutes more, against 28 of the 30 minutes of CI.
      - medium
      - The new benches were costed from measured runs before they landed (design notes, Run time). The quadrature rows run in a deck of their own (quad, 200 ns) rather than in the core bench with its ten samples, div_quadrature runs at one frequency over 40 ns, and the divider's configuration runs beside the other two.
-     - CI's printed CPU time of each bench and its wall time: RUNTIME_PLACEHOLDER
+     - CI's printed CPU time of each bench and its wall time: .ci/run at commit 587ae01 took 26.7 min on 8 cores, with 153.2 CPU minutes of whole-macro runs against 118.2 before (design notes, Run time).
    * - R30
      - Mode change. The first iq_buffer switched its tail gates between ibp_div and vss. When quad_en rose, the two gates (about 1 pF) took their charge from the divider's reference line and pulled it from 0.47 to 0.31 V at typ, and div_clk lost cycles.
      - medium
@@ -186,7 +186,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - Quadrature budget at 3 sigma. Latch mismatch at 0.13 um lengths gave 0.62 degrees of phase spread at 1 sigma at slow_hot, and the gain ratio reached 0.19 dB in mismatch samples, against the plan's 0.2 degrees and 0.1 dB.
      - medium
      - Every pair and load of both latches has four times its first-cut area (0.36 degrees at 1 sigma on the same seeds). Larger iq_buffer input pairs lost amplitude at slow_hot (0.295 V with 20u/0.26u, 0.322 V with 20u/0.18u against 0.339 V) and were not kept. With equal drawn wiring all terms at 3 sigma add up to about 36 dB.
-     - Locked row div_quadrature, 10 fixed-seed samples at every corner on the extracted divider.
+     - Locked row div_quadrature (10 fixed-seed samples at typ) and own row div_quadrature_corners (the same seeds at every corner), on the extracted divider: 45.97 dB and 43.81 dB at worst (slow_hot).
    * - R32
      - The iq_buffers' own mismatch could escape a row that measures at the divider.
      - medium

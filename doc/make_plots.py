@@ -73,6 +73,21 @@ def bands(out, corner):
     return found
 
 
+# a deck of a sign-off run folder, rerun in a folder of its own with the kit's compiled models
+def run_deck(name, deck, raw):
+    folder = os.path.join(PLOTS, name)
+    os.makedirs(folder, exist_ok=True)
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
+        for entry in sorted(os.listdir(kit)):
+            if entry.endswith(".osdi"):
+                stream.write(f"osdi {os.path.join(kit, entry)}\n")
+    with open(os.path.join(folder, "run.sp"), "w") as stream:
+        stream.write(deck)
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
+    return read_raw(os.path.join(folder, raw))
+
+
 def spectrum(out, corner):
     source = os.path.join(out, "spec", "regnoise", corner, "run.sp")
     with open(source) as stream:
@@ -83,17 +98,7 @@ def spectrum(out, corner):
                               deck, flags=re.M)
     if replaced != 1:
         raise ValueError(f"{source}: no .noise line to sweep")
-    folder = os.path.join(PLOTS, f"noise_{corner}")
-    os.makedirs(folder, exist_ok=True)
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        for name in sorted(os.listdir(kit)):
-            if name.endswith(".osdi"):
-                stream.write(f"osdi {os.path.join(kit, name)}\n")
-    with open(os.path.join(folder, "run.sp"), "w") as stream:
-        stream.write(swept)
-    subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
-    raw = read_raw(os.path.join(folder, "spectrum.raw"))
+    raw = run_deck(f"noise_{corner}", swept, "spectrum.raw")
     return raw["frequency"].real, abs(raw["onoise_spectrum"])
 
 
@@ -134,17 +139,7 @@ def quadrature_run(out, corner):
     deck, replaced = re.subn(r"macro_bench code=8 tune=0.6 ", f"macro_bench code={code} tune={tune:.4f} ", deck)
     if replaced != 1:
         raise ValueError(f"{source}: no macro_bench line at code 8 and 0.6 V")
-    folder = os.path.join(PLOTS, f"quadrature_{corner}")
-    os.makedirs(folder, exist_ok=True)
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        for name in sorted(os.listdir(kit)):
-            if name.endswith(".osdi"):
-                stream.write(f"osdi {os.path.join(kit, name)}\n")
-    with open(os.path.join(folder, "run.sp"), "w") as stream:
-        stream.write(deck)
-    subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
-    run = read_raw(os.path.join(folder, "quad.raw"))
+    run = run_deck(f"quadrature_{corner}", deck, "quad.raw")
     run["code"] = code
     run["tune"] = tune
     return run

@@ -82,28 +82,37 @@ proc measure::peak {time values {from 0.0}} {
     return $high
 }
 
-# time-weighted mean from from to to
-proc measure::mean {time values from to} {
-    set area 0.0
-    set span 0.0
+# the pieces of a piecewise-linear signal between from and to: start, stop and the
+# values at both, the ends of a piece cut where it crosses from or to
+proc measure::pieces {time values from to} {
+    set found {}
     set previous_time ""
     foreach t $time v $values {
         if {$previous_time ne ""} {
             set start [expr {max($previous_time, $from)}]
             set stop [expr {min($t, $to)}]
             if {$stop > $start} {
-                set middle [expr {($start + $stop) / 2.0}]
-                set fraction [expr {($middle - $previous_time) / ($t - $previous_time)}]
-                set value [expr {$previous_value + $fraction * ($v - $previous_value)}]
-                set area [expr {$area + $value * ($stop - $start)}]
-                set span [expr {$span + $stop - $start}]
+                set slope [expr {($v - $previous_value) / ($t - $previous_time)}]
+                lappend found $start $stop [expr {$previous_value + $slope * ($start - $previous_time)}] \
+                    [expr {$previous_value + $slope * ($stop - $previous_time)}]
             }
         }
         set previous_time $t
         set previous_value $v
     }
-    if {$span <= 0} {
+    if {[llength $found] == 0} {
         error "no points between $from and $to s"
+    }
+    return $found
+}
+
+# time-weighted mean from from to to
+proc measure::mean {time values from to} {
+    set area 0.0
+    set span 0.0
+    foreach {start stop first last} [pieces $time $values $from $to] {
+        set area [expr {$area + ($first + $last) / 2.0 * ($stop - $start)}]
+        set span [expr {$span + $stop - $start}]
     }
     return [expr {$area / $span}]
 }
@@ -114,27 +123,13 @@ proc measure::fundamental {time values frequency from to} {
     set in_phase 0.0
     set quadrature 0.0
     set span 0.0
-    set previous_time ""
-    foreach t $time v $values {
-        if {$previous_time ne ""} {
-            set start [expr {max($previous_time, $from)}]
-            set stop [expr {min($t, $to)}]
-            if {$stop > $start} {
-                set slope [expr {($v - $previous_value) / ($t - $previous_time)}]
-                foreach edge [list $start $stop] weight {0.5 0.5} {
-                    set value [expr {$previous_value + $slope * ($edge - $previous_time)}]
-                    set angle [expr {2 * $pi * $frequency * $edge}]
-                    set in_phase [expr {$in_phase + $weight * ($stop - $start) * $value * cos($angle)}]
-                    set quadrature [expr {$quadrature + $weight * ($stop - $start) * $value * sin($angle)}]
-                }
-                set span [expr {$span + $stop - $start}]
-            }
+    foreach {start stop first last} [pieces $time $values $from $to] {
+        foreach edge [list $start $stop] value [list $first $last] {
+            set angle [expr {2 * $pi * $frequency * $edge}]
+            set in_phase [expr {$in_phase + 0.5 * ($stop - $start) * $value * cos($angle)}]
+            set quadrature [expr {$quadrature + 0.5 * ($stop - $start) * $value * sin($angle)}]
         }
-        set previous_time $t
-        set previous_value $v
-    }
-    if {$span <= 0} {
-        error "no points between $from and $to s"
+        set span [expr {$span + $stop - $start}]
     }
     set real [expr {2 * $in_phase / $span}]
     set imaginary [expr {2 * $quadrature / $span}]
