@@ -50,7 +50,7 @@ The quadrature mode adds benches, and each was costed from one measured run befo
      - seconds
      - under 1 min
 
-The whole-macro runs also carry the iq_buffers, the dummy converter and the extracted divider. .ci/run at commit 587ae01 (fresh clone, empty HOME, nothing else running) took 26.7 min on 8 cores, and its sign-off runs 25.8 min with the three configurations side by side, all ending SIGNOFF PASS. The whole-macro benches used 153.2 CPU minutes against 118.2 at commit 7fe74f7: quad 296 s in 4 runs, toggle 296 s and the quad_copied_input fault 305 s, 15 min together, and the rest came from the added devices in every whole-macro run (count 2111 s against 1708, edges 1079 against 852, model 746 against 677, pn 459 against 302). The core-alone benches used 19.9 min and the divider's alone bench at least 2.1 min (its 8 s runs are often missed by the 2 s sampling). The own row div_quadrature_corners, added after that run, adds 30 runs of the divider-alone bench on its two cores.
+The whole-macro runs also carry the iq_buffers, the dummy converter and the extracted divider. .ci/run at commit 587ae01 (fresh clone, empty HOME, nothing else running) took 26.7 min on 8 cores, and its sign-off runs 25.8 min with the three configurations side by side, all ending SIGNOFF PASS. The whole-macro benches used 153.2 CPU minutes against 118.2 at commit 7fe74f7: quad 296 s in 4 runs, toggle 296 s and the quad_copied_input fault 305 s, 15 min together, and the rest came from the added devices in every whole-macro run (count 2111 s against 1708, edges 1079 against 852, model 746 against 677, pn 459 against 302). The core-alone benches used 19.9 min and the divider's alone bench at least 2.1 min (its 8 s runs are often missed by the 2 s sampling). The own row div_quadrature_corners, added after that run, adds 30 runs of the divider-alone bench on its two cores. .ci/run at commit 9c2ab01, with that row, took 25.6 min on 8 cores and its sign-off runs 24.6 min, all three configurations ending SIGNOFF PASS with every figure of signoff/gaurix.toml and signoff/vco_core.toml equal to the run at 587ae01. Its whole-macro benches used 143.2 CPU minutes, the core-alone benches 17.9 and the divider-alone bench 6.1 in 44 sampled runs.
 
 Benches
 -------

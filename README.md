@@ -28,7 +28,7 @@ In quadrature mode the two latches of the divide-by-two drive the I and Q mixers
 
 ## Results
 
-Figures from the sign-off run of .ci/run at commit RUNCOMMIT (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-25, fresh clone, empty HOME), which ended SIGNOFF PASS for all three configurations. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing and phase noise are read from 80 to 160 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table at each corner, the quadrature rows at each corner and the calibration timeline from the same run.
+Figures from the sign-off run of .ci/run at commit 9c2ab01 (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-25, fresh clone, empty HOME), which ended SIGNOFF PASS for all three configurations. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing and phase noise are read from 80 to 160 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table at each corner, the quadrature rows at each corner and the calibration timeline from the same run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Figures from the sign-off run of .ci/run at commit RUNCOMMIT (`signoff run` on s
 | Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -132.8 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
 | Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.43 MHz | fast_cold | whole macro, extracted core and divider | met |
 
-The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill (15 density markers on the unfilled 195 x 195 um block). The four planted faults of signoff/gaurix.toml and the layout fault of signoff/vco_core.toml were each caught. A fifth planted fault, the dummy converter left off the master latch, moved image rejection at typ only from 48.95 to 40.10 dB on the schematic divider, which the 35 dB row does not catch, so it is a listed miss in signoff/pending and is not run. RUNTIME_README Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds that listed miss and no unmet row.
+The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill (15 density markers on the unfilled 195 x 195 um block). The four planted faults of signoff/gaurix.toml and the layout fault of signoff/vco_core.toml were each caught. A fifth planted fault, the dummy converter left off the master latch, moved image rejection at typ only from 48.95 to 40.10 dB on the schematic divider, which the 35 dB row does not catch, so it is a listed miss in signoff/pending and is not run. .ci/run took 25.6 min on 8 cores, of which the sign-off runs took 24.6 min with the three configurations side by side. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 143.2 CPU minutes (count 32.6, core with its ten samples 17.1, edges 15.4, push 10.9, model 10.6, the bank_ratio fault 10.2, drift 10.1, cal 9.3, pn 7.0, toggle 5.0, the quad_copied_input fault 5.1, quad 4.9), the core-alone runs 17.9 and the divider-alone runs 6.1 (design notes, Run time). Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds that listed miss and no unmet row.
 
 ## Blocks
 
