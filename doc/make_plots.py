@@ -103,7 +103,7 @@ def spectrum(out, corner):
 
 
 # rising zero crossings, linearly interpolated
-def numpy_crossings(time, values):
+def rising_crossings(time, values):
     found = []
     for index in range(1, len(values)):
         if values[index - 1] < 0 <= values[index]:
@@ -237,7 +237,7 @@ def main():
     in_phase = (run["v(i_p)"] - run["v(i_n)"]).real
     quadrature = (run["v(q_p)"] - run["v(q_n)"]).real
     settled = time >= 120e-9
-    rising = numpy_crossings(time[settled], in_phase[settled])
+    rising = rising_crossings(time[settled], in_phase[settled])
     frequency = (len(rising) - 1) / (rising[-1] - rising[0])
     shown = time >= time[-1] - 10e-9
     figure, axis = pyplot.subplots(figsize=(7, 3.2))

@@ -347,10 +347,5 @@ port_label vreg m3 0 $load_high
 port_label ibp m3 0 $tail_bar
 port_label vss m1 0 [expr {$south + 0.6}]
 
-select top cell
-if {[info exists env(DIV2_GDS)]} {
-    gds write $env(DIV2_GDS)
-} else {
-    gds write div2.gds
-}
+write_gds div2
 quit -noprompt

@@ -118,3 +118,15 @@ proc guard_ring {west south east north} {
     rect m1 [expr {$west + 0.1}] [expr {$south + 0.1}] [expr {$west + 1.1}] [expr {$north - 0.1}]
     rect m1 [expr {$east - 1.1}] [expr {$south + 0.1}] [expr {$east - 0.1}] [expr {$north - 0.1}]
 }
+
+# the top cell to the file that scripts/layout.tcl names in CELL_GDS, or to cell.gds
+proc write_gds {cell} {
+    global env
+    set variable [string toupper $cell]_GDS
+    select top cell
+    if {[info exists env($variable)]} {
+        gds write $env($variable)
+    } else {
+        gds write $cell.gds
+    }
+}

@@ -565,10 +565,5 @@ foreach bit {0 1 2 3} {
     port_label code$bit m4 [expr {-8.55 + 5.0 * $bit}] -153.3
 }
 
-select top cell
-if {[info exists env(VCO_CORE_GDS)]} {
-    gds write $env(VCO_CORE_GDS)
-} else {
-    gds write vco_core.gds
-}
+write_gds vco_core
 quit -noprompt

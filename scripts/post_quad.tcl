@@ -19,11 +19,10 @@ measure::report irr_db [dict get $pair irr_db]
 measure::report iq_error_deg [dict get $pair error_deg]
 measure::report iq_gain_db [dict get $pair gain_db]
 
-# division against the tank
+# division against the tank, i over the whole cycles of the quadrature reading
 set f_tank [measure::frequency $time $tank $settled]
 set errors {}
-foreach output [list $in_phase $quadrature] {
-    set divided [measure::frequency $time $output $settled]
+foreach divided [list [dict get $pair frequency] [measure::frequency $time $quadrature $settled]] {
     lappend errors [expr {abs(2.0 * $divided / $f_tank - 1.0) * 100.0}]
 }
 measure::report iq_freq_error_pct [lindex [measure::worst $errors max] 1]

@@ -16,7 +16,7 @@ xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
 xreg vdd vdd_dig 0 vbg fast_start vreg regulator
 
 * full load, about 150 ohm
-* 9.1u is about 120 ohm, the largest load of the quadrature mode
+* 9.1u, about 120 ohm, draws about 10 mA, above the quadrature mode's largest load
 vmload vreg load_top 0
 xload load_top 0 0 rppd w=20u l={load_length}
 
