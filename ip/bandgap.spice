@@ -1,5 +1,5 @@
 * the follower gate is a port of its own, so the loop can be opened for a probe
-.subckt bandgap_cell vdd vss vbg ibn_vco ibp_buf ibp_div hz gate
+.subckt bandgap_cell vdd vdd_dig vss pd vbg ibn_vco ibp_buf ibp_div hz gate
 
 * brokaw core
 * 4 emitters at 40 uA against 32 at 10 uA: 4:1 currents and 1:8 areas give dvbe = vt*ln(32)
@@ -153,6 +153,6 @@ cw_ibpd ibp_div vss 20f
 
 .ends bandgap_cell
 
-.subckt bandgap vdd vss vbg ibn_vco ibp_buf ibp_div
-xcell vdd vss vbg ibn_vco ibp_buf ibp_div hz hz bandgap_cell
+.subckt bandgap vdd vdd_dig vss pd vbg ibn_vco ibp_buf ibp_div
+xcell vdd vdd_dig vss pd vbg ibn_vco ibp_buf ibp_div hz hz bandgap_cell
 .ends bandgap

@@ -1,4 +1,4 @@
-.subckt cml2cmos vdd_dig vss in_p in_n out
+.subckt cml2cmos vdd_dig vss pd in_p in_n out
 
 * input coupling
 xcin_p in_p gate_p cap_cmim w=8u l=8u

@@ -1,16 +1,16 @@
-.subckt gaurix vdd vdd_dig vss vtune fast_start quad_en code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk lo_i_p lo_i_n lo_q_p lo_q_n
-xbandgap vdd vss vbg ibn_vco ibp_buf ibp_div bandgap
-xregulator vdd vdd_dig vss vbg fast_start vreg regulator
+.subckt gaurix vdd vdd_dig vss vtune fast_start quad_en pd code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk lo_i_p lo_i_n lo_q_p lo_q_n
+xbandgap vdd vdd_dig vss pd vbg ibn_vco ibp_buf ibp_div bandgap
+xregulator vdd vdd_dig vss vbg fast_start pd vreg regulator
 xcore vreg vss tank_p tank_n ct vtune code0 code1 code2 code3 ibn_vco vco_core
 xbuffer vreg vss tank_p tank_n lo_p lo_n ibp_buf lo_buffer
 xdivider vreg vss lo_p lo_n div_p div_n divq_p divq_n ibp_div div2
-xconverter vdd_dig vss div_p div_n div_clk cml2cmos
+xconverter vdd_dig vss pd div_p div_n div_clk cml2cmos
 
 * quadrature outputs, slave latch in phase and master latch in quadrature
 xbuffer_i vreg vss div_p div_n lo_i_p lo_i_n quad_en ibp_div iq_buffer
 xbuffer_q vreg vss divq_p divq_n lo_q_p lo_q_n quad_en ibp_div iq_buffer
 * equal load on the master latch for the converter on the slave
-xconverter_dummy vdd_dig vss divq_p divq_n dummy_clk cml2cmos
+xconverter_dummy vdd_dig vss pd divq_p divq_n dummy_clk cml2cmos
 
 * estimated wire loads between blocks
 cw_vbg vbg vss 20f

@@ -1,5 +1,5 @@
 * the divider tap and the amplifier input are ports of their own, so the loop can be opened for a probe
-.subckt regulator_cell vdd vdd_dig vss vbg fast_start vreg fb sense
+.subckt regulator_cell vdd vdd_dig vss vbg fast_start pd vreg fb sense
 
 * reference filter
 * 100 kohm and 20 pF give 2 us at typical
@@ -103,6 +103,6 @@ cw_vreg vreg vss 200f
 
 .ends regulator_cell
 
-.subckt regulator vdd vdd_dig vss vbg fast_start vreg
-xcell vdd vdd_dig vss vbg fast_start vreg fb fb regulator_cell
+.subckt regulator vdd vdd_dig vss vbg fast_start pd vreg
+xcell vdd vdd_dig vss vbg fast_start pd vreg fb fb regulator_cell
 .ends regulator

@@ -21,6 +21,7 @@ module gaurix_cal (
     input  logic       clk_ref,
     input  logic       div_clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic [8:0] target,
     input  logic [7:0] settle,
     output logic [3:0] code,

@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
-// in  = {settle[7:0], target[8:0], rst_n, div_clk, clk_ref}
+// in  = {settle[7:0], target[8:0], pd, rst_n, div_clk, clk_ref}
 // out = {count[9:0], gate, fast_start, range_error, done, code[3:0]}
-// d_cosim lists each vector from its most significant bit: in[19] (settle[7])
+// d_cosim lists each vector from its most significant bit: in[20] (settle[7])
 // is the first node of the input list and out[17] (count[9]) the first output.
 module gaurix_cal_cosim (
-    input  logic [19:0] in,
+    input  logic [20:0] in,
     output logic [17:0] out
 );
 
@@ -20,8 +20,9 @@ module gaurix_cal_cosim (
         .clk_ref     (in[0]),
         .div_clk     (in[1]),
         .rst_n       (in[2]),
-        .target      (in[11:3]),
-        .settle      (in[19:12]),
+        .pd          (in[3]),
+        .target      (in[12:4]),
+        .settle      (in[20:13]),
         .code        (code),
         .done        (done),
         .range_error (range_error),

@@ -7,17 +7,18 @@ vsup vdd 0 {vdd}
 vdig vdd_dig 0 {vdig}
 vfs fs_src 0 0
 rfs fs_src fast_start 1k
+rpd pd 0 1k
 
 * bandgap_cell is not a listed block, so its file is included here
 .include ip/bandgap.spice
 
 * bandgap opened between the amplifier output and the follower gate
-xbg vdd 0 vbg ibn_vco ibp_buf ibp_div amp gate bandgap_cell
+xbg vdd vdd_dig 0 pd vbg ibn_vco ibp_buf ibp_div amp gate bandgap_cell
 vinj gate amp dc 0 ac 0
 iinj 0 amp dc 0 ac 0
 
 * regulator as the load of vbg, at full load
-xreg vdd vdd_dig 0 vbg fast_start vreg regulator
+xreg vdd vdd_dig 0 vbg fast_start pd vreg regulator
 iload vreg 0 {iload}
 
 * next stages of the bias outputs

@@ -11,6 +11,7 @@ rdigital digital_source vdd_dig 1
 vtune_source tune_source 0 {tune}
 rtune tune_source vtune 1k
 rquad quad_en 0 1k
+rpd pd 0 1k
 
 * 26 MHz reference and reset from the system, with real edges
 vref ref_source 0 pulse(0 {vdig} 5n 100p 100p 19.13n 38.4615n)
@@ -19,7 +20,7 @@ cref ref_pin 0 20f
 vreset reset_source 0 pwl(0 0 20n 0 20.5n {vdig})
 rreset reset_source reset_pin 1k
 
-xmacro vdd vdd_dig 0 vtune fast_start quad_en code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk
+xmacro vdd vdd_dig 0 vtune fast_start quad_en pd code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk
 + lo_i_p lo_i_n lo_q_p lo_q_n gaurix
 xcoil tank_p tank_n ct coil
 xmixer lo_p lo_n 0 mixer_lo_load
@@ -38,11 +39,11 @@ ikick tank_p tank_n pulse(0 2m 0.1n 20p 20p 130p 1)
 * the core runs from the kick on, so two cycles are enough before the window
 vhigh high 0 {vdig}
 vlow low 0 0
-abridge [ref_pin div_clk reset_pin low low low low low low high low
-+ high low low low high high low high low] [ref div rst_n s7 s6 s5 s4 s3 s2 s1 s0
+abridge [ref_pin div_clk reset_pin pd low low low low low low high low
++ high low low low high high low high low] [ref div rst_n sleep s7 s6 s5 s4 s3 s2 s1 s0
 + t8 t7 t6 t5 t4 t3 t2 t1 t0] to_digital
 .model to_digital adc_bridge(in_low={0.4*vdig} in_high={0.6*vdig} rise_delay=10p fall_delay=10p)
-acal [s7 s6 s5 s4 s3 s2 s1 s0 t8 t7 t6 t5 t4 t3 t2 t1 t0 rst_n div ref]
+acal [s7 s6 s5 s4 s3 s2 s1 s0 t8 t7 t6 t5 t4 t3 t2 t1 t0 sleep rst_n div ref]
 + [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 gate fast range_error done c3 c2 c1 c0] null calibration
 .model calibration d_cosim(simulation="$ROOT/build/cosim/gaurix_cal_cosim.so" delay=10p)
 * the operating point sees the bridges' undefined level, so it is set to the

@@ -16,7 +16,8 @@ vsupply supply_source 0 {vdd}
 rsupply supply_source vdd 0.5
 vdigital digital_source 0 {vdig}
 rdigital digital_source vdd_dig 1
-xbandgap vdd 0 vbg ibn ibp_buf ibp_div bandgap
+rpd pd 0 1k
+xbandgap vdd vdd_dig 0 pd vbg ibn ibp_buf ibp_div bandgap
 xcorebias ibn ibn vreg vreg sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 vquad quad_source 0 {vdig}
 rquad quad_source quad_en 1k
@@ -42,9 +43,9 @@ xbuffer_i vreg 0 div_p div_n lo_i_p lo_i_n quad_en ibp_div iq_buffer
 xbuffer_q vreg 0 divq_p divq_n lo_q_p lo_q_n quad_en ibp_div iq_buffer
 xmixer_i lo_i_p lo_i_n 0 mixer_lo_load
 xmixer_q lo_q_p lo_q_n 0 mixer_lo_load
-xconverter vdd_dig 0 div_p div_n div_clk cml2cmos
+xconverter vdd_dig 0 pd div_p div_n div_clk cml2cmos
 xlogic div_clk vdd_dig 0 logic_clock_load
-xconverter_dummy vdd_dig 0 divq_p divq_n dummy_clk cml2cmos
+xconverter_dummy vdd_dig 0 pd divq_p divq_n dummy_clk cml2cmos
 
 * wire loads between blocks, as in the macro
 cw_bias_buf ibp_buf 0 15f

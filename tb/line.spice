@@ -8,10 +8,11 @@ vdig vdd_dig 0 {vdig}
 * fast_start held low
 vfs fs_src 0 0
 rfs fs_src fast_start 1k
+rpd pd 0 1k
 
 * bandgap and regulator
-xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
-xreg vdd vdd_dig 0 vbg fast_start vreg regulator
+xbg vdd vdd_dig 0 pd vbg ibn_vco ibp_buf ibp_div bandgap
+xreg vdd vdd_dig 0 vbg fast_start pd vreg regulator
 
 * full load, about 150 ohm
 xload vreg 0 0 rppd w=20u l=11.3u

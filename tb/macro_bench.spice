@@ -9,6 +9,7 @@ rdigital digital_source vdd_dig 1
 vtune_source tune_source 0 {tune}
 rtune tune_source vtune 1k
 rfast fast_start 0 1k
+rpd pd 0 1k
 vcode0 code0_source 0 {digital*(code-2*floor(code/2))}
 vcode1 code1_source 0 {digital*(floor(code/2)-2*floor(code/4))}
 vcode2 code2_source 0 {digital*(floor(code/4)-2*floor(code/8))}
@@ -22,7 +23,7 @@ vquad quad_source 0 pwl(0 {digital*quad} {toggle_on} {digital*quad} {toggle_on+1
 + {toggle_off} {digital} {toggle_off+100p} {digital*quad})
 rquad quad_source quad_en 1k
 
-xmacro vdd vdd_dig 0 vtune fast_start quad_en code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk
+xmacro vdd vdd_dig 0 vtune fast_start quad_en pd code0 code1 code2 code3 tank_p tank_n ct lo_p lo_n div_clk
 + lo_i_p lo_i_n lo_q_p lo_q_n gaurix
 xcoil tank_p tank_n coil_tap coil
 

@@ -5,9 +5,10 @@ rsupply supply_source vdd 0.5
 vdigital digital_source 0 {digital}
 rdigital digital_source vdd_dig 1
 rfast fast_start 0 1k
+rpd pd 0 1k
 rquad quad_en 0 1k
 
-xmacro vdd vdd_dig 0 vtune fast_start quad_en code0 code1 code2 code3 macro_p macro_n ct lo_p lo_n div_clk
+xmacro vdd vdd_dig 0 vtune fast_start quad_en pd code0 code1 code2 code3 macro_p macro_n ct lo_p lo_n div_clk
 + lo_i_p lo_i_n lo_q_p lo_q_n gaurix
 xcoil tank_p tank_n coil_tap coil
 vtail ct coil_tap 0

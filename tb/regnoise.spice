@@ -7,10 +7,11 @@ regulator output noise at full load
 vsup vdd 0 {vdd} ac 1
 vdig vdd_dig 0 {vdig}
 vfs fast_start 0 0
+rpd pd 0 1k
 
 * bandgap and regulator
-xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
-xreg vdd vdd_dig 0 vbg fast_start vreg regulator
+xbg vdd vdd_dig 0 pd vbg ibn_vco ibp_buf ibp_div bandgap
+xreg vdd vdd_dig 0 vbg fast_start pd vreg regulator
 
 * noiseless full load, so only the regulator and its reference are read
 iload vreg 0 {iload}

@@ -6,15 +6,16 @@ regulator loop gain by a double-injection probe
 vsup vdd 0 {vdd}
 vdig vdd_dig 0 {vdig}
 vfs fast_start 0 0
+rpd pd 0 1k
 
 * bandgap
-xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
+xbg vdd vdd_dig 0 pd vbg ibn_vco ibp_buf ibp_div bandgap
 
 * regulator_cell is not a listed block, so its file is included here
 .include ip/regulator.spice
 
 * regulator opened between the divider tap and the amplifier input
-xreg vdd vdd_dig 0 vbg fast_start vreg tap sense regulator_cell
+xreg vdd vdd_dig 0 vbg fast_start pd vreg tap sense regulator_cell
 vinj sense tap dc 0 ac 0
 iinj 0 tap dc 0 ac 0
 

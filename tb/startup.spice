@@ -14,10 +14,11 @@ vdig vdd_dig 0 {vdig}
 * fast_start high from the supply reaching 3.0 V until 2.5 us later
 vfs fs_src 0 pwl(0 0 {t_3v} 0 {t_3v+edge} {vdig} {t_fall} {vdig} {t_fall+edge} 0)
 rfs fs_src fast_start 1k
+rpd pd 0 1k
 
 * bandgap and regulator
-xbg vdd 0 vbg ibn_vco ibp_buf ibp_div bandgap
-xreg vdd vdd_dig 0 vbg fast_start vreg regulator
+xbg vdd vdd_dig 0 pd vbg ibn_vco ibp_buf ibp_div bandgap
+xreg vdd vdd_dig 0 vbg fast_start pd vreg regulator
 
 * load, full (about 150 ohm), above the quadrature mode's largest (about 120 ohm) or 1 mA (about 1.2 kohm)
 .param load_length=11.3u

@@ -13,7 +13,9 @@ crail vreg 0 105p
 * bias currents made by the bandgap at this corner
 vsupply supply_source 0 {vdd}
 rsupply supply_source vdd 0.5
-xbandgap vdd 0 vbg ibn ibp_buf ibp_div bandgap
+vdigital vdd_dig 0 {vdig}
+rpd pd 0 1k
+xbandgap vdd vdd_dig 0 pd vbg ibn ibp_buf ibp_div bandgap
 xdivbias ibp_div ibp_div 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * tuning and band code through their source resistance

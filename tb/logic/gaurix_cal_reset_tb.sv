@@ -28,6 +28,7 @@ module gaurix_cal_reset_tb;
             .clk_ref     (clk_ref[lane]),
             .div_clk     (div_clk[lane]),
             .rst_n       (rst_n[lane]),
+            .pd          (1'b0),
             .target      (target[lane]),
             .settle      (settle[lane]),
             .code        (code[lane]),

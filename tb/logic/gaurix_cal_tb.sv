@@ -32,6 +32,7 @@ module gaurix_cal_tb;
         .clk_ref     (clk_ref),
         .div_clk     (div_clk),
         .rst_n       (rst_n),
+        .pd          (1'b0),
         .target      (target),
         .settle      (settle),
         .code        (code),

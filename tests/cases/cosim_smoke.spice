@@ -22,12 +22,12 @@ vlow low 0 0
 vset6 set6 0 pwl(0 {vdig} 8.1u {vdig} 8.1005u 0)
 vset3 set3 0 pwl(0 0 8.1u 0 8.1005u {vdig})
 
-abridge [ref_pin div_pin rst_pin low set6 set6 low set3 set3 low low
-+ high low low low high high low high low] [ref div rst_n s7 s6 s5 s4 s3 s2 s1 s0
+abridge [ref_pin div_pin rst_pin low low set6 set6 low set3 set3 low low
++ high low low low high high low high low] [ref div rst_n sleep s7 s6 s5 s4 s3 s2 s1 s0
 + t8 t7 t6 t5 t4 t3 t2 t1 t0] to_digital
 .model to_digital adc_bridge(in_low=0.4 in_high=0.8 rise_delay=10p fall_delay=10p)
 
-acal [s7 s6 s5 s4 s3 s2 s1 s0 t8 t7 t6 t5 t4 t3 t2 t1 t0 rst_n div ref]
+acal [s7 s6 s5 s4 s3 s2 s1 s0 t8 t7 t6 t5 t4 t3 t2 t1 t0 sleep rst_n div ref]
 + [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 gate fast_start range_error done c3 c2 c1 c0] null calibration
 .model calibration d_cosim(simulation="build/cosim/gaurix_cal_cosim.so" delay=10p)
 
