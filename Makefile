@@ -10,7 +10,7 @@ LAYOUT_SOURCES = layout/shapes.tcl layout/finish_gds.py layout/extract.toml scri
 # a layout run that fails after the extraction must not leave a netlist that looks built
 .DELETE_ON_ERROR:
 
-.PHONY: all cosim model-build model cal core push push-null regnoise pn crossings layout layout-gds rules logic reset flow measure-test test clean
+.PHONY: all cosim model-build model cal core push push-null regnoise pn crossings warm layout layout-gds rules logic reset flow measure-test test clean
 
 all: cosim
 
@@ -44,6 +44,10 @@ pn: $(EXTRACTED)
 
 crossings: $(EXTRACTED)
 	$(TCLSH) scripts/crossings.tcl $(BENCHES)
+
+# one sleep and warm wake of the whole macro at typical, about an hour of CPU time
+warm: $(EXTRACTED)
+	$(TCLSH) scripts/bench.tcl warm --config tb/warm.toml
 
 layout:
 	$(TCLSH) scripts/layout.tcl

@@ -106,6 +106,10 @@ Ports
      - digital in
      - vdd_dig
      - high: I and Q at half the VCO frequency; low: both iq_buffer tails off
+   * - pd
+     - digital in
+     - vdd_dig
+     - high: sleep. The bandgap, regulator and converters are off, the rail is discharged, div_clk is held low and the logic keeps its code with its reference clock gated
    * - lo_i_p, lo_i_n
      - analog out
      - CML on the rail

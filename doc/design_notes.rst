@@ -633,102 +633,44 @@ Rail load
    The quad bench read a rail load of 7.0 to 8.9 mA in quadrature mode, 8.9 mA at fast_cold, above the 8 mA full load of the rail, regulator noise and regulator stability rows. Those rows are repeated at about 10 mA (rail_quadrature, rail_quadrature_mismatch with 30 samples at each corner, regulator_noise_quadrature, regulator_stability_quadrature), and the startup bench runs the same load between its full and 1 mA loads. The 20u/9.1u rppd load draws 9.83 mA at typ and 10.92 mA at fast_cold (``signoff sim signoff/gaurix.toml rail --corner typ`` and ``--corner fast_cold``, ``--at load_length=9.1e-6``).
 
 Mismatch at every corner
-   signoff runs the samples of a row without a corner list at the typical corner only, so the locked row div_quadrature judged ten samples at typ in the sign-off run of .ci/run at commit 587ae01 (45.97 dB at worst). The own row div_quadrature_corners runs the same ten seeds at each of the four corners, and read 43.81 dB at worst, at slow_hot (``signoff run signoff/div2.toml -j 2``).
+   signoff runs the samples of a row without a corner list at the typical corner only, so the locked row div_quadrature first judged ten samples at typ (45.97 dB at worst in the sign-off run of .ci/run at commit 587ae01), and an own row ran the same seeds at each corner (43.81 dB at slow_hot). The locked row now names the four corners itself, and the own row was removed. With the 2u/5.2u latch loads it read 43.75 dB at worst, at slow_cold (``signoff run signoff/div2.toml -j 2``, 565 s of CPU time).
 
 Planted faults
-   The first fault tried was the dummy converter left off the master latch. It moved image rejection at typ from 48.95 to 40.10 dB, which the 35 dB row does not catch, so it is kept as tests/faults/quad_no_dummy.patch, listed as a miss in signoff/pending and left out of signoff/gaurix.toml. The fault in the configuration is a copied instance line, in which the Q buffer takes the slave latch (tests/faults/quad_copied_input.patch): image rejection reads 0 dB and quad_image fails (slow_hot, ``signoff sim signoff/gaurix.toml quad`` on a patched copy).
+   The first fault tried was the dummy converter left off the master latch (tests/faults/quad_no_dummy.patch). It moved image rejection at typ from 48.95 to 40.10 dB on the schematic divider, which the 35 dB row does not catch, so it stood as a listed miss. The systematic row below catches it at every corner, and it now runs in signoff/gaurix.toml. The other quadrature fault is a copied instance line, in which the Q buffer takes the slave latch (tests/faults/quad_copied_input.patch): image rejection reads 0 dB and quad_image fails (slow_hot, ``signoff sim signoff/gaurix.toml quad`` on a patched copy).
 
-.. list-table:: Settled span of the quad bench, typ, one 400 ns copy of the deck in 20 ns slices
-   :header-rows: 1
+Tail ramp at a mode change
+   A copy of the toggle bench that saved the rail showed quad_en rising (both tails, about 1.9 mA) take the rail from 1.197 to 1.094 V within about 20 ns at typ, and quad_en falling lift it to 1.262 to 1.266 V, above 1.25 V to the end of the 200 ns run at slow_hot. The regulator's loop crosses over near 2.5 MHz and its PMOS pass device cannot sink, so only the load brings the rail back down. The tank moved 0.4 to 0.5 MHz with each step. The iq_buffer's tail switch gate now slews. About 1.8 uA mirrored from the divider's reference charges and discharges 1.4 pF on the gate, so each tail ramps over 250 to 350 ns at typ and about 500 ns at slow_hot, after a delay while the gate crosses its threshold. A 0.9 pF gate took the rail to 1.149 V at cross_fast_hot.
 
-   * - Slice (ns)
-     - Image rejection (dB)
-     - Phase error (deg)
-     - I (MHz)
-   * - 20 to 40
-     - 49.99
-     - 0.355
-     - 441.617
-   * - 60 to 80
-     - 49.12
-     - 0.394
-     - 440.612
-   * - 100 to 120
-     - 48.98
-     - 0.401
-     - 440.461
-   * - 120 to 140
-     - 48.96
-     - 0.402
-     - 440.440
-   * - 140 to 200, each slice
-     - 48.95
-     - 0.402
-     - 440.429 to 440.422
-   * - 200 to 400, each slice
-     - 48.95
-     - 0.403
-     - 440.421 to 440.425
+   A whole-macro toggle run through both full ramps (quad_en raised at 40 ns, lowered at 650 ns, 1.2 us at a 50 ps step) read 1.1547 to 1.2279 V at fast_cold and 1.1684 to 1.2384 V at slow_hot, and took 8.8 CPU minutes a corner. Four corners would add about 30 CPU minutes to CI, which has no room for them, and a 25 ps or 9 ps step cost about the same, because the divider's edges set the step. The rail rows therefore run in their own bench, toggle_rail, with the bandgap, the regulator, the divider's reference diode and both iq_buffers on transistors, the core's and the divider's rail currents in rppd, and the divider's outputs held at their latch levels. A divider with a still clock runs free as a ring and the converters ring with a still input, so both were taken out of that deck, and the converters draw from vdd_dig alone. On the same edges the deck read 1.1556 to 1.2269 V at fast_cold and 1.1692 to 1.2363 V at slow_hot, within 2 mV of the whole macro, in 4 to 5 s a corner. It now raises quad_en at 40 ns and lowers it at 900 ns and fails where the tail current still moves before an edge or at the end. The toggle bench keeps its 200 ns whole-macro run for quad_toggle, with quad_en raised at 40 ns and lowered at 140 ns, so it reads the divider through both edges, where the gate's charge paths switch, but not through the whole ramps.
 
-The 120 to 200 ns span of the 400 ns copy gave the 200 ns run's 48.952 dB. These runs used the first iq_buffer and the first-cut divider schematic. The divider-alone bench read 0.351 degrees of phase error over 5 to 10 ns, 0.342 degrees over 35 to 40 ns and 0.339 degrees over 75 to 80 ns at typ in one 80 ns run, with the I output within 434.000 to 434.004 MHz after 5 ns, and reads 0.343 degrees over its 20 to 40 ns span.
+Stand-in tank amplitude by corner
+   The divider-alone bench chose its stand-in tank amplitude from the supply and temperature alone, so cross_fast_hot borrowed slow_hot's value, 0.299 V at code 15 against its own 0.371 V. The deck now tells corners apart by the kit's oxide and capacitor factors as well and fails at a corner it has no entry for. The entries come from the core bench at code 15 and 0.2 V tuning at every corner and crossing.
 
-.. list-table:: Quadrature budget at 868 MHz, slow_hot, divider schematic, mismatch in one block at a time
-   :header-rows: 1
+Quadrature amplitude at fast and hot
+   quad_amplitude read 0.302 V at cross_fast_hot and at the 3.6 V crossing cross_sleep_hot against 0.3 V. The latch swung only 0.38 V peak to peak there, so the off device of each iq_buffer pair kept about 0.45 V of gate drive and never turned off. Six changes to the buffer alone, on the divider-alone bench at a 1.19 V rail, gave 0.237 to 0.303 V:
 
-   * - Term
-     - Measured
-     - Plan, 3 sigma
-   * - load and wiring imbalance, nominal
-     - 0.31 to 0.39 deg with the schematic's wire estimates, 0.009 deg with equal ones
-     - 0.3 deg
-   * - latch mismatch
-     - 0.36 deg at 1 sigma (1.1 deg at 3 sigma)
-     - 0.2 deg
-   * - LO buffer offset
-     - 0.04 deg at 1 sigma
-     - 0.6 deg
-   * - iq_buffers and converters
-     - 0.07 deg and 0.06 dB at 1 sigma
-     - 0.3 deg
-   * - gain ratio
-     - 0.07 dB at 1 sigma (0.22 dB at 3 sigma)
-     - 0.1 dB
+   .. list-table::
+      :header-rows: 1
 
-All terms at 3 sigma together give about 36 dB with equal wiring, against the 35 dB of the div_quadrature row. Latch mismatch and the gain ratio are larger than the plan allowed, and the LO buffer's term is smaller.
+      * - Change
+        - Amplitude
+      * - pair 14u wide
+        - 0.301 V
+      * - loads 10% higher
+        - 0.296 V
+      * - loads 10% lower
+        - 0.3005 V
+      * - tail 14% higher
+        - 0.2925 V
+      * - tail 14% lower
+        - 0.3031 V
+      * - sg13_hv pair
+        - 0.237 V
 
-Drawn divider
--------------
+   The latch loads are now rppd 2u/5.2u instead of 2u/4.4u. The quad bench then read at least 0.384 V at the four corners (slow_hot) and 0.340 V at both hot crossings (``make crossings BENCHES=quad``), and the divider still divides 1.05 GHz at every corner (div_top 0.0015% at slow_hot).
 
-ip/div2.spice is drawn by layout/div2.tcl in the manner of the core, and ``make layout`` builds, extracts and checks both drawn blocks (``tclsh scripts/layout.tcl div2`` builds the divider alone). The cell is 81.9 x 64.3 um (5263 um2). The master latch lies west of the cell axis and the slave east of it as mirror images, each latch with its p half on the outer side. The four outputs run on a Metal5 bus of equal-length tracks, each between two vss shields, and every output has one drain column, one cross-gate column and one data-gate column that cross the whole bus. Extra vss columns on the axis and outside the latches give the inner and outer halves the same neighbours. Each clock device is drawn as two halves either side of its latch axis, all with the same orientation, and the clocks run on a shielded bus of their own fed by mirrored lines from the coupling caps under the latches. The reference diode sits on the axis between the tails, a tie row runs under the tails and a guard ring round the cell.
-
-Drains sit on the inner contact strips, as the schematic's junction areas assume, which keeps the larger outer junctions off the latch outputs. The extracted junction areas equal the schematic's for the data pairs, hold pairs and tails. The clock pairs' source side is 10.6 pF um2 of junction against 9.1 in the schematic, because the two halves put four outer strips on each tail node. Metal2 strips over half the finger width take about 6.5 fF off each output, and the kit's full-length strips on the 0.5 um devices come within 0.15 um of their gate bars (M2.b), so those use 70% strips.
-
-.. list-table:: Extracted wiring of the drawn divider (build/layout/div2.spice)
-   :header-rows: 1
-
-   * - Net
-     - Total (fF)
-     - To vss (fF)
-   * - master_p
-     - 37.16
-     - 16.61
-   * - master_n
-     - 37.13
-     - 16.65
-   * - out_p
-     - 37.11
-     - 16.65
-   * - out_n
-     - 37.14
-     - 16.62
-   * - clk_p
-     - 30.54
-     - 21.82
-   * - clk_n
-     - 30.49
-     - 21.70
-
-The largest couplings are from each latch's hold node to its outputs (10.5 fF, from the straps of the 16-finger hold pair) and between the two outputs of a latch (4.7 fF). The first drawing, for the first-cut sizes, put about 22 fF on each output, and before the shields were added the outputs differed by 0.77 fF with up to 2.3 fF between adjacent tracks. ``signoff run signoff/div2.toml --only drc,lvs,pex`` reports no DRC error, 26 devices and 9 ports matched and 324.9 fF of wiring in all, and the own rule check finds no LU.b and no wide-space violation. ``make layout`` takes about 21 s for both blocks. Magic moves a few port labels onto the cut beneath them (master_n onto via4, ibp onto via2), which LVS accepts.
+Systematic image rejection
+   The plan gives load and wiring imbalance a 0.3 degree share of the quadrature error, and no row held it. At equal gain, 0.3 degrees of phase error gives 10 log10((1 + 2 cos p + 1) / (1 - 2 cos p + 1)), which is 20 log10(cot 0.15 deg) = 51.6 dB. The own row quad_image_systematic holds quad.irr_db, read without mismatch, to that figure at every corner. It read at least 76.3 dB (slow_cold), and the quad_no_dummy fault read 42.4 to 45.9 dB at the four corners (quad bench on a patched copy, 93 to 106 s a run).
 
 Calibration logic
 -----------------
@@ -755,19 +697,28 @@ Flow and clock gate
         - Slow, 1.08 V, 125 C
         - Fast, 1.32 V, -40 C
       * - Setup slack
-        - 0.093 ns
-        - 0.952 ns
+        - 0.077 ns
+        - 1.015 ns
       * - Hold slack
-        - 0.276 ns
-        - 0.117 ns
+        - 0.275 ns
+        - 0.116 ns
 
-   The run (``signoff sim signoff/gaurix.toml flow --corner typ``) met all three rows with no routing, antenna or deck violations, with the 5% derate of the SDC in every slack. It placed 921 cells without fill on a 195 x 195 um die and took 4.8 and 4.9 min of wall time in two runs on two threads, most of it in detailed routing.
+   The run with power-down (``tclsh scripts/flow.tcl``) met all three rows with no routing, antenna or deck violations, with the 5% derate of the SDC in every slack. It placed 882 cells without fill, 72 of them flops, in 11619 um2 on a 192.5 x 192.5 um die and took 6.9 min of wall time on two threads, most of it in detailed routing. The first cut without power-down placed 921 cells and read 0.093 and 0.952 ns of setup slack.
 
 Crossing exceptions lost
    The first SDC named the synchroniser flops with escaped brackets (``gate_sync\[0\]*``). OpenSTA matches brackets in an instance name literally, so every crossing pattern matched nothing, read_sdc only warned, and the count bus was timed as a div_clk to clk_ref path at -5.4 ns. The patterns are now written without escapes, and scripts/flow.tcl fails when a timing session warns that a name matches nothing.
 
 Reference period
    With clk_ref at 38.462 ns against the 1.923 ns count clock, OpenSTA found no common period between the two clocks. The SDC now sets the reference period to exactly 20 count periods (26 MHz against 520 MHz), so any crossing left out of the SDC is timed at a true edge relation and shows as a failure.
+
+Power-down in the logic
+   pd and a low rst_n set two flops in each clock domain asynchronously, which release two edges after both are gone, so a pd pulse of any length gives a whole sleep and wake. Their outputs clear the sequencer and the window count, while the code, the done flag and the kept counts are cleared by reset alone. pd gates clk_ref at the root of the reference tree with the kit's sg13g2_lgcp_1, so no flop sees a reference edge while pd is high and the reference may stop. The gate's latch can go metastable when pd moves at a rising reference edge, and a runt edge can then reach the flops, but on a rising pd the sequencer is being cleared and on a falling pd it is still held clear, so a runt can only disturb search state that the wake throws away.
+
+Done one cycle after the final code
+   pd clears the sequencer asynchronously, so a pd edge on the clock edge that wrote the final code could have left done high with only some code bits written. The done flag now rises one cycle after the final code, and a mutant of the logic bench that sets it with the code gave 381 failures. The logic bench has 309 cases with pd in every window and both halves of every gap, while settling, at and after done, short pulses at five phases and three widths, second sleeps inside a warm wake, and the reference stopped low and high. Of six mutants tried on copies, five were caught (tie_reversed 21, gate never closing 48, done with the code 381, pd not captured 370, done cleared on a wake 126) and one, a window opened on a warm wake, cannot be seen at the outputs because the count clock stays gated.
+
+Gate enable unconstrained
+   In the first flow run with power-down, check_setup listed the reference gate's enable as unconstrained, because pd had no input delay and the bound on it never reached the latch's setup check. ``set_input_delay 0 -clock clk_ref`` on pd gives that path 1.56 ns of slack at slow and moved no other slack.
 
 Model
 -----
@@ -981,6 +932,37 @@ Calibration
 The command bench ``cal`` (scripts/cal.tcl, ``make cal CORNER=slow TEMP=125`` picks the corner slow_hot) runs at each corner in four steps. The model's parameters come from ``model::parameters`` as in the model bench. The transistor start-up time is the time at which the rail (within 5 mV) and vbg (within 2 mV) stay at their final values in a run of the bandgap and regulator at full load from a 1 us supply ramp with every node discharged, at a 2 ns step, with fast_start driven as the logic drives it (high from reset until 32 reference cycles before the first window). The oscillator's build-up from the kick to 90% of its amplitude comes from 100 ns of the core bench at its 9 ps step, started on the regulated rail, and is added to it. The bench fails when that sum falls after the first window opens. The model then runs with the logic in d_cosim from the same supply ramp, with reset released when the supply reaches 3.0 V, settle 96, div_clk held off by the model's run input until the start-up time, and the code fed back to the model through dac bridges and 200 ohm. One run is made for 282 counts and one for 267. The chosen band's reach comes from the model's frequency output at 0.2 and 1.0 V tuning at that code, and reach_margin_mhz is the smaller of the two targets' reach, done_us the later of their done times.
 
 A first cut of the bench ran the start-up's oscillator part for the core bench's whole run, although the build-up takes 13 to 17 ns at the four corners. It now runs 100 ns. The runs at slow_hot, slow_cold and fast_cold (``signoff sim signoff/gaurix.toml cal --corner slow_hot,slow_cold,fast_cold -j 3``) and at typical (``signoff sim signoff/gaurix.toml cal --corner typ``) gave the start-up at 2.52 to 2.54 us against the first window at 3.74 to 3.75 us, done at 7.20 to 7.21 us, and a least reach of 8.0 MHz (fast_cold, 868.3 MHz at code 12).
+
+Power-down
+----------
+
+pd (vdd_dig level, high to sleep) reaches the bandgap and the regulator through a latch of their own each, an sg13_lv inverter on vdd_dig and an sg13_hv cross-coupled pair on vdd with no static current, as the regulator's fast_start shift is built. In sleep the bandgap's mirror, bias and start-up gates are pulled to vdd, its follower gate, cascode bias and collector-cascode gate to vss, and the cascode-gate diode's rhigh and the start-up's sink each have a foot switch. The regulator's bias gate is pulled to vdd, the pass-gate hold is set as at power-up, so the pass gate sits at vdd, and a 1u/0.45u sg13_hv switch discharges the rail (about 2.8 kohm at slow_hot, the 105 pF rail at 1% in 1.25 us alone and 0.8 us at typ with the macro's load). Each converter's first stage and keepers sit behind a 20u header on vdd_dig, with their bodies on the header's node. pd pulls the self-biased gates to vss through sg13_hv clamps and the first-stage outputs through sg13_lv clamps, and the second stage drives div_clk low. The sleep bench raises pd from the awake macro without a tank kick and lowers it again after 5 us. The currents are read over 1 us that ends 20 ns before pd falls, and the stress of every sg13_lv device is scanned over the whole run.
+
+Operating point lost with both gated blocks
+   With both blocks gated, the model's .ac deck fell through gmin and source stepping into a transient operating point that ran for more than 10 CPU minutes, while each block alone converged. The start-up sink, the hold's pull-down and the foot switch were gated from the latch's awake node, which only a weak long PMOS pulls up. While the solver searched, the pmos sleep switches held the mirrors at vdd and the start-up paths off, and the search stayed in the zero-current state. Those switches are now gated from the pd inverter's output, which pd alone sets, and the pmos switches are driven through an sg13_hv inverter from the latch. An operating-point deck of the macro then took 402 iterations against 372 before power-down, and model_ac 26.8 s at typ.
+
+Foot switch width
+   With a 4u foot switch under the cascode-gate diode, the typ start-up bench on its 1 ms ramp at the 9.1u load stopped at 0.52 ms with "timestep too small". At 2u it runs, with a rail peak of 1.1983 V. A 2u rail pull-down drained the rail faster (1% in 0.61 us) but stopped the same run, so the pull-down is 1u.
+
+Converter gates below vss
+   With sg13_lv clamps on the self-biased gates, the falling divider coupled the gates below vss while pd held 1.32 V on the clamps, and the sleep bench read 1.407 V across a gate at fast_cold. The gate clamps are sg13_hv devices, and the first stage's bodies sit on the header's node.
+
+Stress across the pd edges
+   The first sleep bench scanned device stress from 50 ns after pd rose and read 1.320 V at fast_cold. Scanning the whole run, from before pd rises to 200 ns after it falls, read 1.390 V at fast_cold, where the header's node went to -0.07 V when pd fell. A clamp from that node to vss, held on by pd, brought it to 1.362 V, and 54 fF on the node to 1.3587 V. The largest pair is then the converters' output stage (div_clk and dummy_clk to vss), which overshoots the 1.32 V vdd_dig when it switches, awake and after pd falls, because the divider runs free without a kick. Every sleep state reads below 1.32 V. sleep_lv stays unmet in signoff/pending with these three attempts, and the fast_start inverter in the regulator, which reached 1.3406 V on its edge at fast_cold in an earlier run, is part of the same scan since the bench raises fast_start with pd.
+
+Sleep bench numerics
+   At fast_cold the operating point of the sleep bench first needed .nodeset hints with KLU, which the mend of the gating above made unneeded. With a 20 ns maximum step the run stopped on "timestep too small" at an HBT of the bandgap about 190 ns after pd fell at slow_cold, and 22 ns after it at fast_cold. A 5 ns maximum step runs at every corner, and so did the same deck without KLU or with the trapezoidal method.
+
+Sleep current
+   The sleep bench read 0.004 to 0.023 uA at the four corners and 0.41 uA at ff, 3.6 V and 125 C, most of it from vdd_dig (``signoff sim`` of the sleep bench at each corner). The planted fault tests/faults/bandgap_follower_awake.patch drops the follower gate's sleep switch, so the gate keeps its charge on the 2 pF compensation capacitor and vbg and every bias current stay up. It read 77 to 128 uA.
+
+Logic leakage
+   The kit has no Liberty file at ff and 125 C, so the leakage of the routed logic is simulated. scripts/sleep_states.tcl runs the routed netlist of ``make flow`` in Icarus with the kit's cell models into sleep, with code 5 kept, and writes each cell's input levels and each flop's stored bit, grouped by cell and state, to scripts/sleep_states.txt (167 groups). The leakage bench (scripts/leakage.tcl) simulates one instance of each group from the kit's cell netlists, loads the flops through one clock pulse, then holds the sleep levels, and weights each group's supply current over 5 to 10 us by its count. With abstol at 1e-16 the run stopped on "timestep too small" where the inputs settle at 3 ns, and 1e-14 with a 200 ns maximum step runs in 11 to 17 s. The bench fails when the two halves of that span differ by more than 2%. It read 0.125 uA at typ, 0.613 uA at slow_hot (the flow's power report gives 0.62 uA there), 0.007 uA at slow_cold, 0.245 uA at fast_cold and 22.3 uA at ff, 3.6 V, 1.32 V and 125 C, where the flops give 5.2 uA, seven sg13g2_buf_8 3.2 uA and the sg13g2_buf_1 cells 1.8 uA. That figure is four times the macro's own sleep limit. Smaller cells or a supply switch for all but the flops that hold the code would lower it, and neither was tried. scripts/sleep_states.txt must be written again after every change to the routed logic.
+
+Wake
+   The cal bench adds the wake. Two runs of the bandgap and regulator at full and light load start awake from their operating point, raise pd a quarter reference period after an edge, hold it for 4 us with fast_start high and lower it again, with fast_start falling at the 67th reference edge after pd falls, as the logic drives it. The bench fails where the rail or vbg is not below 20 mV before the wake. The rail's settling time after pd falls plus the oscillator's build-up from the core run is the transistor start-up of the wake. The model then runs with the logic twice. In the cold wake, rst_n and pd are held from time zero and released together, and div_clk starts at the start-up time. In the warm wake, the logic calibrates from the supply ramp, sleeps from 0.5 us after done for 52 reference cycles with div_clk stopped, and wakes. The bench checks that done fell with pd, that the code was kept and that fast_start fell within half a period of the rail runs' edge. At the four corners the cold wake's done came 7.26 us after pd fell, the warm wake's 3.80 us, the rail lay within 0.62 mV and vbg within 0.0001 mV of their awake levels from then on, and the rail's peak after the wake was at most 1.206 V (slow_hot). The wake adds about 50 s of CPU time a corner to the cal bench.
+
+   The logic's synchronisers now release the sequencer on the third reference edge after reset or pd falls, so fast_start falls at edge 3 + settle - 32 and the first window opens at edge 3 + settle, one edge later than before. done rises 38 ns later, 7.25 us after the supply reaches 3.0 V at typ.
 
 Own rule checks
 ---------------

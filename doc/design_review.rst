@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, a reading of the first whole-macro cut added R13 to R20, a review of the signed-off first release added R21 to R23 and R29, a review of the quadrature and power-down plan added R24 to R28, and a reading of the quadrature mode as built added R30 to R35. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was broken against concrete cases before any circuit was drawn, and fixed where a case failed. A second reading of the revised plan added cases S1 to S4, a reading of the first whole-macro cut added R13 to R20, a review of the signed-off first release added R21 to R23 and R29, a review of the quadrature and power-down plan added R24 to R28, a reading of the quadrature mode as built added R30 to R35, a review of the power-down and drawn-reference plan added R36 to R40, and a review of the quadrature release added R41 to R43. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +161,17 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - Clock duty cycle. The LO buffer's 20u/0.13u pair has about 3.4 mV of offset at 1 sigma, which moves the divider's clock crossings and the I/Q phase by about 0.4 degrees at 1 sigma. A bench that drives the divider from a symmetric source cannot see it.
      - medium
      - The LO buffer's pair is 40u/0.26u with smaller shunt caps, so the tank sees the same load (149.9 against 150.5 fF a node at typ). The divider-alone bench drives the divider through the LO buffer's schematic with its mismatch at the corner's smallest tank amplitude. The budget was recomputed from runs (design notes, Quadrature mode).
-     - Locked row div_quadrature (10 samples at typ) and own row div_quadrature_corners (10 samples at each corner). Mismatch in the LO buffer alone moved the phase by 0.04 degrees at 1 sigma at slow_hot.
+     - Locked row div_quadrature, 10 fixed-seed samples at each corner (an own row held the corners until the locked row named them). Mismatch in the LO buffer alone moved the phase by 0.04 degrees at 1 sigma at slow_hot.
    * - R26
      - Sleep current from vdd through the bandgap's cascode-gate diode and the start-up's sink.
      - high
-     - Power-down, not built yet.
-     - Power-down, not built yet.
+     - Foot switches under the cascode-gate diode's rhigh and the start-up's sink, every gate of the cell pulled to its off rail in sleep, the pass gate at vdd and the rail discharged. The pass device's off current is part of the sleep row.
+     - Own rows sleep_current (at most 5 uA at every corner), sleep_current_fast_hot (ff, 3.6 V, 125 C) and sleep_current_goal (1 uA, stretch): 0.004 to 0.023 uA at the four corners and 0.41 uA at ff and 125 C (``signoff sim`` of the sleep bench). The fault bandgap_follower_awake reads 77 to 128 uA.
    * - R27
      - Converter in sleep: static inputs leave the self-biased stages drawing class-A current from vdd_dig.
      - medium
-     - Power-down, not built yet. The dummy converter on the master latch (R34) needs the same gating.
-     - Power-down, not built yet.
+     - A pd header on vdd_dig under each converter's first stage and keepers, the gates and first-stage outputs pulled to vss, div_clk driven low (R36).
+     - The same rows, with vdd_dig included. The sleep bench reads div_clk at 3 nV to 23 uV in sleep (sleep.sleep_div_clk_v).
    * - R28
      - CI time. The added benches and about 30 added devices in every whole-macro run were estimated at about 33 CPU minutes more, against 28 of the 30 minutes of CI.
      - medium
@@ -186,7 +186,7 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - Quadrature budget at 3 sigma. Latch mismatch at 0.13 um lengths gave 0.62 degrees of phase spread at 1 sigma at slow_hot, and the gain ratio reached 0.19 dB in mismatch samples, against the plan's 0.2 degrees and 0.1 dB.
      - medium
      - Every pair and load of both latches has four times its first-cut area (0.36 degrees at 1 sigma on the same seeds). Larger iq_buffer input pairs lost amplitude at slow_hot (0.295 V with 20u/0.26u, 0.322 V with 20u/0.18u against 0.339 V) and were not kept. With equal drawn wiring all terms at 3 sigma add up to about 36 dB.
-     - Locked row div_quadrature (10 fixed-seed samples at typ) and own row div_quadrature_corners (the same seeds at every corner), on the extracted divider: 45.97 dB and 43.81 dB at worst (slow_hot).
+     - Locked row div_quadrature, 10 fixed-seed samples at each corner on the extracted divider: 45.97 dB at typ and 43.81 dB at slow_hot with the first loads, 43.75 dB at worst (slow_cold) with the 2u/5.2u loads of R42 (``signoff run signoff/div2.toml``).
    * - R32
      - The iq_buffers' own mismatch could escape a row that measures at the divider.
      - medium
@@ -200,12 +200,52 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
    * - R34
      - The dummy converter draws class-A current from vdd_dig when its inputs are static: 156 uA at typ and 544 uA at ff, 125 C and 1.32 V, against a 5 uA sleep limit.
      - low
-     - Power-down, not built yet. The dummy gets the same pd gating as the real converter.
-     - Power-down, not built yet.
+     - The dummy is the same cml2cmos subcircuit as the real converter and gets the same pd gating.
+     - The sleep rows of R26, which read the dummy's current with the rest of vdd_dig.
    * - R35
      - The rail rows are shown at the 8 mA full load, while the quadrature mode's rail load was simulated at up to 8.9 mA (fast_cold), and neither mismatch nor start-up was shown at that load.
      - low
      - Own rows at about 10 mA: rail_quadrature, rail_quadrature_mismatch (30 samples at each corner), regulator_noise_quadrature and regulator_stability_quadrature. The startup bench runs the same load between its full and 1 mA loads.
      - Those rows at every corner, and the startup and startup_peak rows.
+   * - R36
+     - Converter sleep state. With pd pulling only the self-biased gates to vss, each first stage drives its output high, the full vdd_dig sits across each rhigh feedback resistor (about 25 uA each at bcs, 125 C and 1.32 V), the keepers fight their pull-ups and div_clk goes high.
+     - high
+     - A 20u header on vdd_dig under each first stage and its keepers, with their bodies on the header's node, sg13_hv clamps on the gates, sg13_lv clamps on the first-stage outputs and on the header's node, 54 fF on that node.
+     - Own rows sleep_current and sleep_current_fast_hot, and sleep_lv for the stress across both pd edges, which stays unmet at fast_cold at 1.3587 V after three attempts (design notes, Power-down).
+   * - R37
+     - Reference clock in sleep. 51 flops clocked at 26 MHz with unchanged outputs draw 37 to 44 uA from vdd_dig, eight times the sleep limit.
+     - high
+     - pd gates clk_ref at the root of the reference tree with the kit's sg13g2_lgcp_1, and the SDC lists the gated clock with its reason.
+     - The logic bench checks that no edge of the gated clock comes while pd is high, with the reference running and stopped (309 cases, no failure). The flow with the gated clock: 0.077 ns of setup slack at slow, 0.116 ns of hold slack at fast, no routing violation (``tclsh scripts/flow.tcl``).
+   * - R38
+     - Warm wake after pd inside the search. The plan raised done at the warm wake's ready time on a code that the search had not reached, and div_clk held low froze the count state mid-window.
+     - medium
+     - pd clears the window state in both clock domains through flops that it sets asynchronously. A warm wake keeps the code only where done was high when pd rose, and otherwise runs the whole search. The done flag rises one cycle after the final code.
+     - Logic bench cases with pd in every window and both halves of every gap, followed by warm wakes, and the mutant that sets done with the code (381 failures). The cal bench's warm wake checks that the code was kept.
+   * - R39
+     - Logic leakage at the worst corners. The kit has no Liberty file at ff and 125 C, so the flow's power report cannot give the leakage there.
+     - medium
+     - A leakage bench simulates the kit's cell netlists in their sleep states, weighted by the routed cell counts, and prints a figure of its own.
+     - Stretch rows logic_leakage at every corner and logic_leakage_fast_hot: 0.007 to 0.61 uA at the four corners and 22.3 uA at ff, 3.6 V, 1.32 V and 125 C (design notes, Power-down).
+   * - R40
+     - CI time. Sleep at four corners and the crossing, two wakes at four corners and the extracted top were estimated at 40 CPU minutes more.
+     - medium
+     - Each new bench was costed from one measured run (design notes, Run time). The sleep bench has no tank kick, the wakes reuse the cal bench's model parameters and oscillator build-up, and the rail through the quadrature mode's load steps runs without the oscillator (R41).
+     - CI's printed CPU time of each bench and its wall time (README, Results).
+   * - R41
+     - Rail at a mode change. quad_en rising, a 1.9 mA step, took the rail to 1.094 V within about 20 ns at typ, and quad_en falling lifted it to 1.262 to 1.266 V, above 1.25 V to the end of a 200 ns run at slow_hot, because the PMOS pass device cannot sink.
+     - high
+     - The iq_buffer's tail switch gate slews from about 1.8 uA into 1.4 pF, so each tail ramps over 250 to 500 ns. pd edges take the rail to 0 V and back through the start-up path, whose peak is held by wake_peak.
+     - Own rows quad_toggle_rail_low and quad_toggle_rail_high (toggle_rail bench, every corner): 1.1556 to 1.2412 V. A whole-macro run through both full ramps read within 2 mV of that bench at fast_cold and slow_hot (design notes, Quadrature mode). wake_peak reads at most 1.206 V.
+   * - R42
+     - Quadrature amplitude at the fast-and-hot crossing: 0.301 V against 0.3 V, and the divider-alone bench took its stand-in tank amplitude from supply and temperature alone.
+     - medium
+     - The divider's latch loads are rppd 2u/5.2u instead of 2u/4.4u, after six buffer-only attempts left 0.237 to 0.303 V. The divider-alone bench takes its stand-in amplitude from the corner's own process and passives.
+     - quad_amplitude at least 0.384 V at the four corners and 0.340 V at both hot crossings (``make crossings BENCHES=quad``). div_top and div_quadrature hold (``signoff run signoff/div2.toml``).
+   * - R43
+     - Systematic quadrature error. The plan's 0.3 degree share for load and wiring imbalance had no row, so the planted quad_no_dummy stood as a listed miss (44.0 dB at typ on the extracted divider).
+     - low
+     - Own row quad_image_systematic, image rejection without mismatch at least 51.6 dB (20 log10(cot 0.15 deg)).
+     - That row at every corner, at least 76.3 dB. quad_no_dummy reads 42.4 to 45.9 dB and runs as a [[fault]] of signoff/gaurix.toml.
 
 The reading of the quadrature mode as built took the netlists and rows of the mode against the specification and the plan, with hand-check decks of the divider, LO buffer, iq_buffers, converters and loads and a sine for the tank. Besides R30 to R35 it worked through these cases and found no fault in them: the level shift at vdig 1.08 and 1.32 V against a 1.15 and 1.25 V rail at ss and ff, -40 and 125 C; the iq_buffer tail current (0.85 mA at slow_cold to 1.16 mA at ff and 125 C) and its tail node (at least 0.19 V); the single-ended amplitude at the mixer (0.349 V at slow_hot to 0.402 V at slow_cold, and 0.305 V at the fast-and-hot crossing with a 1.15 V rail); image rejection without mismatch (47.6 to 49.8 dB on the schematic's wire estimates); the LO buffer's offset term (0.19 degrees at 3 sigma); sg13_lv terminal pairs (at most 1.25 V); the LO buffer's tail headroom (at least 0.24 V); division at 1.05 GHz at slow_hot and 0.8 GHz at fast_cold; and a falling quad_en (8 mV on the reference line, no lost edge). It did not run the rail's transient when quad_en switches, pushing, band edges or drift in quadrature mode, start-up with quad_en high, or the supply current at the code that calibration picks for 867.84 MHz.

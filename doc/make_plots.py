@@ -114,6 +114,17 @@ def rising_crossings(time, values):
     return found
 
 
+def falling_crossings(time, values):
+    found = []
+    for index in range(1, len(values)):
+        if values[index - 1] > 0 >= values[index]:
+            fraction = values[index - 1] / (values[index - 1] - values[index])
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    if not found:
+        raise ValueError("no falling crossing")
+    return found
+
+
 # the quad bench's deck of a sign-off run, at the code that calibration picks for 267 counts
 # and the model's tuning voltage for a 867.84 MHz tank, so I and Q sit at 433.92 MHz
 def quadrature_run(out, corner):
@@ -143,6 +154,31 @@ def quadrature_run(out, corner):
     run["code"] = code
     run["tune"] = tune
     return run
+
+
+# rail and vbg of a transistor run above the code, a logic level and done of a model run
+def timeline(pyplot, rail, rail_zero, logic, logic_zero, level, xlabel, xlim, title, caption, name):
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    time = (rail["time"].real - rail_zero) * 1e6
+    top.plot(time, rail["v(vreg)"].real, label="vreg")
+    top.plot(time, rail["v(vbg)"].real, label="vbg")
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="lower right")
+    top.grid(alpha=0.3)
+    time = (logic["time"].real - logic_zero) * 1e6
+    code = sum((logic[f"v(code{bit})"].real > 0.6) * (1 << bit) for bit in range(4))
+    bottom.plot(time, code, label="code")
+    bottom.plot(time, 15 * logic[f"v({level[0]})"].real, label=level[1], linewidth=0.8)
+    bottom.plot(time, 15 * logic["v(done_level)"].real, label="done", linewidth=1.2)
+    bottom.set_xlabel(xlabel)
+    bottom.set_ylabel("code")
+    bottom.set_xlim(*xlim)
+    bottom.legend(fontsize=7, loc="center right")
+    bottom.grid(alpha=0.3)
+    top.set_title(title, fontsize=9)
+    figure.text(0.01, 0.01, caption, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(os.path.join(ROOT, "doc", name), dpi=80)
 
 
 def main():
@@ -210,26 +246,20 @@ def main():
     t_3v = 1e-6 * 3.0 / vdd
     rail = read_raw(os.path.join(out, "spec", "cal", "typ", "cal_rail", "cal_rail.raw"))
     logic = read_raw(os.path.join(out, "spec", "cal", "typ", "cal_282", "cal_logic.raw"))
-    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    top.plot((rail["time"].real - t_3v) * 1e6, rail["v(vreg)"].real, label="vreg")
-    top.plot((rail["time"].real - t_3v) * 1e6, rail["v(vbg)"].real, label="vbg")
-    top.set_ylabel("V")
-    top.legend(fontsize=7)
-    top.grid(alpha=0.3)
-    time = (logic["time"].real - t_3v) * 1e6
-    code = sum((logic[f"v(code{bit})"].real > 0.6) * (1 << bit) for bit in range(4))
-    bottom.plot(time, code, label="code")
-    bottom.plot(time, 15 * logic["v(gate_level)"].real, label="window (div_clk domain)", linewidth=0.8)
-    bottom.plot(time, 15 * logic["v(done_level)"].real, label="done", linewidth=1.2)
-    bottom.set_xlabel("time from the supply reaching 3.0 V (us)")
-    bottom.set_ylabel("code")
-    bottom.set_xlim(-1, 9)
-    bottom.legend(fontsize=7, loc="center right")
-    bottom.grid(alpha=0.3)
-    top.set_title("Start-up (transistors, coarse step) and calibration to 282 counts (model with logic), typ", fontsize=9)
-    figure.text(0.01, 0.01, caption, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(os.path.join(ROOT, "doc", "plot_timeline.png"), dpi=80)
+    timeline(pyplot, rail, t_3v, logic, t_3v, ("gate_level", "window (div_clk domain)"),
+             "time from the supply reaching 3.0 V (us)", (-1, 9),
+             "Start-up (transistors, coarse step) and calibration to 282 counts (model with logic), typ",
+             caption, "plot_timeline.png")
+
+    # warm wake at typical, from pd falling
+    rail = read_raw(os.path.join(out, "spec", "cal", "typ", "wake_rail_full", "wake_rail.raw"))
+    logic = read_raw(os.path.join(out, "spec", "cal", "typ", "wake_warm", "cal_logic.raw"))
+    rail_wake = falling_crossings(rail["time"].real, rail["v(pd)"].real - 0.6)[-1]
+    logic_wake = falling_crossings(logic["time"].real, logic["v(pd_pin)"].real - 0.6)[-1]
+    timeline(pyplot, rail, rail_wake, logic, logic_wake, ("fast_level", "fast_start"),
+             "time from pd falling (us)", (-1, 6),
+             "Warm wake at typ: rail at full load (transistors) and the logic (model with logic)",
+             caption, "plot_wake.png")
 
     # quadrature outputs at 433.92 MHz, typical
     run = quadrature_run(out, "typ")

@@ -7,8 +7,9 @@ set ref_period [expr {20 * $count_period}]
 create_clock -name div_clk -period $count_period [get_ports div_clk]
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 
-# the gated count clock is div_clk through count_gate.gate (sg13g2_lgcp_1),
-# whose only arc to GCLK is from CLK, so it needs no clock of its own
+# the gated count clock is div_clk through count_gate.gate and the gated
+# reference clock is clk_ref through ref_gate.gate (both sg13g2_lgcp_1), whose
+# only arc to GCLK is from CLK, so neither needs a clock of its own
 
 # 5% derate at both corners
 set_timing_derate -early 0.95 -cell_delay
@@ -33,10 +34,20 @@ set_output_delay [expr {0.2 * $count_period}] -clock div_clk [get_ports gate]
 # shows as a failure.
 
 # rst_n is asynchronous and is released through two flops in each domain.
-# Its removal check is false, and the bound keeps its wiring to the four
-# synchroniser flops short.
+# Its removal check is false, and the bound keeps its wiring to the reset and
+# sleep synchroniser flops short.
 set_max_delay $count_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# pd is asynchronous as well. It sets two flops in each domain, which release
+# the sequencer and the count two edges after pd falls, and it is the enable of
+# the reference clock gate, whose latch may catch it at a clock edge and pass a
+# runt while the sequencer is held clear. It gets the same bound as rst_n and no
+# hold check, at the gate's enable as at the flops. The input delay only gives
+# the enable's setup check a clock, without which the enable is unconstrained.
+set_input_delay 0 -clock clk_ref [get_ports pd]
+set_max_delay $count_period -ignore_clock_latency -from [get_ports pd]
+set_false_path -hold -from [get_ports pd]
 
 # gate_ref is a level held for 16 reference cycles and is synchronised by
 # gate_sync, so one div_clk period bounds it and hold is false.
@@ -45,12 +56,13 @@ set gate_first_flop [get_cells {gate_sync[0]$*}]
 set_max_delay $count_period -ignore_clock_latency -from $gate_ref_flop -to $gate_first_flop
 set_false_path -hold -from $gate_ref_flop -to $gate_first_flop
 
-# done is the clock-gate enable and is synchronised by enable_sync on the
-# ungated div_clk, so one div_clk period bounds it and hold is false.
-set done_flop [get_cells {done$*}]
+# calibrated is the count clock gate's enable and is synchronised by
+# enable_sync on the ungated div_clk, so one div_clk period bounds it and hold
+# is false.
+set calibrated_flop [get_cells {calibrated$*}]
 set enable_first_flop [get_cells {enable_sync[0]$*}]
-set_max_delay $count_period -ignore_clock_latency -from $done_flop -to $enable_first_flop
-set_false_path -hold -from $done_flop -to $enable_first_flop
+set_max_delay $count_period -ignore_clock_latency -from $calibrated_flop -to $enable_first_flop
+set_false_path -hold -from $calibrated_flop -to $enable_first_flop
 
 # count_div is a held bus. The counter stops within three div_clk periods of
 # the gate falling and is captured one reference cycle after the fall, then

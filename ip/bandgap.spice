@@ -70,7 +70,9 @@ xmpoc4 hz vpm ao vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.6
 * mirror cascode gate
 * a resistor-fed diode from vdd, so the gate is there before the cell runs and cannot hold it off
 xmpm vpm vpm vdd vdd sg13_hv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xrpm vpm vss vss rhigh w=1u l=250u
+xrpm vpm pmfoot vss rhigh w=1u l=250u
+* foot switch, about 1 kohm against the 250 kohm of xrpm
+xmpmf pmfoot pdb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dominant pole of the cell loop, 2 pF
 xcc hz vss cap_cmim w=36.5u l=36.5u
@@ -131,8 +133,35 @@ xrc2 rc2 vss vss rppd w=1u l=80u
 * can also flow in a state where the core is still off
 xmkp kick md vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * about 2 uA against the 10 uA copy
-xmkn kick vdd vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmkn kick vdd knfoot vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sleep switch on pdb, which pd alone sets, because with the latch on their gates this sink
+* and the foot switch let the operating point search stay in the zero-current state
+xmknf knfoot pdb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsu hz kick vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pd level shifter from vdd_dig, no static current
+xmpdi pdb pd vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmndi pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* wide pull-downs against long pull-ups, because the pull-downs see only vdig at slow_cold
+xmpla awake pd vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmplb sleep pdb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmppa awake sleep vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmppb sleep awake vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* buffer for the pull-up gates, because the latch's own high side is too weak to hold them off
+* while the operating point is found
+xmadp awake_drive sleep vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmadn awake_drive sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sleep switches
+* mirror, bias and start-up gates to vdd, so every pmos of the cell is off
+xmsmd md awake_drive vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmspz pz awake_drive vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmspc vpc awake_drive vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmskk kick awake_drive vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* follower gate, cascode bias and collector-cascode gate to vss
+xmsgt gate sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmspb pb sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmscs vcas sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire load estimates
 cw_vbg vbg vss 30f
@@ -147,6 +176,9 @@ cw_vpm vpm vss 15f
 cw_vpc vpc vss 20f
 cw_pb pb vss 5f
 cw_kick kick vss 5f
+cw_awake awake vss 10f
+cw_sleep sleep vss 10f
+cw_awake_drive awake_drive vss 10f
 cw_ibn ibn_vco vss 20f
 cw_ibpb ibp_buf vss 20f
 cw_ibpd ibp_div vss 20f

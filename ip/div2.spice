@@ -32,10 +32,11 @@ xmdm_p master_n out_n track_m vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.
 xmdm_n master_p out_p track_m vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmxm_p master_n master_p hold_m vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
 xmxm_n master_p master_n hold_m vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
-* 640 ohm with 0.7 mA gives about 0.45 V single-ended swing
-* no more current for the quadrature loads, since the latches still divide 1.8 GHz at slow_hot
-xrlm_p vreg master_p vss rppd w=2u l=4.4u
-xrlm_n vreg master_n vss rppd w=2u l=4.4u
+* 5.2u rather than 4.4u, because at ff and 125 C the shorter loads left a 0.38 V latch swing
+* that never fully switched the iq_buffer pair (0.30 V at the mixer)
+* the longer loads still divide 1.05 GHz at slow_hot
+xrlm_p vreg master_p vss rppd w=2u l=5.2u
+xrlm_n vreg master_n vss rppd w=2u l=5.2u
 
 * slave latch, tracks while clk_n is high
 xmcs_t track_s clk_n tail_s vss sg13_lv_nmos w=40u l=0.26u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
@@ -44,7 +45,7 @@ xmds_p out_n master_p track_s vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.
 xmds_n out_p master_n track_s vss sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xmxs_p out_n out_p hold_s vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
 xmxs_n out_p out_n hold_s vss sg13_lv_nmos w=48u l=0.26u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
-xrls_p vreg out_p vss rppd w=2u l=4.4u
-xrls_n vreg out_n vss rppd w=2u l=4.4u
+xrls_p vreg out_p vss rppd w=2u l=5.2u
+xrls_n vreg out_n vss rppd w=2u l=5.2u
 
 .ends div2

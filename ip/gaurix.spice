@@ -24,5 +24,6 @@ cw_div_p div_p vss 10f
 cw_div_n div_n vss 10f
 cw_divq_p divq_p vss 10f
 cw_divq_n divq_n vss 10f
-cw_dummy_clk dummy_clk vss 5f
+* the logic's clock load on the real converter, so the dummy's output stage rings no higher
+cw_dummy_clk dummy_clk vss 20f
 .ends gaurix

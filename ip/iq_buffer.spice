@@ -14,8 +14,23 @@ xbufp on enb vreg vreg sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4
 * about 1 pF from the divider's reference when quad_en rose and dropped div_clk cycles
 xtail sink ibp vss vss sg13_lv_nmos w=88u l=0.5u ng=22 ad=16.72p as=17.92p pd=92.18u ps=100.48u
 
-* tail switch, about 20 ohm when on
-xswitch tail on sink vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* tail switch
+* about 20 ohm when on, and its gate slews so the tails come on and off over a few hundred ns
+* a step of both tails (1.9 mA) moved the rail by about 0.1 V, because the regulator's loop
+* crosses over near 2.5 MHz and its pass device cannot sink
+xswitch tail soft sink vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+
+* switch gate slew
+* about 1.8 uA from the divider's reference into about 1.4 pF, near 1.3 V/us
+* the tail current ramps while the gate passes about 0.3 to 1.0 V, about 250 to 350 ns
+* a 0.9 pF gate took the rail to 1.149 V at the fast-and-hot crossing
+xcs soft vss cap_cmim w=30u l=30u
+xchargeref charge_gate ibp vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xchargeon charge_mirror on charge_gate vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xchargediode charge_mirror charge_mirror vreg vreg sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcharge soft charge_mirror vreg vreg sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdischargeoff soft enb discharge vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdischarge discharge ibp vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input pair
 * dc-coupled to the latch, whose high level near the rail holds the tail node up
@@ -35,6 +50,7 @@ cw_in_p in_p vss 5f
 cw_in_n in_n vss 5f
 cw_tail tail vss 5f
 cw_sink sink vss 3f
+cw_soft soft vss 3f
 cw_out_p out_p vss 10f
 cw_out_n out_n vss 10f
 

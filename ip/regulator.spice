@@ -69,9 +69,28 @@ xcm pg vreg cap_cmim w=60u l=60u
 * pass gate hold
 * with every node discharged the pass gate starts at 0 V, so xmpu holds it at vdd until the bias current flows
 xmok ok pb vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* weak pull-down, about 2 uA
-xmokn ok vdd vss vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak pull-down, about 2 uA, with its sleep switch on pdb as in the bandgap's start-up
+xmokn ok vdd okfoot vss sg13_hv_nmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmoknf okfoot pdb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpu pg ok vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* pd level shifter from vdd_dig, as for fast_start
+xmpdi pdb pd vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmndi pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpla awake pd vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmplb sleep pdb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmppa awake sleep vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmppb sleep awake vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* buffer for the bias pull-up, as in the bandgap
+xmadp awake_drive sleep vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmadn awake_drive sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sleep switches
+* bias gate to vdd turns off every bias branch, ok to vss sets the pass gate hold as at power-up
+xmspb pb awake_drive vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsok ok sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* rail discharge, about 2.8 kohm at slow_hot, so 105 pF falls to 10% within 0.7 us and to 1% within 1.25 us
+xmdis vreg sleep vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * feedback divider
 * seven units over one scale the 1.047 V reference to 1.197 V
@@ -100,6 +119,9 @@ cw_fb fb vss 10f
 cw_swon swon vss 10f
 cw_tail tail vss 10f
 cw_vreg vreg vss 200f
+cw_awake awake vss 10f
+cw_sleep sleep vss 10f
+cw_awake_drive awake_drive vss 10f
 
 .ends regulator_cell
 

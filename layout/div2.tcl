@@ -18,7 +18,7 @@ set tail_fingers 14
 set tail_length 0.5
 set ref_width 4.0
 set load_width 2.0
-set load_length 4.4
+set load_length 5.2
 set input_side 18.0
 set bias_side 20.0
 set bias_width 1.0

@@ -13,6 +13,9 @@ set table_columns {
 while {[llength $arguments]} {
     set arguments [lassign $arguments option]
     switch -- $option {
+        --config {
+            set arguments [lassign $arguments config]
+        }
         --corners {
             set arguments [lassign $arguments corners]
             if {$corners eq "all"} {

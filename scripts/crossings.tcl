@@ -11,6 +11,8 @@ set benches {
     alone    vco_core
     core     {lo_buffer, div2, cml2cmos}
     quad     {iq_buffer, div2}
+    sleep    {bandgap, regulator, cml2cmos}
+    leakage  gaurix_cal
 }
 
 # the core-alone bench lives in the drawn core's own configuration

@@ -164,6 +164,20 @@ proc measure::quadrature {time i q from} {
 
 # the worst of a list of values: its index and value
 # direction is max (largest is worst) or min (smallest is worst)
+# largest distance from a level from a time to the end of a waveform
+proc measure::departure {time values level from} {
+    if {[llength $time] == 0 || $from > [lindex $time end]} {
+        error "the waveform ends before [format %.4g $from] s"
+    }
+    set worst 0.0
+    foreach t $time value $values {
+        if {$t >= $from} {
+            set worst [expr {max($worst, abs($value - $level))}]
+        }
+    }
+    return $worst
+}
+
 proc measure::worst {values direction} {
     if {$direction ni {max min}} {
         error "direction must be max or min, not $direction"

@@ -4,6 +4,11 @@ set plot [measure::plot div_alone.raw]
 set time [rawfile::vector $plot time]
 set settled 20e-9
 
+set standin [measure::peak $time [rawfile::vector $plot v(amplitude)]]
+if {$standin <= 0} {
+    error "the deck has no stand-in tank amplitude for this corner"
+}
+
 proc differential {plot net} {
     measure::difference [rawfile::vector $plot v(${net}_p)] [rawfile::vector $plot v(${net}_n)]
 }

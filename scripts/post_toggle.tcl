@@ -5,8 +5,8 @@ set time [rawfile::vector $plot time]
 set tank [rawfile::vector $plot tank]
 set divided [rawfile::vector $plot divided]
 set enable [rawfile::vector $plot enable]
-# from well before the rising quad_en to the end
-set from 40e-9
+# from before the rising quad_en to the end
+set from 30e-9
 set level [expr {[measure::peak $time $divided $from] / 2.0}]
 
 # both quad_en edges must lie in the span read

@@ -23,11 +23,25 @@ vquad quad_source 0 {vdig}
 rquad quad_source quad_en 1k
 
 * tank stand-in at the corner's smallest single-ended amplitude (code 15, 0.2 V tuning, whole macro)
-* a deck sees only vdd and the temperature of a corner, which are enough to tell the four apart
+* the corner is told apart by the kit's own corner parameters (oxide factor of the process,
+* capacitor factor of the passives) with vdd and temperature, and a corner without an entry
+* gets zero, which the post script refuses
 * 100 ohm a side stands for the tank away from its carrier, where coil and bank show tens of ohms
 * the sine comes in over 3 ns of raised cosine, because an abrupt start leaves a differential step
 * on the lo buffer's input coupling (about 30 ns) that read the phase error 0.17 degrees low
-btank_p tank_source_p 0 v = ({vdd} > 3.45 ? 0.435 : {vdd} > 3.15 ? 0.372 : temper > 50 ? 0.309 : 0.338)
+.param process = {sg13g2_lv_nmos_toxo > 1.02 ? 1 : sg13g2_lv_nmos_toxo < 0.98 ? -1 : 0}
+.param passives = {cap_cpara > 1.05 ? 1 : cap_cpara < 0.95 ? -1 : 0}
+.param supply = {vdd > 3.45 ? 1 : vdd < 3.15 ? -1 : 0}
+bamplitude amplitude 0 v = ({process} == 0 && {passives} == 0 && {supply} == 0 && abs(temper - 27) < 1 ? 0.364 :
++ {process} == 1 && {passives} == 1 && {supply} == -1 && abs(temper - 125) < 1 ? 0.299 :
++ {process} == 1 && {passives} == 1 && {supply} == -1 && abs(temper + 40) < 1 ? 0.329 :
++ {process} == -1 && {passives} == -1 && {supply} == 1 && abs(temper + 40) < 1 ? 0.427 :
++ {process} == 1 && {passives} == 0 && {supply} == -1 && abs(temper + 40) < 1 ? 0.369 :
++ {process} == -1 && {passives} == -1 && {supply} == -1 && abs(temper - 125) < 1 ? 0.371 :
++ {process} == 1 && {passives} == -1 && {supply} == 0 && abs(temper - 27) < 1 ? 0.400 :
++ {process} == -1 && {passives} == 1 && {supply} == 0 && abs(temper - 27) < 1 ? 0.326 :
++ {process} == -1 && {passives} == -1 && {supply} == 1 && abs(temper - 125) < 1 ? 0.371 : 0)
+btank_p tank_source_p 0 v = v(amplitude)
 + * (time < 3e-9 ? 0.5 - 0.5 * cos(pi * time / 3e-9) : 1) * sin(2 * pi * {fin} * time)
 btank_n tank_source_n 0 v = -v(tank_source_p)
 rtank_p tank_source_p tank_p 100
@@ -63,7 +77,7 @@ cw_dummy_clk dummy_clk 0 5f
 * 0.2 degrees over the span read
 .ic v(divq_p)=1.0 v(divq_n)=0.95 v(div_p)=0.975 v(div_n)=0.975
 
-.save v(tank_source_p) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+.save v(amplitude) v(tank_source_p) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 
 * the 1 Tohm shunts on every node change no figure, and without them the operating point
 * of one slow_cold mismatch sample went singular with the .ic in place

@@ -3,7 +3,7 @@ gaurix whole macro with quad_en raised and lowered at code 8
 .include tb/mixer_load.spice
 .include tb/macro_bench.spice
 
-xbench tank_p tank_n macro_bench code=8 tune=0.6 quad=0 toggle_on=70n toggle_off=140n supply={vdd} digital={vdig}
+xbench tank_p tank_n macro_bench code=8 tune=0.6 quad=0 toggle_on=40n toggle_off=140n supply={vdd} digital={vdig}
 
 .option method=trap klu
 

@@ -357,3 +357,21 @@ test ideal_tank {ideal 5 nH and 6 pF tank reads within 0.03%} -body {
 } -result 1
 
 cleanupTests
+
+# departure from a level, after a time
+test departure_after {largest distance from the level after the time, either sign} -body {
+    set time {0 1 2 3 4}
+    lmap value [list [measure::departure $time {5.0 1.2 0.9 1.05 1.0} 1.0 1] \
+        [measure::departure $time {5.0 1.0 1.05 0.7 1.0} 1.0 2] \
+        [measure::departure $time {0.0 0.0 0.0 0.0 0.4} 0.1 0]] {format %.3f $value}
+} -result {0.200 0.300 0.300}
+
+test departure_before {a departure before the time is left out, in both orders} -body {
+    set time {0 1 2 3}
+    lmap value [list [measure::departure $time {3.0 1.0 1.0 1.1} 1.0 1] \
+        [measure::departure $time {1.1 1.0 1.0 3.0} 1.0 1]] {format %.3f $value}
+} -result {0.100 2.000}
+
+test departure_short {a waveform that ends before the time fails} -body {
+    measure::departure {0 1 2} {1.0 1.0 1.0} 1.0 5
+} -returnCodes error -match glob -result {the waveform ends before*}

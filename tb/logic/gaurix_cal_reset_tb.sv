@@ -2,7 +2,7 @@
 
 module gaurix_cal_reset_tb;
 
-    localparam int LANES = 7;
+    localparam int LANES = 10;
     localparam int RANDOM_LANE = 4;
     localparam real REF_HALF = 500.0 / 26.0;
 
@@ -10,6 +10,7 @@ module gaurix_cal_reset_tb;
     logic [LANES-1:0]       clk_ref;
     logic [LANES-1:0]       div_clk;
     logic [LANES-1:0]       rst_n;
+    logic [LANES-1:0]       pd;
     logic [LANES-1:0][8:0]  target;
     logic [LANES-1:0][7:0]  settle;
     wire  [LANES-1:0][3:0]  code;
@@ -28,7 +29,7 @@ module gaurix_cal_reset_tb;
             .clk_ref     (clk_ref[lane]),
             .div_clk     (div_clk[lane]),
             .rst_n       (rst_n[lane]),
-            .pd          (1'b0),
+            .pd          (pd[lane]),
             .target      (target[lane]),
             .settle      (settle[lane]),
             .code        (code[lane]),
@@ -92,6 +93,7 @@ module gaurix_cal_reset_tb;
         #40.0;
         target[lane] = 9'd282;
         settle[lane] = 8'd4;
+        pd[lane] = 1'b0;
         rst_n[lane] = 1'b0;
         #0.1;
         check(lane, scenario, "just after rst_n fell");
@@ -111,6 +113,7 @@ module gaurix_cal_reset_tb;
         clk_ref[lane] = level;
         div_clk[lane] = level;
         #30.0;
+        pd[lane] = 1'b0;
         rst_n[lane] = 1'b0;
         #0.1;
         check(lane, scenario, "just after rst_n fell");
@@ -131,6 +134,7 @@ module gaurix_cal_reset_tb;
         scenario = "random state, clocks running";
         target[lane] = 9'($urandom);
         settle[lane] = 8'($urandom);
+        pd[lane] = 1'b0;
         rst_n[lane] = 1'b1;
         lanes[RANDOM_LANE].dut.timer = 8'($urandom);
         lanes[RANDOM_LANE].dut.slot = 5'($urandom);
@@ -158,6 +162,7 @@ module gaurix_cal_reset_tb;
         scenario = hold_clocks ? "reset mid-search, clocks held" : "reset mid-search, clocks running";
         target[lane] = 9'd282;
         settle[lane] = 8'd4;
+        pd[lane] = 1'b0;
         rst_n[lane] = 1'b1;
         ref_running[lane] = 1'b1;
         div_running[lane] = 1'b1;
@@ -188,10 +193,100 @@ module gaurix_cal_reset_tb;
         check(lane, scenario, "after the search that followed");
     endtask
 
+    // reset with pd high, released while asleep, then the wake
+    task automatic asleep_through_reset(int lane, bit hold_clocks);
+        string scenario;
+        scenario = hold_clocks ? "pd high through reset, clocks held low" : "pd high through reset, clocks running";
+        if (hold_clocks) begin
+            clk_ref[lane] = 1'b0;
+            div_clk[lane] = 1'b0;
+        end else begin
+            ref_running[lane] = 1'b1;
+            div_running[lane] = 1'b1;
+        end
+        #20.0;
+        target[lane] = 9'd282;
+        settle[lane] = 8'd4;
+        pd[lane] = 1'b1;
+        rst_n[lane] = 1'b0;
+        #0.1;
+        check(lane, scenario, "just after rst_n fell with pd high");
+        #300.0;
+        check(lane, scenario, "300 ns into reset with pd high");
+        rst_n[lane] = 1'b1;
+        #300.0;
+        check(lane, scenario, "300 ns after release with pd high");
+        pd[lane] = 1'b0;
+        #0.1;
+        check(lane, scenario, "just after pd fell");
+        if (hold_clocks) begin
+            #300.0;
+            check(lane, scenario, "300 ns after pd fell, clocks still held");
+            ref_running[lane] = 1'b1;
+            div_running[lane] = 1'b1;
+        end
+        wait_ref(lane, 12);
+        check(lane, scenario, "twelve reference cycles into the wake");
+        wait (done[lane] === 1'b1);
+        wait_ref(lane, 2);
+        check(lane, scenario, "after done");
+    endtask
+
+    // a calibrated lane through a cold wake and a short pd pulse
+    task automatic wakes(int lane);
+        string scenario;
+        scenario = "sleep after done, cold wake and a short pulse";
+        target[lane] = 9'd267;
+        settle[lane] = 8'd4;
+        pd[lane] = 1'b0;
+        rst_n[lane] = 1'b0;
+        ref_running[lane] = 1'b1;
+        div_running[lane] = 1'b1;
+        wait_ref(lane, 3);
+        rst_n[lane] = 1'b1;
+        wait (done[lane] === 1'b1);
+        wait_ref(lane, 2);
+        #7.0;
+        pd[lane] = 1'b1;
+        #0.1;
+        check(lane, scenario, "just after pd rose");
+        div_running[lane] = 1'b0;
+        div_clk[lane] = 1'b0;
+        wait_ref(lane, 2);
+        ref_running[lane] = 1'b0;
+        #200.0;
+        rst_n[lane] = 1'b0;
+        #0.1;
+        check(lane, scenario, "asleep in reset, reference stopped");
+        ref_running[lane] = 1'b1;
+        wait_ref(lane, 4);
+        #5.0;
+        rst_n[lane] = 1'b1;
+        pd[lane] = 1'b0;
+        #0.1;
+        check(lane, scenario, "just after the cold wake");
+        div_running[lane] = 1'b1;
+        wait (done[lane] === 1'b1);
+        wait_ref(lane, 2);
+        check(lane, scenario, "after the cold wake's search");
+        #30.0;
+        pd[lane] = 1'b1;
+        #9.0;
+        pd[lane] = 1'b0;
+        #0.1;
+        check(lane, scenario, "just after a 9 ns pd pulse");
+        wait_ref(lane, 2);
+        check(lane, scenario, "two reference cycles after the pulse");
+        wait (done[lane] === 1'b1);
+        wait_ref(lane, 2);
+        check(lane, scenario, "after the warm wake");
+    endtask
+
     initial begin
         clk_ref = 'x;
         div_clk = 'x;
         rst_n = 'x;
+        pd = 'x;
         target = 'x;
         settle = 'x;
         for (int lane = 0; lane < LANES; lane++)
@@ -207,6 +302,9 @@ module gaurix_cal_reset_tb;
             random_state();
             mid_search(5, 1'b0);
             mid_search(6, 1'b1);
+            asleep_through_reset(7, 1'b0);
+            asleep_through_reset(8, 1'b1);
+            wakes(9);
         join
 
         $display("checks = %0d", checks);

@@ -19,6 +19,7 @@ module gaurix_cal_tb;
     logic       clk_ref = 1'b0;
     logic       div_clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       pd = 1'b0;
     logic [8:0] target = '0;
     logic [7:0] settle = '0;
     logic [3:0] code;
@@ -32,7 +33,7 @@ module gaurix_cal_tb;
         .clk_ref     (clk_ref),
         .div_clk     (div_clk),
         .rst_n       (rst_n),
-        .pd          (1'b0),
+        .pd          (pd),
         .target      (target),
         .settle      (settle),
         .code        (code),
@@ -61,9 +62,10 @@ module gaurix_cal_tb;
         return low + int'(next_random() % 32'(high - low + 1));
     endfunction
 
-    // reference clock
+    // reference clock, stopped at its level while ref_stopped is set
     longint ref_cycle = 0;
     real    ref_rise_time = 0.0;
+    bit     ref_stopped = 1'b0;
 
     initial begin
         real next_edge;
@@ -71,11 +73,13 @@ module gaurix_cal_tb;
         forever begin
             next_edge = next_edge + REF_PERIOD / 2.0;
             #(next_edge - $realtime);
-            if (!clk_ref) begin
-                ref_cycle = ref_cycle + 1;
-                ref_rise_time = $realtime;
+            if (!ref_stopped) begin
+                if (!clk_ref) begin
+                    ref_cycle = ref_cycle + 1;
+                    ref_rise_time = $realtime;
+                end
+                clk_ref = ~clk_ref;
             end
-            clk_ref = ~clk_ref;
         end
     end
 
@@ -86,6 +90,7 @@ module gaurix_cal_tb;
     bit  measured[16];
     real phase_step = 0.0;
     bit  vco_on = 1'b0;
+    bit  vco_held = 1'b0;
 
     function automatic real vco_mhz(logic [3:0] at);
         return band[at] + (measured[at] ? shift[at] : 0.0);
@@ -99,7 +104,14 @@ module gaurix_cal_tb;
             next_edge = next_edge + 1000.0 / vco_mhz(code) + phase_step;
             phase_step = 0.0;
             #(next_edge - $realtime);
-            div_clk = ~div_clk;
+            // the converter holds div_clk low while the macro sleeps
+            if (vco_held) begin
+                div_clk = 1'b0;
+                wait (!vco_held);
+                next_edge = $realtime;
+            end else begin
+                div_clk = ~div_clk;
+            end
         end
     end
 
@@ -175,31 +187,59 @@ module gaurix_cal_tb;
 
     // reference model of the search
     bit     running = 1'b0;
+    bit     sleeping = 1'b0;
+    bit     searching = 1'b1;
+    bit     restart_pending = 1'b0;
     longint release_cycle = 0;
+    int     last_checked = -1;
     int     first_window;
     int     bypass_end;
     int     decided;
     int     trial_code[WINDOWS];
     int     trial_count[WINDOWS];
     real    window_mhz[WINDOWS];
-    int     model_code;
-    int     model_count;
-    bit     model_done;
-    bit     model_range;
+    int     model_code = 8;
+    int     model_count = 0;
+    bit     model_done = 1'b0;
+    bit     model_range = 1'b0;
+    bit     model_calibrated = 1'b0;
+    bit     pending_range = 1'b0;
     int     pair_low;
     int     pair_error[2];
 
-    function automatic void model_start();
+    function automatic void model_phase();
         first_window = RELEASE_EDGES + int'(settle);
         bypass_end = RELEASE_EDGES + ((int'(settle) > BYPASS_LEAD) ? int'(settle) - BYPASS_LEAD : 0);
-        decided = 0;
-        trial_code[0] = 8;
+        model_done = 1'b0;
+        last_checked = -1;
+    endfunction
+
+    function automatic void model_reset();
         model_code = 8;
         model_count = 0;
         model_done = 1'b0;
         model_range = 1'b0;
+        model_calibrated = 1'b0;
+    endfunction
+
+    // A search from code 8. After a wake the code and count are held until the
+    // first cycle out of the sleep, where they return to 8 and 0 as after reset.
+    function automatic void model_start();
+        model_phase();
+        searching = 1'b1;
+        restart_pending = 1'b1;
+        decided = 0;
+        trial_code[0] = 8;
+        model_range = 1'b0;
+        model_calibrated = 1'b0;
         foreach (measured[i])
             measured[i] = 1'b0;
+    endfunction
+
+    // a warm wake with a finished search keeps the code, and done returns at the first window's edge
+    function automatic void model_keep();
+        model_phase();
+        searching = 1'b0;
     endfunction
 
     function automatic int distance(int measured_count);
@@ -230,11 +270,26 @@ module gaurix_cal_tb;
             pair_error[1] = distance(pair_count[1]);
             chosen = (pair_error[1] < pair_error[0]) ? 1 : 0;
             model_code = pair_low + chosen;
-            model_done = 1'b1;
-            model_range = (model_code == 0 && pair_count[chosen] < int'(target))
-                       || (model_code == 15 && pair_count[chosen] > int'(target));
+            pending_range = (model_code == 0 && pair_count[chosen] < int'(target))
+                         || (model_code == 15 && pair_count[chosen] > int'(target));
         end
         model_count = measured_count;
+    endfunction
+
+    function automatic void compare(int edge_index, bit want_done, bit want_fast, bit want_gate);
+        if (int'(code) != model_code)
+            fail("code", $sformatf("%0d at edge %0d, expected %0d", code, edge_index, model_code));
+        if (int'(count) != model_count)
+            fail("count", $sformatf("%0d at edge %0d, expected %0d", count, edge_index, model_count));
+        if (done != want_done)
+            fail("done", $sformatf("%0d at edge %0d, expected %0d", done, edge_index, want_done));
+        if (range_error != (want_done && model_range))
+            fail("range_error", $sformatf("%0d at edge %0d, expected %0d", range_error, edge_index, want_done && model_range));
+        if (fast_start != want_fast)
+            fail("fast_start", $sformatf("%0d at edge %0d, expected to fall at edge %0d", fast_start, edge_index, bypass_end));
+        if (gate != want_gate)
+            fail("gate", $sformatf("%0d at edge %0d, windows open at edge %0d every %0d edges for %0d",
+                                   gate, edge_index, first_window, SLOTS, WINDOW));
     endfunction
 
     // every falling reference edge of a run
@@ -246,6 +301,17 @@ module gaurix_cal_tb;
         real ideal;
         int  low_count;
         int  high_count;
+
+        if (!searching) begin
+            compare(edge_index, edge_index >= first_window, edge_index < bypass_end, 1'b0);
+            return;
+        end
+
+        if (restart_pending && edge_index >= RELEASE_EDGES) begin
+            model_code = 8;
+            model_count = 0;
+            restart_pending = 1'b0;
+        end
 
         window_index = -1;
         slot = -1;
@@ -277,24 +343,31 @@ module gaurix_cal_tb;
             model_step(window_index, int'(count));
         end
 
-        if (int'(code) != model_code)
-            fail("code", $sformatf("%0d at edge %0d, expected %0d", code, edge_index, model_code));
-        if (int'(count) != model_count)
-            fail("count", $sformatf("%0d at edge %0d, expected %0d", count, edge_index, model_count));
-        if (done != model_done)
-            fail("done", $sformatf("%0d at edge %0d, expected %0d", done, edge_index, model_done));
-        if (range_error != model_range)
-            fail("range_error", $sformatf("%0d at edge %0d, expected %0d", range_error, edge_index, model_range));
-        if (fast_start != (edge_index < bypass_end))
-            fail("fast_start", $sformatf("%0d at edge %0d, expected to fall at edge %0d", fast_start, edge_index, bypass_end));
-        if (gate != gate_open)
-            fail("gate", $sformatf("%0d at edge %0d, windows open at edge %0d every %0d edges for %0d",
-                                   gate, edge_index, first_window, SLOTS, WINDOW));
+        // done follows the final code by one cycle
+        if (edge_index == first_window + WINDOWS * SLOTS) begin
+            model_done = 1'b1;
+            model_range = pending_range;
+            model_calibrated = 1'b1;
+        end
+
+        compare(edge_index, model_done, edge_index < bypass_end, gate_open);
+    endfunction
+
+    // each edge is checked once, at its falling edge or where pd rises first
+    function automatic void check_now();
+        int edge_index;
+        edge_index = int'(ref_cycle - release_cycle);
+        if (sleeping) begin
+            compare(edge_index, 1'b0, 1'b1, 1'b0);
+        end else if (edge_index != last_checked) begin
+            last_checked = edge_index;
+            check_cycle(edge_index);
+        end
     endfunction
 
     always @(negedge clk_ref)
         if (running)
-            check_cycle(int'(ref_cycle - release_cycle));
+            check_now();
 
     // the gate follows a reference edge by two div_clk edges
     always @(posedge gate)
@@ -302,6 +375,17 @@ module gaurix_cal_tb;
             if ($realtime - ref_rise_time > 3.0 * 2000.0 / vco_mhz(code))
                 fail("gate delay", $sformatf("gate rose %.3f ns after the reference edge", $realtime - ref_rise_time));
         end
+
+    // no reference edge reaches a flop while pd is high
+    int root_edges_asleep = 0;
+
+    always @(posedge clk_ref)
+        if (pd)
+            root_edges_asleep++;
+
+    always @(posedge dut.ref_clk)
+        if (pd)
+            fail("gated reference", $sformatf("a reference edge passed the gate at %.3f ns with pd high", $realtime));
 
     // stimulus
     task automatic wait_edge(int edge_index);
@@ -312,6 +396,7 @@ module gaurix_cal_tb;
     task automatic assert_reset();
         running = 1'b0;
         rst_n = 1'b0;
+        model_reset();
         #0.05;
         if (code !== 4'd8 || done !== 1'b0 || range_error !== 1'b0 || fast_start !== 1'b1
             || count !== 10'd0 || gate !== 1'b0)
@@ -331,6 +416,104 @@ module gaurix_cal_tb;
         running = 1'b1;
     endtask
 
+    // the converter restarts div_clk a while after pd falls, before the first window
+    real restart_ns = 10.0;
+
+    initial forever begin
+        @(negedge pd);
+        #(restart_ns);
+        if (!pd)
+            vco_held = 1'b0;
+    end
+
+    bit keep_code;
+
+    // pd rises sleep_fraction of a period after rising edge sleep_edge of the run
+    task automatic enter_sleep(int sleep_edge, real sleep_fraction, bit cold);
+        wait_edge(sleep_edge);
+        #(sleep_fraction * REF_PERIOD);
+        check_now();
+        keep_code = model_calibrated && !cold;
+        sleeping = 1'b1;
+        pd = 1'b1;
+        vco_held = 1'b1;
+        #0.05;
+        check_now();
+        if (cold) begin
+            rst_n = 1'b0;
+            model_reset();
+            #0.05;
+            check_now();
+        end
+    endtask
+
+    task automatic leave_sleep(bit cold);
+        real latest;
+        latest = real'(RELEASE_EDGES - 1 + int'(settle)) * REF_PERIOD - 20.0;
+        restart_ns = 10.0 + random_unit() * ((latest < 400.0 ? latest : 400.0) - 10.0);
+        pd = 1'b0;
+        if (cold)
+            rst_n = 1'b1;
+        release_cycle = ref_cycle;
+        sleeping = 1'b0;
+        if (keep_code)
+            model_keep();
+        else
+            model_start();
+    endtask
+
+    localparam int REFERENCE_RUNS = 0;
+    localparam int REFERENCE_STOPS_LOW = 1;
+    localparam int REFERENCE_STOPS_HIGH = 2;
+
+    // a sleep of sleep_cycles reference edges, pd falling wake_fraction of a period
+    // after the last, with the reference stopped for a while in the middle if asked
+    task automatic sleep_and_wake(int sleep_edge, real sleep_fraction, int sleep_cycles, real wake_fraction,
+                                  bit cold, int reference);
+        enter_sleep(sleep_edge, sleep_fraction, cold);
+        if (reference != REFERENCE_RUNS) begin
+            if (reference == REFERENCE_STOPS_HIGH)
+                @(posedge clk_ref);
+            else
+                @(negedge clk_ref);
+            #2.0;
+            ref_stopped = 1'b1;
+            #(500.0 + 1000.0 * random_unit());
+            ref_stopped = 1'b0;
+        end
+        repeat (sleep_cycles)
+            @(posedge clk_ref);
+        #(wake_fraction * REF_PERIOD);
+        leave_sleep(cold);
+    endtask
+
+    // a pd pulse shorter than a reference period
+    task automatic pd_pulse(int sleep_edge, real sleep_fraction, real width_fraction);
+        enter_sleep(sleep_edge, sleep_fraction, 1'b0);
+        #(width_fraction * REF_PERIOD);
+        leave_sleep(1'b0);
+    endtask
+
+    task automatic begin_case(string name, int target_value, int settle_value);
+        case_index++;
+        case_name = name;
+        failed.delete();
+        assert_reset();
+        target = 9'(target_value);
+        settle = 8'(settle_value);
+        release_reset();
+    endtask
+
+    // the end of the search, or of a warm wake's settle
+    task automatic end_case();
+        wait_edge(first_window + (searching ? WINDOWS * SLOTS : 0) + 6);
+        @(negedge clk_ref);
+        #1.0;
+        if (!done)
+            fail("final done", $sformatf("done low at the end of the run, code %0d", code));
+        running = 1'b0;
+    endtask
+
     int tie_expected;
     int repeat_code;
 
@@ -339,13 +522,7 @@ module gaurix_cal_tb;
                             real reset_fraction = 0.3);
         int repeats[$];
 
-        case_index++;
-        case_name = name;
-        failed.delete();
-        assert_reset();
-        target = 9'(target_value);
-        settle = 8'(settle_value);
-        release_reset();
+        begin_case(name, target_value, settle_value);
 
         if (reset_edge >= 0) begin
             wait_edge(reset_edge);
@@ -354,10 +531,7 @@ module gaurix_cal_tb;
             release_reset();
         end
 
-        wait_edge(first_window + WINDOWS * SLOTS + 6);
-        @(negedge clk_ref);
-        #1.0;
-        running = 1'b0;
+        end_case();
 
         if (tie_expected != 0 && pair_error[0] != pair_error[1])
             fail("tie", $sformatf("final pair %0d and %0d is %0d and %0d counts from target",
@@ -373,9 +547,45 @@ module gaurix_cal_tb;
         repeat_code = -1;
     endtask
 
+    // a sleep, or two, from a given edge; kept tells whether the wake must keep the code
+    task automatic run_sleep_case(string name, int target_value, int settle_value, int sleep_edge,
+                                  bit kept, bit cold = 1'b0, int reference = REFERENCE_RUNS, int sleeps = 1);
+        int code_before;
+
+        begin_case(name, target_value, settle_value);
+        root_edges_asleep = 0;
+        for (int i = 0; i < sleeps; i++) begin
+            sleep_and_wake((i == 0) ? sleep_edge : random_between(0, RELEASE_EDGES + settle_value - 1),
+                           0.25 + 0.6 * random_unit(), random_between(3, 40), 0.1 + 0.8 * random_unit(),
+                           cold, reference);
+            if (i == 0)
+                code_before = model_code;
+        end
+        if (keep_code != kept)
+            fail("wake", $sformatf("the wake %s the code, the case expects it %s",
+                                   keep_code ? "keeps" : "does not keep", kept ? "kept" : "searched again"));
+        if (reference == REFERENCE_RUNS && root_edges_asleep == 0)
+            fail("sleep length", "no reference edge reached the gate during the sleep");
+        end_case();
+        if (kept && int'(code) != code_before)
+            fail("kept code", $sformatf("code %0d after the warm wake, %0d before the sleep", code, code_before));
+    endtask
+
+    task automatic run_pulse_case(string name, int settle_value, int sleep_edge, real sleep_fraction,
+                                  real width_fraction, bit kept);
+        begin_case(name, 282, settle_value);
+        pd_pulse(sleep_edge, sleep_fraction, width_fraction);
+        if (keep_code != kept)
+            fail("wake", $sformatf("the pulse %s the code", keep_code ? "keeps" : "does not keep"));
+        end_case();
+    endtask
+
     // cases
     string band_path;
     int    at_edge;
+    int    done_edge;
+    real   phases[5] = '{0.25, 0.45, 0.6, 0.8, 0.97};
+    real   widths[3] = '{0.1, 0.35, 0.9};
 
     initial begin
         tie_expected = 0;
@@ -457,6 +667,53 @@ module gaurix_cal_tb;
         end
         run_case("reset while settling", 282, 96, 40, 0.6);
         run_case("reset after done", 267, 12, RELEASE_EDGES + 12 + WINDOWS * SLOTS + 3, 0.7);
+
+        // pd inside every window and both halves of every gap, then a warm wake that searches again
+        for (int w = 0; w < WINDOWS; w++) begin
+            at_edge = RELEASE_EDGES + 12 + w * SLOTS;
+            run_sleep_case($sformatf("pd in window %0d", w), 282, 12, at_edge + random_between(0, WINDOW - 1), 1'b0);
+            run_sleep_case($sformatf("pd in gap %0d before capture", w), 267, 12, at_edge + WINDOW, 1'b0);
+            run_sleep_case($sformatf("pd in gap %0d after capture", w), 282, 12, at_edge + WINDOW + 1, 1'b0);
+        end
+        done_edge = RELEASE_EDGES + 12 + WINDOWS * SLOTS;
+        run_sleep_case("pd while settling", 282, 96, 40, 1'b0);
+        run_sleep_case("pd while settling, settle 12", 267, 12, 5, 1'b0);
+
+        // warm wakes with the code kept
+        run_sleep_case("pd as done rises", 282, 12, done_edge, 1'b1);
+        run_sleep_case("pd after done", 267, 12, done_edge + 4, 1'b1);
+        run_sleep_case("pd after done, settle 96", 282, 96, RELEASE_EDGES + 96 + WINDOWS * SLOTS + 2, 1'b1);
+        run_sleep_case("pd after done, settle 0", 282, 0, RELEASE_EDGES + WINDOWS * SLOTS + 2, 1'b1);
+        run_sleep_case("pd after done, settle 31", 267, 31, RELEASE_EDGES + 31 + WINDOWS * SLOTS + 2, 1'b1);
+        run_sleep_case("pd after done, range error", 0, 12, done_edge + 2, 1'b1);
+        run_sleep_case("pd again inside the warm wake", 282, 96, RELEASE_EDGES + 96 + WINDOWS * SLOTS + 2, 1'b1,
+                       1'b0, REFERENCE_RUNS, 2);
+        run_sleep_case("pd again after a wake that searches", 282, 12, RELEASE_EDGES + 12 + 2 * SLOTS + 3, 1'b0,
+                       1'b0, REFERENCE_RUNS, 2);
+
+        // cold wakes, rst_n low across the sleep
+        run_sleep_case("cold wake after done", 282, 96, RELEASE_EDGES + 96 + WINDOWS * SLOTS + 2, 1'b0, 1'b1);
+        run_sleep_case("cold wake in window 2", 267, 12, RELEASE_EDGES + 12 + 2 * SLOTS + 5, 1'b0, 1'b1);
+
+        // the reference stopped during the sleep
+        run_sleep_case("reference stopped low, kept code", 282, 96, RELEASE_EDGES + 96 + WINDOWS * SLOTS + 2, 1'b1,
+                       1'b0, REFERENCE_STOPS_LOW);
+        run_sleep_case("reference stopped high, kept code", 267, 12, done_edge + 3, 1'b1, 1'b0, REFERENCE_STOPS_HIGH);
+        run_sleep_case("reference stopped low, pd in window 1", 282, 12, RELEASE_EDGES + 12 + SLOTS + 7, 1'b0,
+                       1'b0, REFERENCE_STOPS_LOW);
+        run_sleep_case("reference stopped high, pd in window 3", 267, 12, RELEASE_EDGES + 12 + 3 * SLOTS + 2, 1'b0,
+                       1'b0, REFERENCE_STOPS_HIGH);
+        run_sleep_case("reference stopped high, cold wake", 282, 12, done_edge + 3, 1'b0, 1'b1, REFERENCE_STOPS_HIGH);
+
+        // pd pulses shorter than a reference period at several phases
+        foreach (phases[p])
+            foreach (widths[q]) begin
+                run_pulse_case($sformatf("pulse of %.2f at %.2f after done", widths[q], phases[p]), 12,
+                               done_edge + 2, phases[p], widths[q], 1'b1);
+                run_pulse_case($sformatf("pulse of %.2f at %.2f in window %0d", widths[q], phases[p], q + 1), 12,
+                               RELEASE_EDGES + 12 + (q + 1) * SLOTS + random_between(0, SLOTS - 1),
+                               phases[p], widths[q], 1'b0);
+            end
 
         // random targets over and beyond the band
         for (int i = 0; i < RANDOM_CASES; i++)
