@@ -187,12 +187,72 @@ Reset is released when the supply reaches 3.0 V. fast_start then closes the regu
 
 .. include:: datasheet_tables.rst
 
+Power-down
+----------
+
+pd high puts the macro to sleep. The bandgap, its start-up and the regulator turn off, the pass device's gate is held at vdd and the rail is discharged, so every block on the rail is off. Both converters sit behind a header on vdd_dig with their inputs clamped to vss, and div_clk is held low. The calibration logic stops counting, clears its window state, keeps its code, holds fast_start high and gates clk_ref at the root of its clock tree, so the reference may run or stop during the sleep. A pd pulse of any length gives a whole sleep and wake.
+
+.. list-table:: Power modes at typ (core, quad, sleep, leakage and cal benches, ``signoff sim signoff/gaurix.toml BENCH --corner typ`` at commit 6395ef9 with the vdd_dig probes of the next commit)
+   :header-rows: 1
+
+   * - Mode
+     - pd
+     - quad_en
+     - vdd current
+     - vdd_dig current of the macro
+     - Logic on vdd_dig
+   * - direct
+     - low
+     - low
+     - 6.32 mA
+     - 0.147 mA
+     - running, not simulated
+   * - quadrature
+     - low
+     - high
+     - 8.28 mA
+     - 0.147 mA
+     - running, not simulated
+   * - sleep
+     - high
+     - either
+     - 0.0028 uA
+     - 0.0012 uA
+     - 0.125 uA of leakage
+
+The vdd_dig current of the macro is that of the converter and its dummy, with the logic's clock load of the bench taken out. At ff, 3.6 V, vdd_dig 1.32 V and 125 C the macro's sleep current is 0.41 uA (0.04 uA from vdd and 0.37 uA from vdd_dig), against the 5 uA limit, and the logic leaks 22.3 uA beside it, mostly in its flops and output buffers. The logic's leakage comes from the kit's cell netlists in their sleep states weighted by the routed cell counts, because the kit has no Liberty file at ff and 125 C.
+
+.. list-table:: Wake, worst of the four corners (cal bench)
+   :header-rows: 1
+
+   * - Wake
+     - rst_n across the sleep
+     - After pd falls
+     - Ready
+     - Limit
+   * - cold
+     - held low, released with pd
+     - full calibration
+     - done after 7.26 us
+     - 10 us
+   * - warm
+     - high
+     - the code kept where done was high when pd rose, fast_start falls after 67 reference edges
+     - done after 3.80 us, rail within 0.62 mV and vbg within 0.0001 mV of their awake levels
+     - 5 us, 2 mV and 1 mV
+
+A warm wake serves every poll in which temperature and supply have not moved. Where pd rose inside the search, the wake runs the whole search as a cold wake does. The rail's peak after pd falls is at most 1.206 V (slow_hot). The plot shows a warm wake at typ: the rail and vbg of the transistor run at full load, and the code, fast_start and done of the model with the logic, each from pd falling.
+
+.. image:: plot_wake.png
+
+As an example, a keyless-entry receiver that listens for 2 ms in direct mode every 100 ms, with a warm wake before each listen, draws 6.32 mA for 2.004 ms and sleeps for the rest. Its average current from vdd is 127 uA at typ, of which the sleep adds 0.003 uA and the wake 0.24 uA, so the listening time sets it. The macro's own sleep current matters only at polling periods of minutes, and at ff and 125 C the logic's leakage then dominates.
+
 Notes on the figures
 --------------------
 
 The phase noise figure is a Leeson estimate built from .noise of the tank at its operating point and the large-signal amplitude, frequency and tail current of a transient. ngspice has no periodic noise analysis and its devices are silent in transient, so no phase noise is simulated directly. The frequency at code 8, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias has settled (a time constant of about 20 ns at typ and 27 ns at slow_cold), and the figures at codes 0 and 15, pushing and phase noise from 80 to 160 ns. The tuning gain and the vtune range that calibration leaves to the PLL are in the section "Tuning gain" above.
 
-Image rejection is computed from the fundamentals of the differential I and Q outputs at the mixer loads over whole cycles of the settled span, from their gain ratio g and phase error p, as 10 log10((1 + 2g cos p + g^2) / (1 - 2g cos p + g^2)). The quadrature rows of the whole macro run at code 8 and 0.6 V tuning (I and Q near 440 MHz) and the divider's own rows at 868 MHz in. The plot below runs the quad bench's deck at typical at the code that calibration picks for 267 counts and the model's tuning voltage for 867.84 MHz. The amplitude at the mixer has its least margin at the fast-and-hot crossing (ff, 3.0 V, 125 C, bcs), where the quad bench read 0.301 V against the 0.3 V of quad_amplitude (``make crossings BENCHES=quad`` on the circuits of commit 587ae01), because the input pair's source follows the latch's high level and clamps the low output level.
+Image rejection is computed from the fundamentals of the differential I and Q outputs at the mixer loads over whole cycles of the settled span, from their gain ratio g and phase error p, as 10 log10((1 + 2g cos p + g^2) / (1 - 2g cos p + g^2)). The quadrature rows of the whole macro run at code 8 and 0.6 V tuning (I and Q near 440 MHz) and the divider's own rows at 868 MHz in. The plot below runs the quad bench's deck at typical at the code that calibration picks for 267 counts and the model's tuning voltage for 867.84 MHz. The amplitude at the mixer has its least margin at the fast-and-hot crossings (ff, 125 C, bcs), where the quad bench read 0.340 V against the 0.3 V of quad_amplitude (``make crossings BENCHES=quad`` on the circuits of commit 6395ef9), because the input pair's source follows the latch's high level. The divider's 2u/5.2u latch loads give the swing that switches the pair fully there.
 
 .. image:: plot_quadrature.png
 
@@ -205,7 +265,7 @@ Image rejection is computed from the fundamentals of the differential I and Q ou
 Layout
 ------
 
-The VCO core with its bank is drawn by layout/vco_core.tcl in Magic, 154 x 367 um, with the cross-coupled pair interdigitated with dummies, the tank halves mirrored about the vertical axis, the tail legs beside the pair, a substrate ring and ties within 20 um of every N+ area, and tank_p, ct and tank_n brought out on TopMetal2 at the north edge toward the coil. It has no DRC error in the kit's deck and matches its schematic in netgen. The whole-macro benches simulate its extracted netlist (capacitance only). The divide-by-two is drawn by layout/div2.tcl, 82 x 64 um, with its master and slave latches mirrored about the cell axis so that the I and Q outputs carry equal wiring (37.1 fF each, within 0.05 fF), the clock pairs and loads of both latches alike, a guard ring and a tie row under the tails. It has no DRC error and matches its schematic, and every whole-macro bench and the divider's own bench simulate its extracted netlist. The bandgap, regulator, LO buffer, iq_buffers and converter are judged on their schematics with estimated wire loads, and gaurix_cal goes through the OpenROAD flow on sg13g2_stdcell as its own routed block.
+The VCO core with its bank is drawn by layout/vco_core.tcl in Magic, 154 x 367 um, with the cross-coupled pair interdigitated with dummies, the tank halves mirrored about the vertical axis, the tail legs beside the pair, a substrate ring and ties within 20 um of every N+ area, and tank_p, ct and tank_n brought out on TopMetal2 at the north edge toward the coil. It has no DRC error in the kit's deck and matches its schematic in netgen. The whole-macro benches simulate its extracted netlist (capacitance only). The divide-by-two is drawn by layout/div2.tcl, 82 x 65 um, with its master and slave latches mirrored about the cell axis so that the I and Q outputs carry equal wiring (37.1 fF each, within 0.05 fF), the clock pairs and loads of both latches alike, a guard ring and a tie row under the tails. It has no DRC error and matches its schematic, and every whole-macro bench and the divider's own bench simulate its extracted netlist. The bandgap, regulator, LO buffer, iq_buffers and converter are judged on their schematics with estimated wire loads, and gaurix_cal goes through the OpenROAD flow on sg13g2_stdcell as its own routed block.
 
 .. image:: vco_core_layout.png
 

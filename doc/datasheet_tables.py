@@ -41,8 +41,10 @@ ROWS = [
     ("quad_amplitude", "I and Q single-ended amplitude", "code 8, 0.6 V, at the mixer loads", "whole macro, extracted core and divider"),
     ("quad_current", "Supply current, quadrature mode", "oscillating, 3.3 V, 27 C", "whole macro, extracted core and divider"),
     ("quad_toggle", "div_clk period error at a mode change", "quad_en raised and lowered", "whole macro, extracted core and divider"),
-    ("div_quadrature", "Image rejection, divider alone", "868 MHz in, 10 samples at typ", "extracted divider, schematic LO buffer and loads"),
-    ("div_quadrature_corners", "Image rejection, divider alone, every corner", "868 MHz in, 10 samples a corner", "extracted divider, schematic LO buffer and loads"),
+    ("quad_toggle_rail_low", "Lowest rail through both quad_en edges", "whole tail ramps", "schematic reference, regulator and iq_buffers"),
+    ("quad_toggle_rail_high", "Highest rail through both quad_en edges", "whole tail ramps", "schematic reference, regulator and iq_buffers"),
+    ("quad_image_systematic", "Image rejection without mismatch", "code 8, 0.6 V, at the mixer loads", "whole macro, extracted core and divider"),
+    ("div_quadrature", "Image rejection, divider alone", "868 MHz in, 10 samples a corner", "extracted divider, schematic LO buffer and loads"),
     ("div_top", "Division at 1.05 GHz", "smallest tank amplitude", "extracted divider, schematic LO buffer and loads"),
     ("rail_quadrature", "Rail, untrimmed, about 10 mA", "above the quadrature load", "schematic"),
     ("rail_quadrature_mismatch", "Rail under mismatch, about 10 mA", "30 samples a corner", "schematic"),
@@ -53,6 +55,16 @@ ROWS = [
     ("logic_setup", "Setup slack, 520 MHz count clock", "slow and fast, 5% derate", "logic, routed"),
     ("logic_hold", "Hold slack", "slow and fast, 5% derate", "logic, routed"),
     ("logic_routing", "Routing violations", "", "logic, routed"),
+    ("sleep_current", "Sleep current, vdd and vdd_dig", "pd high, logic apart", "whole macro, extracted core and divider"),
+    ("sleep_current_fast_hot", "Sleep current at ff, 3.6 V, 125 C", "pd high, logic apart", "whole macro, extracted core and divider"),
+    ("sleep_lv", "sg13_lv terminal-pair voltage across pd edges", "before pd rises to after it falls", "whole macro, extracted core and divider"),
+    ("logic_leakage", "Logic leakage in sleep", "pd high, code kept", "routed logic, kit cell netlists"),
+    ("logic_leakage_fast_hot", "Logic leakage at ff, 3.6 V, 125 C", "pd high, code kept", "routed logic, kit cell netlists"),
+    ("wake_cold", "Cold wake, done after pd falls", "rst_n released with pd", "model with logic, transistor start-up"),
+    ("wake_warm", "Warm wake, done after pd falls", "code kept", "model with logic, transistor start-up"),
+    ("wake_rail", "Rail against its awake level from the warm wake's ready time", "full and light load", "schematic"),
+    ("wake_vbg", "vbg against its awake level from the warm wake's ready time", "full and light load", "schematic"),
+    ("wake_peak", "Rail peak after pd falls", "full and light load", "schematic"),
 ]
 
 
@@ -204,7 +216,7 @@ def main():
                  "Code, 267", "Done (us)", "Reach (MHz)"], rows))
 
     print("Quadrature mode\n---------------\n")
-    print(f"Whole macro at code 8 and 0.6 V tuning with quad_en high (quad bench, 120 to 200 ns of 200 ns), the mode change (toggle bench) and the drawn divider alone at 868 MHz with 10 fixed-seed mismatch samples and at 1.05 GHz without (alone bench of signoff/div2.toml), from the {label}.\n")
+    print(f"Whole macro at code 8 and 0.6 V tuning with quad_en high (quad bench, 120 to 200 ns of 200 ns), the mode change (toggle bench) and the drawn divider alone at 868 MHz with 10 fixed-seed mismatch samples at each corner and at 1.05 GHz without (alone bench of signoff/div2.toml), from the {label}.\n")
     rows = []
     for corner in CORNERS:
         def at(row):
@@ -220,7 +232,7 @@ def main():
             if match:
                 load = number(match.group(1))
         rows.append([corner, cell("quad_image"), cell("quad_frequency", pick=max), cell("quad_amplitude"),
-                     cell("quad_current", pick=max), load, cell("quad_toggle", pick=max), cell("div_quadrature", "div_quadrature_corners"), cell("div_top", pick=max)])
+                     cell("quad_current", pick=max), load, cell("quad_toggle", pick=max), cell("div_quadrature"), cell("div_top", pick=max)])
     print(table(["Corner", "Image rejection (dB)", "Frequency error (%)", "Amplitude (V)", "Supply (mA)",
                  "Rail load (mA)", "Mode change (tank cycles)", "Divider alone, worst of 10 (dB)",
                  "Division at 1.05 GHz (%)"], rows))

@@ -38,7 +38,7 @@ The quadrature mode adds benches, and each was costed from one measured run befo
      - as quad
      - about 6 min
    * - alone of signoff/div2.toml, 40 ns
-     - 10 samples at typ for div_quadrature, 10 at each corner for div_quadrature_corners and 4 runs at 1.05 GHz
+     - 10 samples at typ for div_quadrature, 10 at each corner for an own row that the locked row has since taken over, and 4 runs at 1.05 GHz
      - 8.2 s
      - about 7 min, on two cores of its own (``signoff run signoff/div2.toml -j 2`` took 3.5 min)
    * - rail at about 10 mA
@@ -51,6 +51,46 @@ The quadrature mode adds benches, and each was costed from one measured run befo
      - under 1 min
 
 The whole-macro runs also carry the iq_buffers, the dummy converter and the extracted divider. .ci/run at commit 587ae01 (fresh clone, empty HOME, nothing else running) took 26.7 min on 8 cores, and its sign-off runs 25.8 min with the three configurations side by side, all ending SIGNOFF PASS. The whole-macro benches used 153.2 CPU minutes against 118.2 at commit 7fe74f7: quad 296 s in 4 runs, toggle 296 s and the quad_copied_input fault 305 s, 15 min together, and the rest came from the added devices in every whole-macro run (count 2111 s against 1708, edges 1079 against 852, model 746 against 677, pn 459 against 302). The core-alone benches used 19.9 min and the divider's alone bench at least 2.1 min (its 8 s runs are often missed by the 2 s sampling). The own row div_quadrature_corners, added after that run, adds 30 runs of the divider-alone bench on its two cores. .ci/run at commit 9c2ab01, with that row, took 25.6 min on 8 cores and its sign-off runs 24.6 min, all three configurations ending SIGNOFF PASS with every figure of signoff/gaurix.toml and signoff/vco_core.toml equal to the run at 587ae01. Its whole-macro benches used 143.2 CPU minutes, the core-alone benches 17.9 and the divider-alone bench 6.1 in 44 sampled runs.
+
+Power-down and the repairs of the quadrature release add these benches and runs, each costed from one measured run on one thread before it landed (``signoff sim`` of each bench on the working tree, the machine shared with other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run, measured
+     - Added CPU time
+   * - sleep, whole macro into sleep and out, 5.2 us without a kick
+     - 4 corners and ff at 125 C
+     - 37 to 120 s
+     - about 6 min
+   * - bandgap_follower_awake fault, sleep bench
+     - 4 corners
+     - 35 to 108 s
+     - about 4 min
+   * - leakage, routed logic asleep
+     - 4 corners and ff at 125 C
+     - 11 to 17 s
+     - about 1 min
+   * - cal, two wake rail runs and two model runs with the logic
+     - 4 corners
+     - about 50 s
+     - about 3.3 min
+   * - toggle_rail, rail through both quad_en edges
+     - 4 corners
+     - 4 to 5 s
+     - under 1 min
+   * - quad_no_dummy fault, quad bench
+     - 4 corners
+     - 93 to 106 s
+     - about 6.6 min
+   * - toggle through both whole tail ramps, 1.2 us (not kept)
+     - 4 corners
+     - 8.8 min
+     - about 35 min
+
+The last line is why the rail rows of the mode change run in toggle_rail (Quadrature mode, "Tail ramp at a mode change"). ``make warm`` runs outside CI.
 
 Benches
 -------
@@ -951,7 +991,7 @@ Stress across the pd edges
    The first sleep bench scanned device stress from 50 ns after pd rose and read 1.320 V at fast_cold. Scanning the whole run, from before pd rises to 200 ns after it falls, read 1.390 V at fast_cold, where the header's node went to -0.07 V when pd fell. A clamp from that node to vss, held on by pd, brought it to 1.362 V, and 54 fF on the node to 1.3587 V. The largest pair is then the converters' output stage (div_clk and dummy_clk to vss), which overshoots the 1.32 V vdd_dig when it switches, awake and after pd falls, because the divider runs free without a kick. Every sleep state reads below 1.32 V. sleep_lv stays unmet in signoff/pending with these three attempts, and the fast_start inverter in the regulator, which reached 1.3406 V on its edge at fast_cold in an earlier run, is part of the same scan since the bench raises fast_start with pd.
 
 Sleep bench numerics
-   At fast_cold the operating point of the sleep bench first needed .nodeset hints with KLU, which the mend of the gating above made unneeded. With a 20 ns maximum step the run stopped on "timestep too small" at an HBT of the bandgap about 190 ns after pd fell at slow_cold, and 22 ns after it at fast_cold. A 5 ns maximum step runs at every corner, and so did the same deck without KLU or with the trapezoidal method.
+   At fast_cold the operating point of the sleep bench first needed .nodeset hints with KLU, which the mend of the gating above made unneeded. With KLU the run then stopped on "timestep too small" at an HBT of the bandgap after pd fell, 22 to 190 ns into the wake, at slow_cold and fast_cold, and in the sign-off run at commit 6395ef9 the planted follower fault stopped the same way at slow_cold, so its row gave no figure there and the fault did not count as caught. A 5 ns maximum step with KLU mended the unpatched deck but not the fault's, and the trapezoidal method the reverse. The default solver with gear and a 20 ns maximum step ran both, at every corner, in about 60 s a run.
 
 Sleep current
    The sleep bench read 0.004 to 0.023 uA at the four corners and 0.41 uA at ff, 3.6 V and 125 C, most of it from vdd_dig (``signoff sim`` of the sleep bench at each corner). The planted fault tests/faults/bandgap_follower_awake.patch drops the follower gate's sleep switch, so the gate keeps its charge on the 2 pF compensation capacitor and vbg and every bias current stay up. It read 77 to 128 uA.
@@ -1071,7 +1111,7 @@ The cases in tests/cases/ were drawn by tests/layout_rules.test and run through 
 Crossings
 ---------
 
-Before the corners count as closed, each block's shortest benches run once at four crossings that the specification's ranges allow, beyond the four sign-off corners. tb/crossings.toml includes signoff/gaurix.toml and adds the crossings as corners, so CI, which runs the configurations in signoff/, never sees them. ``make crossings`` runs each bench at each crossing through ``signoff sim tb/crossings.toml BENCH --corner NAME --samples 0 -j 2`` and prints signoff's verdict on every row of that bench. The benches and their blocks are listed at the top of scripts/crossings.tcl, and ``make crossings BENCHES="..."`` runs others.
+Before the corners count as closed, each block's shortest benches run once at the crossings that the specification's ranges allow, beyond the four sign-off corners. The fifth, cross_sleep_hot, gives the largest leakage in sleep. tb/crossings.toml includes signoff/gaurix.toml and adds the crossings as corners, so CI, which runs the configurations in signoff/, never sees them. ``make crossings`` runs each bench at each crossing through ``signoff sim tb/crossings.toml BENCH --corner NAME --samples 0 -j 2`` and prints signoff's verdict on every row of that bench. The benches and their blocks are listed at the top of scripts/crossings.tcl, and ``make crossings BENCHES="..."`` runs others.
 
 .. list-table::
    :header-rows: 1
@@ -1105,6 +1145,12 @@ Before the corners count as closed, each block's shortest benches run once at fo
      - 3.3 V
      - 27 C
      - wcs
+     - 1.32 V
+   * - cross_sleep_hot
+     - ff
+     - 3.6 V
+     - 125 C
+     - bcs
      - 1.32 V
 
 The bandgap and regulator benches were run with ``make crossings`` on the cascoded bandgap, and the oscillator blocks' benches with ``make crossings BENCHES="alone core"`` on the drawn core with merged fingers (15.2 min of wall time). The core-alone bench stands for vco_core, and the whole-macro core bench for lo_buffer, div2 and cml2cmos, whose job is a divided clock at half the tank frequency. Every binding row is met at every crossing. The core bench also prints core_typical, a row that holds at typical alone. At cross_ff_wcs code 8 runs at 845.7 MHz, below that row's 850 MHz, which is no fault at a corner where calibration picks another code, so it was not mended. regnoise is not in the list.

@@ -13,6 +13,7 @@ measure::report f_mid_mhz [expr {$frequency / 1e6}]
 measure::report amp_v [expr {[measure::amplitude $time $tank $settled] / 2.0}]
 measure::report vrail_v [measure::mean $time [rawfile::vector $plot rail] $settled $stop]
 measure::report idd_ma [expr {[measure::mean $time [rawfile::vector $plot supply] $settled $stop] * 1e3}]
+measure::report idd_dig_ma [expr {[measure::mean $time [rawfile::vector $plot digital] $settled $stop] * 1e3}]
 
 # divider, over the same settled span
 set divided [measure::frequency $time [rawfile::vector $plot divided] $settled [expr {$::env(SIGNOFF_VDIG) / 2.0}]]

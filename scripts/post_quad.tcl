@@ -36,4 +36,5 @@ measure::report iq_amp_min_v [lindex [measure::worst $amplitudes min] 1]
 
 # supply and rail
 measure::report idd_quad_ma [expr {[measure::mean $time [rawfile::vector $plot supply] $settled $stop] * 1e3}]
+measure::report idd_dig_quad_ma [expr {[measure::mean $time [rawfile::vector $plot digital] $settled $stop] * 1e3}]
 measure::report rail_load_ma [expr {[measure::mean $time [rawfile::vector $plot rail_load] $settled $stop] * 1e3}]

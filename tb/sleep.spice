@@ -8,13 +8,13 @@ gaurix sleep current and device stress, pd raised from the awake macro and dropp
 xbench tank_p tank_n macro_bench code=8 tune=0.6 supply={vdd} digital={vdig} kick=0
 + sleep_on=10n sleep_off=5u fast_on=10n fast_off=1
 
-.option method=gear klu
+.option method=gear
 
 .control
 set num_threads=1
 * every node, because the stress scan reads each sg13_lv terminal of the macro
 save all
-tran 1n 5.2u 0 5n
+tran 1n 5.2u 0 20n
 write sleep.raw
 .endc
 .end

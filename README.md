@@ -6,9 +6,12 @@ Gaurix is an LC voltage-controlled oscillator hard macro on IHP SG13G2 for the r
 |---|---|---|---|---|---|---|
 | direct, 868 MHz | low | lo_p, lo_n | 868.3 MHz | 868.3 MHz | 267 | 6.32 mA |
 | direct, 915 MHz | low | lo_p, lo_n | 915 MHz | 915 MHz | 282 | 6.32 mA |
-| quadrature, 433.92 MHz | high | lo_i_p, lo_i_n (I), lo_q_p, lo_q_n (Q, leading by 90 degrees) | 433.92 MHz | 867.84 MHz | 267 | 8.31 mA |
+| quadrature, 433.92 MHz | high | lo_i_p, lo_i_n (I), lo_q_p, lo_q_n (Q, leading by 90 degrees) | 433.92 MHz | 867.84 MHz | 267 | 8.28 mA |
+| sleep, pd high | either | none, div_clk low | | off | code kept | 0.004 uA from vdd and vdd_dig |
 
 In quadrature mode the two latches of the divide-by-two drive the I and Q mixers of an image-reject receiver through two identical iq_buffers. The direct LO keeps running in both modes, and with quad_en low the iq_buffers draw no tail current.
+
+With pd high the macro sleeps: the bandgap and regulator are off, the rail is discharged, the converters are gated and the calibration logic keeps its code with its reference clock gated. A cold wake (rst_n held low across the sleep) calibrates again and sets done 7.26 us after pd falls, and a warm wake (rst_n high) keeps the code and sets done 3.80 us after pd falls, with the rail within 1 mV of its awake level.
 
 ```
  vdd ──► bandgap ──vbg──► regulator (rhigh and cap_cmim filter, bypass while fast_start) ──vreg 1.2 V──┐
@@ -83,14 +86,14 @@ The drawn core and the drawn divider have zero DRC errors in the kit's deck and 
 
 | Block | File | Supply | Design |
 |---|---|---|---|
-| bandgap | ip/bandgap.spice | vdd | Brokaw cell on npn13G2, 4:1 collector current ratio and 1:8 emitter ratio, sg13_hv collector cascodes, cascoded 1:4 mirror, own amplifier and start-up, bias currents from vbg over rppd through mirrors cascoded from vdd |
-| regulator | ip/regulator.spice | vdd | rhigh and cap_cmim filter with a start-up bypass, sg13_hv folded-cascode amplifier, sg13_hv_pmos pass device, rppd divider to 1.2 V |
+| bandgap | ip/bandgap.spice | vdd | Brokaw cell on npn13G2, 4:1 collector current ratio and 1:8 emitter ratio, sg13_hv collector cascodes, cascoded 1:4 mirror, own amplifier and start-up, bias currents from vbg over rppd through mirrors cascoded from vdd, pd latch from vdd_dig with a switch on every branch from vdd |
+| regulator | ip/regulator.spice | vdd | rhigh and cap_cmim filter with a start-up bypass, sg13_hv folded-cascode amplifier, sg13_hv_pmos pass device, rppd divider to 1.2 V, pd latch holding the pass gate at vdd and discharging the rail in sleep |
 | vco_core | ip/vco_core.spice, layout/vco_core.tcl | rail | NMOS cross-coupled sg13_lv pair, code-scaled PMOS tail into the centre tap, AC-coupled MOS varactors with replica bias, 4-bit cap_cmim bank with its switch gates at 0.95 V, its off-state plates at half the code level and pull-downs on the on-state plates. Drawn in Magic (154 x 367 um) |
 | lo_buffer | ip/lo_buffer.spice | rail | AC-coupled NMOS differential pair (40u/0.26u, sized for the clock duty cycle of the quadrature) with rppd loads |
-| div2 | ip/div2.spice, layout/div2.tcl | rail | two CML latches in a loop, master (Q) and slave (I) with equal loads. Drawn in Magic (82 x 64 um), latches mirrored for equal output wiring |
-| iq_buffer | ip/iq_buffer.spice | rail | CML buffer from one latch to one mixer LO port, instantiated twice, tail mirrored from the divider's reference and switched in its drain by quad_en through an sg13_hv level shift |
-| cml2cmos | ip/cml2cmos.spice | vdd_dig | AC-coupled self-biased inverter and inverter chain, a second instance as the equal load on the master latch |
-| gaurix_cal | rtl/gaurix_cal.sv | vdd_dig | window counter and successive-approximation band search |
+| div2 | ip/div2.spice, layout/div2.tcl | rail | two CML latches in a loop, master (Q) and slave (I) with equal loads. Drawn in Magic (82 x 65 um), latches mirrored for equal output wiring, rppd 2u/5.2u loads |
+| iq_buffer | ip/iq_buffer.spice | rail | CML buffer from one latch to one mixer LO port, instantiated twice, tail mirrored from the divider's reference and switched in its drain by quad_en through an sg13_hv level shift, the switch gate slewed so each tail ramps over 250 to 500 ns |
+| cml2cmos | ip/cml2cmos.spice | vdd_dig | AC-coupled self-biased inverter and inverter chain, a second instance as the equal load on the master latch, first stage behind a pd header with its inputs clamped in sleep |
+| gaurix_cal | rtl/gaurix_cal.sv | vdd_dig | window counter and successive-approximation band search, frozen by pd with clk_ref gated at its root, cold and warm wake |
 | coil | ip/coil.spice | | lumped 5 nH differential coil with centre tap, Q 25 at 915 MHz, bench part |
 | gaurix | ip/gaurix.spice | | top level of the analog blocks |
 | gaurix_vco | model/gaurix_vco.va | | Verilog-A model of the divided output against tuning, code and supply, phase through ddt, parameters from block runs at each corner |
@@ -109,6 +112,7 @@ make reset       # Icarus reset test of the calibration logic (unknown_outputs)
 make flow        # calibration logic through the OpenROAD flow: setup and hold slack, routing violations
 make cal CORNER=slow TEMP=125   # supply ramp, transistor start-up, model with the logic: chosen code, frequency, done time, reach
 make model       # Verilog-A model from the block runs, band overlap and agreement at every corner
+make warm        # the whole macro through a sleep and a warm wake at typ against an awake macro (about an hour of CPU time)
 make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
 python3 doc/make_plots.py build/signoff/gaurix LABEL   # datasheet plots from a sign-off run
 python3 doc/datasheet_tables.py build/signoff/gaurix build/signoff/vco_core build/signoff/div2 LABEL > doc/datasheet_tables.rst
