@@ -92,6 +92,9 @@ Power-down and the repairs of the quadrature release add these benches and runs,
 
 The last line is why the rail rows of the mode change run in toggle_rail (Quadrature mode, "Tail ramp at a mode change"). ``make warm`` runs outside CI.
 
+
+.ci/run at commit bcd1ef6 (fresh clone, empty HOME) took 60.9 min on 8 cores and its sign-off runs 57.1 min, ending SIGNOFF PASS for signoff/vco_core.toml and signoff/div2.toml and SIGNOFF OPEN for signoff/gaurix.toml with sleep_lv alone unmet. A ``make crossings BENCHES=sleep`` run shared the machine for its first 18 min and a ``make warm`` run from its 21st minute to the end. The whole-macro benches used 292.7 CPU minutes against 143.2 at commit 9c2ab01, the core-alone benches 28.4 against 17.9 and the divider-alone bench 10.9 against 6.1. The new benches and faults account for about 35 of the added minutes (sleep 7.1, bandgap_follower_awake 6.1, quad_no_dummy 8.0, toggle 10.0 against 5.0, cal 17.2 against 9.3, leakage 1.0, toggle_rail 0.3). The rest is a rise of every whole-macro run: count took 3683 s against 1956, core 1974 against 1026 and edges 1651 against 924. A 100 ns core run at typ on the same machine took 57.8 s of CPU time with the blocks of this commit, 48.8 s with the bandgap, regulator, converter and iq_buffer of commit 3d68383, and 46.0 s with those blocks, the divider layout and the dummy's load of that commit. The pd gating of the bandgap and regulator is the largest share (51.9 s with those two alone as before), so about a quarter of the rise comes from the circuits and the rest from the shared and slower machine. CI is therefore over its budget of 30 minutes and about 200 CPU minutes. An idle run was not made, and the cost of the gating in every whole-macro run was not reduced.
+
 Benches
 -------
 
@@ -1002,6 +1005,9 @@ Logic leakage
 Wake
    The cal bench adds the wake. Two runs of the bandgap and regulator at full and light load start awake from their operating point, raise pd a quarter reference period after an edge, hold it for 4 us with fast_start high and lower it again, with fast_start falling at the 67th reference edge after pd falls, as the logic drives it. The bench fails where the rail or vbg is not below 20 mV before the wake. The rail's settling time after pd falls plus the oscillator's build-up from the core run is the transistor start-up of the wake. The model then runs with the logic twice. In the cold wake, rst_n and pd are held from time zero and released together, and div_clk starts at the start-up time. In the warm wake, the logic calibrates from the supply ramp, sleeps from 0.5 us after done for 52 reference cycles with div_clk stopped, and wakes. The bench checks that done fell with pd, that the code was kept and that fast_start fell within half a period of the rail runs' edge. At the four corners the cold wake's done came 7.26 us after pd fell, the warm wake's 3.80 us, the rail lay within 0.62 mV and vbg within 0.0001 mV of their awake levels from then on, and the rail's peak after the wake was at most 1.206 V (slow_hot). The wake adds about 50 s of CPU time a corner to the cal bench.
 
+Warm wake of the whole macro
+   ``make warm`` runs tb/warm.spice through ``signoff sim tb/warm.toml warm --corner typ``: two whole macros in one deck, one awake and one raised into sleep at 300 ns and woken at 1.3 us with fast_start as the logic drives it and a second tank kick 0.8 us after the wake, to 200 ns past the warm wake's ready time (5.35 us at a 9 ps step). scripts/post_warm.tcl prints the frequency of both in 100 ns slices after the kick and their difference over the 200 ns after ready. The first run was stopped by its 90 minute limit after 49 CPU minutes, at a lowered priority beside a sign-off run, and a second run with a 200 minute limit had not finished when these notes were written, so the frequency difference after ready is not recorded yet and stands in signoff/pending.
+
    The logic's synchronisers now release the sequencer on the third reference edge after reset or pd falls, so fast_start falls at edge 3 + settle - 32 and the first window opens at edge 3 + settle, one edge later than before. done rises 38 ns later, 7.25 us after the supply reaches 3.0 V at typ.
 
 Own rule checks
@@ -1154,6 +1160,8 @@ Before the corners count as closed, each block's shortest benches run once at th
      - 1.32 V
 
 The bandgap and regulator benches were run with ``make crossings`` on the cascoded bandgap, and the oscillator blocks' benches with ``make crossings BENCHES="alone core"`` on the drawn core with merged fingers (15.2 min of wall time). The core-alone bench stands for vco_core, and the whole-macro core bench for lo_buffer, div2 and cml2cmos, whose job is a divided clock at half the tank frequency. Every binding row is met at every crossing. The core bench also prints core_typical, a row that holds at typical alone. At cross_ff_wcs code 8 runs at 845.7 MHz, below that row's 850 MHz, which is no fault at a corner where calibration picks another code, so it was not mended. regnoise is not in the list.
+
+``make crossings BENCHES=sleep`` ran the sleep bench at the five crossings on the circuits of commit bcd1ef6 (17.8 min of wall time, beside a sign-off run). sleep_current read 0.0017 uA at cross_slow_cold, 0.0025 uA at cross_ss_bcs, 0.016 uA at cross_ff_wcs, 0.40 uA at cross_fast_hot and 0.41 uA at cross_sleep_hot, against 5 uA. sleep_lv was met at cross_slow_cold and cross_ss_bcs and missed at the three crossings with vdd_dig at 1.32 V (1.3453 V at cross_fast_hot, 1.3545 V at cross_ff_wcs, 1.3452 V at cross_sleep_hot), for the reason given under Power-down.
 
 .. list-table::
    :header-rows: 1

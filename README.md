@@ -31,7 +31,7 @@ With pd high the macro sleeps: the bandgap and regulator are off, the rail is di
 
 ## Results
 
-Figures from the sign-off run of .ci/run at commit 9c2ab01 (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-25, fresh clone, empty HOME), which ended SIGNOFF PASS for all three configurations. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing and phase noise are read from 80 to 160 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table at each corner, the quadrature rows at each corner and the calibration timeline from the same run.
+Figures from the sign-off run of .ci/run at commit bcd1ef6 (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-26, fresh clone, empty HOME). signoff/vco_core.toml and signoff/div2.toml ended SIGNOFF PASS. signoff/gaurix.toml ended SIGNOFF OPEN: every row is met except sleep_lv, which stands in signoff/pending as unmet after three recorded attempts. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing and phase noise are read from 80 to 160 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table at each corner, the quadrature rows at each corner, the power modes and the calibration and wake timelines from the same run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -40,47 +40,58 @@ Figures from the sign-off run of .ci/run at commit 9c2ab01 (`signoff run` on sig
 | Lowest frequency, code 15 | at most 850 MHz | 836.8 MHz | fast_cold | whole macro, extracted core and divider | met |
 | Highest frequency, code 0 | at least 960 MHz | 974.4 MHz | slow_hot | whole macro, extracted core and divider | met |
 | Band overlap | at least 25% | 59.6% | slow_hot | model | met |
-| Model against transistors, code 8, 0.6 V | at most 0.3% | 0.100% | slow_hot | model and whole macro, extracted core and divider | met |
-| Calibration done after the supply reaches 3.0 V | at most 10 us | 7.21 us | typ | model with logic, transistor start-up | met |
-| Reach of the chosen band, 915 and 868.3 MHz | at least 0 MHz | 7.6 MHz | fast_cold, 868.3 MHz | model with logic | met |
+| Model against transistors, code 8, 0.6 V | at most 0.3% | 0.102% | slow_hot | model and whole macro, extracted core and divider | met |
+| Calibration done after the supply reaches 3.0 V | at most 10 us | 7.25 us | typ | model with logic, transistor start-up | met |
+| Reach of the chosen band, 915 and 868.3 MHz | at least 0 MHz | 8.1 MHz | slow_cold, 868.3 MHz | model with logic | met |
 | sg13_lv terminal-pair voltage in the core | at most 1.32 V | 1.231 V | fast_cold | whole macro, extracted core and divider | met |
 | The same, core alone from a 1.25 V rail (core_swing) | at most 1.32 V | 1.265 V | slow_hot, code 0, 0.2 V | extracted core alone | met |
-| Calibration window count error | at most 2 counts | 0.42 | slow_cold | whole macro, extracted core and divider, with the logic | met |
-| Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 4.09 kHz/V | slow_hot | whole macro, extracted core and divider | met |
+| Calibration window count error | at most 2 counts | 0.78 | fast_cold | whole macro, extracted core and divider, with the logic | met |
+| Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 4.49 kHz/V | slow_hot | whole macro, extracted core and divider | met |
 | Rail, untrimmed, full load | 1.15 to 1.25 V | 1.192 V | fast_cold | schematic | met |
-| Rail under mismatch | 1.15 to 1.25 V | 1.175 to 1.225 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
+| Rail under mismatch | 1.15 to 1.25 V | 1.174 to 1.227 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
 | Rail noise at 1 MHz | at most 50 nV/rtHz | 42.0 nV/rtHz | slow_hot | schematic, .noise | met |
 | Bandgap loop phase margin | at least 45 deg | 78.4 deg | slow_hot | schematic | met |
 | Regulator loop phase margin, 1 and 8 mA | at least 45 deg | 69.6 deg | fast_cold, 1 mA | schematic | met |
 | Rail after a 1 us or 1 ms ramp | 1.15 to 1.25 V | 1.191 V | fast_cold, 1 us | schematic | met |
-| Logic bench failures | 0 | 0 of 247 cases |  | logic, Verilator | met |
+| Logic bench failures | 0 | 0 of 309 cases |  | logic, Verilator | met |
 | Outputs unknown after reset | 0 | 0 |  | logic, Icarus | met |
-| Setup slack, 520 MHz count clock | at least 0 ns | 0.093 ns | slow | routed logic, OpenROAD | met |
-| Hold slack | at least 0 ns | 0.117 ns | fast | routed logic, OpenROAD | met |
+| Setup slack, 520 MHz count clock | at least 0 ns | 0.077 ns | slow | routed logic, OpenROAD | met |
+| Hold slack | at least 0 ns | 0.116 ns | fast | routed logic, OpenROAD | met |
 | Routing violations | 0 | 0 |  | routed logic, OpenROAD | met |
-| Image rejection, quadrature mode, code 8 (own row quad_image) | at least 35 dB | 76.4 dB | slow_cold | whole macro, extracted core and divider | met |
-| I and Q against half the tank frequency (own row) | at most 0.1% | 0.0006% | slow_cold | whole macro, extracted core and divider | met |
-| I and Q single-ended amplitude at the mixer (own row) | at least 0.3 V | 0.347 V | slow_hot | whole macro, extracted core and divider | met |
-| Supply current, quadrature mode (own row) | at most 10 mA | 8.31 mA | typ | whole macro, extracted core and divider | met |
-| div_clk period error when quad_en switches (own row) | at most 0.5 tank cycles | 0.24 | slow_cold | whole macro, extracted core and divider | met |
-| Image rejection of the divider alone, 10 mismatch samples (div_quadrature) | at least 35 dB | 45.97 dB | typ, sample 5 | extracted divider, LO buffer and loads with mismatch | met |
-| The same at every corner (own row) | at least 35 dB | 43.81 dB | slow_hot, sample 6 | extracted divider, LO buffer and loads with mismatch | met |
-| Division at 1.05 GHz, divider alone (own row) | at most 0.1% | 0.0005% | slow_hot | extracted divider | met |
+| Image rejection of the divider alone, 10 mismatch samples a corner (div_quadrature) | at least 35 dB | 43.80 dB | slow_cold, sample 6 | extracted divider, LO buffer and loads with mismatch | met |
+| Sleep current from vdd and vdd_dig (own row) | at most 5 uA | 0.023 uA | slow_hot | whole macro, extracted core and divider | met |
+| The same at ff, 3.6 V, 125 C (own row) | at most 5 uA | 0.41 uA | fast_cold at 125 C | whole macro, extracted core and divider | met |
+| Sleep current goal (stretch) | at most 1 uA | 0.023 uA | slow_hot | whole macro, extracted core and divider | met |
+| sg13_lv terminal-pair voltage across both pd edges (own row) | at most 1.32 V | 1.359 V | fast_cold | whole macro, extracted core and divider | unmet, pending after three attempts |
+| Cold wake, done after pd falls (own row) | at most 10 us | 7.26 us | slow_cold | model with logic, transistor start-up | met |
+| Warm wake, done after pd falls (own row) | at most 5 us | 3.80 us | slow_cold | model with logic, transistor start-up | met |
+| Rail against its awake level from the warm wake's ready time (own row) | at most 2 mV | 0.62 mV | fast_cold | schematic | met |
+| vbg against its awake level from the warm wake's ready time (own row) | at most 1 mV | 0.0001 mV | fast_cold | schematic | met |
+| Rail peak after pd falls (own row) | at most 1.32 V | 1.206 V | slow_hot | schematic | met |
+| Logic leakage in sleep (stretch, figure only) | | 0.61 uA, and 22.3 uA at ff, 3.6 V, 125 C | slow_hot | routed logic, kit cell netlists | measured |
+| Image rejection, quadrature mode, code 8 (own row quad_image) | at least 35 dB | 76.3 dB | slow_cold | whole macro, extracted core and divider | met |
+| Image rejection without mismatch (own row quad_image_systematic) | at least 51.6 dB | 76.3 dB | slow_cold | whole macro, extracted core and divider | met |
+| I and Q against half the tank frequency (own row) | at most 0.1% | 0.0002% | slow_cold | whole macro, extracted core and divider | met |
+| I and Q single-ended amplitude at the mixer (own row) | at least 0.3 V | 0.384 V | slow_hot | whole macro, extracted core and divider | met |
+| Supply current, quadrature mode (own row) | at most 10 mA | 8.28 mA | typ | whole macro, extracted core and divider | met |
+| div_clk period error when quad_en switches (own row) | at most 0.5 tank cycles | 0.010 | slow_cold | whole macro, extracted core and divider | met |
+| Rail through both quad_en edges and the whole tail ramps (own rows) | 1.15 to 1.25 V | 1.156 to 1.241 V | fast_cold, slow_hot | schematic reference, regulator and iq_buffers | met |
+| Division at 1.05 GHz, divider alone (own row) | at most 0.1% | 0.0015% | slow_hot | extracted divider | met |
 | Rail at about 10 mA (own row) | 1.15 to 1.25 V | 1.191 V | fast_cold | schematic | met |
-| Rail at about 10 mA under mismatch (own row) | 1.15 to 1.25 V | 1.175 to 1.225 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
+| Rail at about 10 mA under mismatch (own row) | 1.15 to 1.25 V | 1.174 to 1.227 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
 | Rail noise at 1 MHz, 10 mA (own row) | at most 50 nV/rtHz | 41.8 nV/rtHz | slow_hot | schematic, .noise | met |
 | Regulator loop phase margin, 10 mA (own row) | at least 45 deg | 81.6 deg | fast_cold | schematic | met |
 | Rail peak during the ramp (own row) | at most 1.32 V | 1.207 V | slow_hot, 1 ms | schematic | met |
-| Rail line rejection (own row) | at most 1 mV/V | 0.092 mV/V | slow_hot | schematic | met |
+| Rail line rejection (own row) | at most 1 mV/V | 0.094 mV/V | slow_hot | schematic | met |
 | Bias current line sensitivity (own row) | at most 0.1 %/V | 0.020 %/V | slow_hot | schematic | met |
-| Divider ratio (own row) | at most 0.1% | 0.0002% | slow_cold | whole macro, extracted core and divider | met |
-| Divider ratio, 10 mismatch samples at typ (own row) | at most 0.1% | 0.0001% | typ | whole macro, extracted core and divider | met |
+| Divider ratio (own row) | at most 0.1% | 0.0003% | slow_cold | whole macro, extracted core and divider | met |
+| Divider ratio, 10 mismatch samples at typ (own row) | at most 0.1% | 0.0002% | typ | whole macro, extracted core and divider | met |
 | Count error after a code step (own row code_step) | at most 0.25 counts | 0.043 | slow_cold | extracted core alone | met |
 | Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0 kHz/V | typ | whole macro, extracted core and divider | met |
-| Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -132.8 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
+| Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -132.7 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
 | Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.43 MHz | fast_cold | whole macro, extracted core and divider | met |
 
-The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill (15 density markers on the unfilled 195 x 195 um block). The four planted faults of signoff/gaurix.toml and the layout fault of signoff/vco_core.toml were each caught. A fifth planted fault, the dummy converter left off the master latch, moved image rejection at typ only from 48.95 to 40.10 dB on the schematic divider, which the 35 dB row does not catch, so it is a listed miss in signoff/pending and is not run. .ci/run took 25.6 min on 8 cores, of which the sign-off runs took 24.6 min with the three configurations side by side. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 143.2 CPU minutes (count 32.6, core with its ten samples 17.1, edges 15.4, push 10.9, model 10.6, the bank_ratio fault 10.2, drift 10.1, cal 9.3, pn 7.0, toggle 5.0, the quad_copied_input fault 5.1, quad 4.9), the core-alone runs 17.9 and the divider-alone runs 6.1 (design notes, Run time). Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds that listed miss and no unmet row.
+The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill. The six planted faults of signoff/gaurix.toml and the layout fault of signoff/vco_core.toml were each caught, the dummy converter left off the master latch among them, which the systematic image rejection row now catches. .ci/run took 60.9 min on 8 cores, of which the sign-off runs took 57.1 min with the three configurations side by side, against 25.6 min at commit 9c2ab01, so CI is over its 30 minute budget. The machine was shared for most of that time: a ``make crossings BENCHES=sleep`` run for the first 18 min and a ``make warm`` run from the 21st minute to the end each held one core. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 292.7 CPU minutes (count 61.4, core with its ten samples 32.9, edges 27.5, push 22.0, drift 20.9, model 20.2, cal 17.2, the bank_ratio fault 17.1, pn 11.5, toggle 10.0, quad 9.8, quad_copied_input 9.0, quad_no_dummy 8.0, sleep 7.1, bandgap_follower_awake 6.1), the core-alone runs 28.4 and the divider-alone runs 10.9, against 143.2, 17.9 and 6.1 at commit 9c2ab01 (design notes, Run time). Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds sleep_lv and the two rows of the drawn bandgap and regulator, which are not built yet.
 
 ## Blocks
 
