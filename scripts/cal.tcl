@@ -210,12 +210,7 @@ proc main {} {
             error "calibration to $target counts never set done within 10 us"
         }
         set t_done [lindex $rises 0]
-        set code 0
-        foreach bit {3 2 1 0} {
-            if {[level_at $time [rawfile::vector $plot v(code$bit)] [expr {$t_done + 20e-9}]] > $vdig / 2.0} {
-                incr code [expr {1 << $bit}]
-            }
-        }
+        set code [code_at $plot $time [expr {$t_done + 20e-9}]]
         set range_error [expr {[level_at $time [rawfile::vector $plot v(error_level)] [expr {$t_done + 20e-9}]] > 0.5}]
         dict set chosen $target [dict create code $code done [expr {$t_done - $t_3v}] range_error $range_error frequency $frequency]
     }
