@@ -89,11 +89,22 @@ Power-down and the repairs of the quadrature release add these benches and runs,
      - 4 corners
      - 8.8 min
      - about 35 min
+   * - divider_lock, whole macro for 100 ns, in place of ten 200 ns core runs for divider_mismatch
+     - 10 samples at typ
+     - 72 s (11 runs in 790 s on five cores)
+     - about 9 min less
 
-The last line is why the rail rows of the mode change run in toggle_rail (Quadrature mode, "Tail ramp at a mode change"). ``make warm`` runs outside CI.
+The toggle line through the whole ramps is why the rail rows of the mode change run in toggle_rail (Quadrature mode, "Tail ramp at a mode change"). ``make warm`` runs outside CI.
 
 
-.ci/run at commit bcd1ef6 (fresh clone, empty HOME) took 60.9 min on 8 cores and its sign-off runs 57.1 min, ending SIGNOFF PASS for signoff/vco_core.toml and signoff/div2.toml and SIGNOFF OPEN for signoff/gaurix.toml with sleep_lv alone unmet. A ``make crossings BENCHES=sleep`` run shared the machine for its first 18 min and a ``make warm`` run from its 21st minute to the end. The whole-macro benches used 292.7 CPU minutes against 143.2 at commit 9c2ab01, the core-alone benches 28.4 against 17.9 and the divider-alone bench 10.9 against 6.1. The new benches and faults account for about 35 of the added minutes (sleep 7.1, bandgap_follower_awake 6.1, quad_no_dummy 8.0, toggle 10.0 against 5.0, cal 17.2 against 9.3, leakage 1.0, toggle_rail 0.3). The rest is a rise of every whole-macro run: count took 3683 s against 1956, core 1974 against 1026 and edges 1651 against 924. A 100 ns core run at typ on the same machine took 57.8 s of CPU time with the blocks of this commit, 48.8 s with the bandgap, regulator, converter and iq_buffer of commit 3d68383, and 46.0 s with those blocks, the divider layout and the dummy's load of that commit. The pd gating of the bandgap and regulator is the largest share (51.9 s with those two alone as before), so about a quarter of the rise comes from the circuits and the rest from the shared and slower machine. CI is therefore over its budget of 30 minutes and about 200 CPU minutes. An idle run was not made, and the cost of the gating in every whole-macro run was not reduced.
+.ci/run at commit bcd1ef6 (fresh clone, empty HOME) took 60.9 min on 8 cores and its sign-off runs 57.1 min, ending SIGNOFF PASS for signoff/vco_core.toml and signoff/div2.toml and SIGNOFF OPEN for signoff/gaurix.toml with sleep_lv alone unmet. A ``make crossings BENCHES=sleep`` run shared the machine for its first 18 min and a ``make warm`` run from its 21st minute to the end. The whole-macro benches used 292.7 CPU minutes against 143.2 at commit 9c2ab01, the core-alone benches 28.4 against 17.9 and the divider-alone bench 10.9 against 6.1. The new benches and faults account for about 35 of the added minutes (sleep 7.1, bandgap_follower_awake 6.1, quad_no_dummy 8.0, toggle 10.0 against 5.0, cal 17.2 against 9.3, leakage 1.0, toggle_rail 0.3). The rest is a rise of every whole-macro run: count took 3683 s against 1956, core 1974 against 1026 and edges 1651 against 924. A 100 ns core run at typ on the same machine took 57.8 s of CPU time with the blocks of this commit, 48.8 s with the bandgap, regulator, converter and iq_buffer of commit 3d68383, and 46.0 s with those blocks, the divider layout and the dummy's load of that commit. The pd gating of the bandgap and regulator is the largest share (51.9 s with those two alone as before). The core-alone benches, whose circuits this commit did not change, took 1.59 times their time at commit 9c2ab01, which puts most of the rest on the shared machine.
+
+Measured later on an idle machine, two runs side by side (``signoff sim`` of a scratch configuration in a worktree of each commit, with ngspice's ``rusage all`` added to a copy of the deck), the core bench at typ took 122 s of CPU time at commit fabfea2 against 94 s at commit 3d68383, and the count bench at typ 822 s against 634 s. A 60 ns core run gave the same 6686 time points, none rejected, and 21.7 k against 21.6 k Newton iterations in both, with 2209 circuit equations against 1903 and 38.6 s of matrix load against 26.2 s. The added time is the evaluation of 243 MOS devices against 190: the pd level shifters, latches and sleep switches of the bandgap and regulator (17 and 12 devices), the converters' pd headers and clamps (6 each) and the iq_buffers' tail ramps (6 each). Power-down needs each of them, so the runs were made cheaper instead, with no row dropped:
+
+- The count bench runs at a 9 ps maximum step, as the oscillator benches do. At 20 ps the error control rejected 45.6 k of 148 k steps, at 9 ps 22.9 k of 141 k, and the run at typ took 732 s against 822 s, with the count 271 in both and f_gate_mhz 880.92 MHz against 880.79 MHz (749 s at 12 ps).
+- The ten mismatch samples of the divider run in the 100 ns divider_lock bench in place of the 200 ns core bench (Divider and converter, "Metastable start"), about half the time a sample.
+
+The count bench's first note above put its long run on the div_clk edges that cross the d_cosim bridges. Cut to 250 ns at a 9 ps step, the deck took 204 s with 37.8 k time points (6.0 k rejected); with the bridges and the logic taken out and fast_start and the code held by sources, 163 s with 28.0 k (32 rejected). With div_clk replaced by a constant at the bridge's input, with the bridge and logic delays at 1 ps or 100 ps, with the logic's outputs left unconnected, and with one adc_bridge on a constant node as the only event-driven instance, it took the same 37.7 k time points within 0.2%. So in ngspice 45 any event-driven instance in a deck costs about a third more time points and a quarter more CPU time, whatever its inputs do, and the div_clk edges add nothing measurable. No option was found that removes it, so it stays in the count and cal benches, which need the logic.
 
 Benches
 -------
@@ -634,6 +645,54 @@ Metastable start
    The divider's latches are symmetric, so at the operating point both master nodes sit at the same voltage. The first cut made one master load 1% longer so that a run would leave this state, which put a bench aid into the product. With equal loads and nothing else changed, the typical core run still divided, but only because the operating point left 1.9e-13 V of solver residue across the master latch, which grew to 12 mV within 1 ns. A start that rests on residue can change with the order of the nodes, for example once the extracted core is simulated. The loads are now equal. Every whole-macro bench holds the master latch 50 mV apart during the operating point (an .ic on the master outputs, divq_p and divq_n, which are ports of the drawn divider and so reach its extracted netlist) and releases it at time zero, as the tank kick starts the tank. The divider then runs free near 1.25 GHz until the clock from the growing tank takes it over.
 
    The own row divider compares twice the divided frequency with the tank frequency over the settled span of the core bench (150 to 300 ns in the runs below, 80 to 160 ns after the varactor gate change, 120 to 200 ns since the settling change at code 8) and allows 0.1%. The four corners read 0.0006 to 0.0012%, and 40 mismatch samples (ten at each corner) read at most 0.0015% (``signoff sim signoff/gaurix.toml core --corner typ,slow_hot,slow_cold,fast_cold -j 2``). The count row, which counts div_clk in the logic against the tank frequency, reads 0.06 to 0.58 counts at the four corners (``signoff sim signoff/gaurix.toml count`` at typ, then at slow_hot, slow_cold and fast_cold). With div_clk saved for the check only, the edges runs at slow_hot and slow_cold and the push, drift and pn runs at typical divided by two within 0.002% in every macro. Those save lines are not kept in the decks.
+
+   The mismatch samples of the divider run in a bench of their own, divider_lock (tb/divider_lock.spice, scripts/post_divider_lock.tcl): the whole macro at code 8 and 0.6 V for 100 ns, with twice the divided frequency held to the tank's from 40 ns to the end. A ratio of two frequencies taken over one span needs no settled frequency, only a settled amplitude at the divider's input and a span long enough that one slipped cycle shows (1.9% over 60 ns against 1.4% over the core bench's 80 ns). A scratch copy of the bench run to 200 ns at typ (``signoff sim`` with --samples 0) read in 20 ns slices:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Span, ns
+        - Tank, MHz
+        - Twice div_clk, MHz
+        - Tank amplitude, V
+        - Ratio error
+      * - 20 to 40
+        - 883.217
+        - 883.202
+        - 0.3708
+        - 0.0016%
+      * - 40 to 60
+        - 881.783
+        - 881.821
+        - 0.3708
+        - 0.0044%
+      * - 60 to 80
+        - 881.250
+        - 881.269
+        - 0.3707
+        - 0.0022%
+      * - 80 to 100
+        - 881.039
+        - 881.044
+        - 0.3706
+        - 0.0005%
+      * - 100 to 120
+        - 880.949
+        - 880.950
+        - 0.3706
+        - 0.0001%
+      * - 140 to 160
+        - 880.888
+        - 880.889
+        - 0.3705
+        - 0.0001%
+      * - 180 to 200
+        - 880.875
+        - 880.877
+        - 0.3705
+        - 0.0002%
+
+   The amplitude is within 0.1% of its final value from 20 ns, while the frequency still falls by 0.9 MHz to 200 ns, which the core bench's rows wait for and this ratio does not. Over 40 to 100 ns the copy read 0.0013%, over 120 to 200 ns 0.0001%. The ten samples of divider_mismatch at typ read 0.0011 to 0.0029% (``signoff sim signoff/gaurix.toml divider_lock --corner typ -j 5``), and the 11 runs took 790 s of CPU time on five cores beside a make warm run, against about 125 s a sample in the 200 ns core bench.
 
    On the first cut's core, lv_swing at slow_cold read 1.3172 V with the new start against 1.3138 V before, on the same pair (gate to drain of the bit-2 switch at code 15), with the peak at 27.9 ns during start-up. The opposite start polarity gave the same 1.3172 V (``signoff sim signoff/gaurix.toml edges --corner slow_cold``). That pair no longer sees the rail since the switch gates moved to 0.95 V (VCO core, "Bank switch gate").
 

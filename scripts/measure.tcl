@@ -162,8 +162,6 @@ proc measure::quadrature {time i q from} {
         gain_db [expr {20 * log10($gain)}] phase_deg $lead error_deg $error irr_db $irr cycles [expr {[llength $edges] - 1}]]
 }
 
-# the worst of a list of values: its index and value
-# direction is max (largest is worst) or min (smallest is worst)
 # largest distance from a level from a time to the end of a waveform
 proc measure::departure {time values level from} {
     if {[llength $time] == 0 || $from > [lindex $time end]} {
@@ -178,6 +176,20 @@ proc measure::departure {time values level from} {
     return $worst
 }
 
+# the times of the one rising and the one falling edge of a control pulse after a time,
+# at half the pulse's peak; any other count of edges fails
+proc measure::pulse {time values from} {
+    set level [expr {[measure::peak $time $values] / 2.0}]
+    set rising [measure::crossings $time $values $level rise $from]
+    set falling [measure::crossings $time $values $level fall $from]
+    if {[llength $rising] != 1 || [llength $falling] != 1} {
+        error "expected one rising and one falling edge after $from s, found [llength $rising] and [llength $falling]"
+    }
+    return [list [lindex $rising 0] [lindex $falling 0]]
+}
+
+# the worst of a list of values: its index and value
+# direction is max (largest is worst) or min (smallest is worst)
 proc measure::worst {values direction} {
     if {$direction ni {max min}} {
         error "direction must be max or min, not $direction"

@@ -10,12 +10,7 @@ set from 30e-9
 set level [expr {[measure::peak $time $divided $from] / 2.0}]
 
 # both quad_en edges must lie in the span read
-set enable_level [expr {[measure::peak $time $enable] / 2.0}]
-set rising [measure::crossings $time $enable $enable_level rise $from]
-set falling [measure::crossings $time $enable $enable_level fall $from]
-if {[llength $rising] != 1 || [llength $falling] != 1} {
-    error "expected one rising and one falling quad_en edge after $from s, found [llength $rising] and [llength $falling]"
-}
+lassign [measure::pulse $time $enable $from] rise fall
 
 # every div_clk period against two tank periods
 set f_tank [measure::frequency $time $tank $from]
@@ -27,5 +22,5 @@ set slips {}
 foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
     lappend slips [expr {abs(($later - $earlier) * $f_tank - 2.0)}]
 }
-puts "note: [llength $slips] div_clk periods from [format %.1f [expr {$from * 1e9}]] ns, quad_en up at [format %.1f [expr {[lindex $rising 0] * 1e9}]] ns and down at [format %.1f [expr {[lindex $falling 0] * 1e9}]] ns"
+puts "note: [llength $slips] div_clk periods from [format %.1f [expr {$from * 1e9}]] ns, quad_en up at [format %.1f [expr {$rise * 1e9}]] ns and down at [format %.1f [expr {$fall * 1e9}]] ns"
 measure::report toggle_slip_cycles [lindex [measure::worst $slips max] 1]

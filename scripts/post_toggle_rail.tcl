@@ -7,14 +7,7 @@ set supply [rawfile::vector $plot supply]
 set enable [rawfile::vector $plot enable]
 set from 30e-9
 
-set level [expr {[measure::peak $time $enable] / 2.0}]
-set rising [measure::crossings $time $enable $level rise $from]
-set falling [measure::crossings $time $enable $level fall $from]
-if {[llength $rising] != 1 || [llength $falling] != 1} {
-    error "expected one rising and one falling quad_en edge after $from s, found [llength $rising] and [llength $falling]"
-}
-set rise [lindex $rising 0]
-set fall [lindex $falling 0]
+lassign [measure::pulse $time $enable $from] rise fall
 
 # each ramp must have ended before the next edge and before the end of the run, so that
 # the rail has seen the whole step of both tails

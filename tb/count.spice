@@ -65,10 +65,12 @@ bcount count_level 0 v=512*v(a9)+256*v(a8)+128*v(a7)+64*v(a6)+32*v(a5)+16*v(a4)+
 * with the default solver in 20 to 35% less CPU time (typ and slow_cold runs)
 .option method=trap klu
 
+* 9 ps as in the oscillator benches: at 20 ps the error control rejected 45 k of 148 k steps,
+* and the run took 822 s at typ against 732 s at 9 ps with 23 k rejected (design notes)
 .control
 set num_threads=1
 save tank_p tank_n ref_pin count_level gate_level
-tran 20p 0.93u 0 20p
+tran 9p 0.93u 0 9p
 let tank = v(tank_p) - v(tank_n)
 let reference = v(ref_pin)
 let count_value = v(count_level)

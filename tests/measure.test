@@ -356,8 +356,6 @@ test ideal_tank {ideal 5 nH and 6 pF tank reads within 0.03%} -body {
     near $f $ideal 3e-4
 } -result 1
 
-cleanupTests
-
 # departure from a level, after a time
 test departure_after {largest distance from the level after the time, either sign} -body {
     set time {0 1 2 3 4}
@@ -375,3 +373,19 @@ test departure_before {a departure before the time is left out, in both orders} 
 test departure_short {a waveform that ends before the time fails} -body {
     measure::departure {0 1 2} {1.0 1.0 1.0} 1.0 5
 } -returnCodes error -match glob -result {the waveform ends before*}
+
+# the one pulse of a control line after a time
+test pulse_edges {the rising and falling edge of one pulse, at half its peak} -body {
+    set time {0 1 2 3 4 5 6}
+    lmap value [measure::pulse $time {0.0 0.0 1.2 1.2 1.2 0.0 0.0} 0.5] {format %.2f $value}
+} -result {1.50 4.50}
+
+test pulse_two {a second pulse after the time fails} -body {
+    measure::pulse {0 1 2 3 4 5 6} {0.0 1.2 0.0 0.0 1.2 0.0 0.0} 0.0
+} -returnCodes error -result {expected one rising and one falling edge after 0.0 s, found 2 and 2}
+
+test pulse_open {a pulse that does not end in the run fails} -body {
+    measure::pulse {0 1 2 3} {0.0 0.0 1.2 1.2} 0.0
+} -returnCodes error -result {expected one rising and one falling edge after 0.0 s, found 1 and 0}
+
+cleanupTests
