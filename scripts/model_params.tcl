@@ -194,6 +194,53 @@ proc model::environment {name} {
     return $::env($name)
 }
 
+# what a deck simulates: its lines with comments and blank lines dropped and every include outside the kit
+# replaced by that file's own content, so two decks that give the same text run the same circuit
+proc model::content {text} {
+    set kit [file normalize $::env(PDK_ROOT)]
+    set result ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\*|$)} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+            set path [file normalize [string trim $path {"'}]]
+            if {[string first $kit/ $path] != 0} {
+                set channel [open $path]
+                set included [read $channel]
+                close $channel
+                append result "included file\n" [content $included] "end of included file\n"
+                continue
+            }
+        }
+        append result $line "\n"
+    }
+    return $result
+}
+
+# the model's parameters at a corner are a function of the decks below and of these scripts;
+# a run that has the same key reads them from build/model_cache instead of simulating again
+# (the model and cal benches both need them at each corner)
+proc model::cache_key {decks} {
+    package require sha256
+    variable root
+    set text ""
+    foreach script {model_params.tcl measure.tcl rawfile.tcl netlist.tcl} {
+        set channel [open [file join $root scripts $script]]
+        append text [read $channel]
+        close $channel
+    }
+    foreach {name deck} $decks {
+        append text "deck $name\n" [content $deck]
+    }
+    return [sha2::sha256 -hex $text]
+}
+
+proc model::cache_file {key} {
+    variable root
+    return [file join $root build model_cache $key.tcl]
+}
+
 # title, signoff's header and netlist, then the project's own parts
 proc model::deck_head {title parts} {
     variable root
@@ -594,10 +641,23 @@ proc model::parameters {directory} {
         lappend points [list 0 $tune]
     }
     set line_rails {}
-    set results [simulate $directory [list \
+    set first_decks [list \
         model_coil [coil_deck] \
         model_line [adapt tb/line.spice] \
-        model_ac [ac_deck $points]]]
+        model_ac [ac_deck $points]]
+    set key [cache_key $first_decks]
+    set cached [cache_file $key]
+    if {[file isfile $cached]} {
+        set channel [open $cached]
+        set parameters [read $channel]
+        close $channel
+        # no runs here, so no CPU time; the note says where the figures came from
+        dict set parameters info cpu_s 0.0
+        dict set parameters info cached $key
+        puts "note: model parameters read from build/model_cache/$key.tcl, written by an earlier run of the same decks"
+        return $parameters
+    }
+    set results [simulate $directory $first_decks]
     set cpu 0.0
     dict for {name result} $results {
         set cpu [expr {$cpu + [lindex $result 1]}]
@@ -716,6 +776,14 @@ proc model::parameters {directory} {
         cpu_s $cpu ac_rail $ac_rail c_code15 [dict get $tank 15 $tune_key] c_code0 $base \
         drive_frequency $drive_frequency c_small $c_small c_large $c_large g_coil $g_coil \
         amplitude $amplitude gate_amplitude $gate_amplitude driven $driven]
+
+    # written whole under a temporary name, then renamed, so a reader never sees half a file
+    file mkdir [file dirname $cached]
+    set temporary $cached.[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $parameters
+    close $channel
+    file rename -force $temporary $cached
     return $parameters
 }
 

@@ -33,3 +33,9 @@ measure::report tank_rp_ohm $resistance
 measure::report loaded_q $quality
 measure::report noise_factor_db [expr {10 * log10($factor)}]
 measure::report pn_1mhz_dbc $phase_noise
+
+# divider, over the same settled span: a locked divider reads about 0.001%, one slipped
+# cycle in the 80 ns span about 1.5%
+set divided [measure::frequency $time [rawfile::vector $plot divided] $settled [expr {$::env(SIGNOFF_VDIG) / 2.0}]]
+measure::report f_div_mhz [expr {$divided / 1e6}]
+measure::report div_ratio_error_pct [expr {abs(2.0 * $divided / $carrier - 1.0) * 100.0}]

@@ -13,12 +13,13 @@ itest tank_p tank_n dc 0 ac 1
 .control
 set num_threads=1
 
-* large signal: amplitude, frequency and tail current
-save tank_p tank_n v.xbench.vtail#branch
+* large signal: amplitude, frequency and tail current, and the divided output for the divider row
+save tank_p tank_n v.xbench.vtail#branch xbench.div_clk
 tran 9p 160n 0 9p
 let tank = v(tank_p) - v(tank_n)
 let tail = i(v.xbench.vtail)
-write pn_tran.raw tank tail
+let divided = v(xbench.div_clk)
+write pn_tran.raw tank tail divided
 meas tran first_edge when tank=0 rise=75
 meas tran last_edge when tank=0 rise=130
 let offset = 55 / (last_edge - first_edge) + 1e6

@@ -213,4 +213,38 @@ test bands_short_line {a band_point line short of a tuning point is an error} -b
     model::bands "band_point 0 9 8 7 6 5 4 3 2\n" {0}
 } -returnCodes error -match glob -result {garbled band_point line*}
 
+# the parameter cache's key: a deck's content with its project includes inlined
+proc cache_case {name text} {
+    set folder [makeDirectory cache_case]
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test cache_content_inlines {comments drop out and a project include is replaced by its own content} -body {
+    set part [cache_case part.spice "* a comment\nr1 a b 1k\n"]
+    model::content "title\n* note\n.include $part\nc1 a 0 1p\n"
+} -result "title\nincluded file\nr1 a b 1k\nend of included file\nc1 a 0 1p\n"
+
+test cache_content_kit {an include under the kit stays a line} -body {
+    set line ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_bondpad.lib]"
+    model::content "title\n$line\n"
+} -result "title\n.include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_bondpad.lib]\n"
+
+test cache_key_follows_include {a changed included file changes the key, a changed comment does not} -body {
+    set part [cache_case part.spice "r1 a b 1k\n"]
+    set first [model::cache_key [list deck "title\n.include $part\n"]]
+    cache_case part.spice "* other words\nr1 a b 1k\n"
+    set second [model::cache_key [list deck "title\n.include $part\n"]]
+    cache_case part.spice "r1 a b 2k\n"
+    set third [model::cache_key [list deck "title\n.include $part\n"]]
+    list [expr {$first eq $second}] [expr {$first eq $third}]
+} -result {1 0}
+
+test cache_content_missing {an include that does not exist is an error, never a skipped line} -body {
+    model::content ".include [file join [temporaryDirectory] no_such_part.spice]\n"
+} -returnCodes error -match glob -result {*no_such_part.spice*}
+
 cleanupTests
