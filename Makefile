@@ -73,7 +73,8 @@ flow:
 measure-test: cosim
 	$(TCLSH) tests/all.tcl
 
-test: cosim model-build measure-test layout
+# the measurement tests run inside signoff_all.tcl, beside the sign-off runs
+test: cosim model-build layout
 	$(TCLSH) scripts/signoff_all.tcl
 
 clean:

@@ -1,6 +1,4 @@
-# the macros of the edges bench and the tank nodes of each
+# the macro of the edges deck and its tank nodes
 set edges_macros {
-    xhigh {high_p high_n}
-    xlow {low_p low_n}
-    xswing {swing_p swing_n}
+    xedge {edge_p edge_n}
 }

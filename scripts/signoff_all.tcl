@@ -92,7 +92,14 @@ foreach configuration $configurations {
     lappend running $configuration $name $log $channel
 }
 
-set open_runs [expr {[llength $running] / 4}]
+# the measurement tests run beside them, on what the sign-off runs leave of the cores,
+# since most of their time is the logic bench's build
+set tests_log build/signoff_logs/tests.log
+set tests_channel [open |[list sh -c "tclsh tests/all.tcl > $tests_log 2>&1"] r]
+fconfigure $tests_channel -blocking 0
+fileevent $tests_channel readable [list finished $tests_channel]
+
+set open_runs [expr {[llength $running] / 4 + 1}]
 set statuses {}
 proc finished {channel} {
     global open_runs statuses
@@ -115,6 +122,15 @@ proc tick {} {
 tick
 while {$open_runs > 0} {
     vwait open_runs
+}
+lassign [dict get $statuses $tests_channel] status message
+puts "measurement tests"
+set file [open $tests_log]
+puts -nonewline [read $file]
+close $file
+if {$status} {
+    puts "the measurement tests failed: $message"
+    set failed 1
 }
 foreach {configuration name log channel} $running {
     lassign [dict get $statuses $channel] status message

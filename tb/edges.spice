@@ -1,15 +1,16 @@
-gaurix band edges and device stress, three macros in one deck
+gaurix band edges and device stress, one macro a run
 .include ip/gaurix.spice
 .include tb/mixer_load.spice
 .include tb/macro_bench.spice
 .include tb/edges_probes.spice
 
-* highest frequency, lowest frequency, largest varactor drive
-xhigh high_p high_n macro_bench code=0 tune=0.2 supply={vdd} digital={vdig}
-xlow low_p low_n macro_bench code=15 tune=1.0 supply={vdd} digital={vdig}
-xswing swing_p swing_n macro_bench code=0 tune=1.0 supply={vdd} digital={vdig}
+* scripts/edges.tcl runs this deck three times, replacing this line: code 0 at 0.2 V for the
+* highest frequency, code 15 at 1.0 V for the lowest, code 0 at 1.0 V for the largest
+* varactor drive; one macro a deck costs about a fifth less CPU time than three in one
+.param code=0 tune=0.2
+xedge edge_p edge_n macro_bench code={code} tune={tune} supply={vdd} digital={vdig}
 
-.save v(high_p) v(high_n) v(low_p) v(low_n) v(swing_p) v(swing_n)
+.save v(edge_p) v(edge_n)
 * KLU as the solver: the core, edges and count decks gave the same figures as
 * with the default solver in 20 to 35% less CPU time (typ and slow_cold runs)
 .option method=trap klu
