@@ -17,6 +17,9 @@ namespace eval model {
     variable drive_stop 120e-9
     variable drive_from 80e-9
     variable rail_step 0.025
+    # polls of 2 s for the parameter cache's lock: the parameter runs take about 1.5 min alone
+    # and up to 8 min on a crowded machine
+    variable lock_polls 600
     variable card_keys {
         vdig l_coil r_coil c_fixed c_bit0 c_bit1 c_bit2 c_bit3 c_pair_ls
         c_var_0p2 c_var_0p3 c_var_0p4 c_var_0p5 c_var_0p6 c_var_0p7 c_var_0p8 c_var_0p9 c_var_1p0
@@ -617,8 +620,76 @@ proc model::driven_result {folder frequency} {
     return [dict create conductance $conductance capacitance $capacitance tank $tank gate $gate]
 }
 
-# every parameter of the model at the corner of the environment
+# the small-signal points of the tank run: each bit alone at bit_tune, and code 0 over the sweep
+proc model::tank_points {} {
+    variable bit_tune
+    variable sweep_tunes
+    set points {}
+    foreach code {0 1 2 4 8 15} {
+        lappend points [list $code $bit_tune]
+    }
+    foreach tune $sweep_tunes {
+        lappend points [list 0 $tune]
+    }
+    return $points
+}
+
+proc model::first_decks {} {
+    return [list model_coil [coil_deck] model_line [adapt tb/line.spice] model_ac [ac_deck [tank_points]]]
+}
+
+# every parameter of the model at the corner of the environment, from build/model_cache when
+# a run of the same decks wrote them; while another run that still lives holds the key's lock,
+# this one waits for it, up to lock_polls polls 2 s apart, and then runs the decks itself
 proc model::parameters {directory} {
+    variable lock_polls
+    set key [cache_key [first_decks]]
+    set cached [cache_file $key]
+    set lock $cached.lock
+    file mkdir [file dirname $cached]
+    set locked 0
+    for {set poll 0} {!$locked} {incr poll} {
+        if {[file isfile $cached]} {
+            set channel [open $cached]
+            set parameters [read $channel]
+            close $channel
+            # no runs here, so no CPU time; the note says where the figures came from
+            dict set parameters info cpu_s 0.0
+            dict set parameters info cached $key
+            puts "note: model parameters read from build/model_cache/$key.tcl, written by an earlier run of the same decks"
+            return $parameters
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            set locked 1
+            break
+        }
+        set owner ""
+        catch {
+            set channel [open $lock]
+            set owner [string trim [read $channel]]
+            close $channel
+        }
+        if {![string is integer -strict $owner] || ![file isdirectory /proc/$owner]} {
+            # left by a run that ended without removing it
+            file delete -force $lock
+        } elseif {$poll >= $lock_polls} {
+            puts "note: the run holding build/model_cache/$key.tcl.lock still ran after $poll polls, so this one runs the decks too"
+            break
+        } else {
+            after 2000
+        }
+    }
+    set status [catch {derive $directory $cached} parameters options]
+    if {$locked} {
+        file delete -force $lock
+    }
+    return -options $options $parameters
+}
+
+# the model's parameters from the block runs, written to cached as well
+proc model::derive {directory cached} {
     variable ac_frequency
     variable bit_tune
     variable sweep_tunes
@@ -633,31 +704,7 @@ proc model::parameters {directory} {
     file mkdir $directory
 
     # small-signal runs
-    set points {}
-    foreach code {0 1 2 4 8 15} {
-        lappend points [list $code $bit_tune]
-    }
-    foreach tune $sweep_tunes {
-        lappend points [list 0 $tune]
-    }
-    set line_rails {}
-    set first_decks [list \
-        model_coil [coil_deck] \
-        model_line [adapt tb/line.spice] \
-        model_ac [ac_deck $points]]
-    set key [cache_key $first_decks]
-    set cached [cache_file $key]
-    if {[file isfile $cached]} {
-        set channel [open $cached]
-        set parameters [read $channel]
-        close $channel
-        # no runs here, so no CPU time; the note says where the figures came from
-        dict set parameters info cpu_s 0.0
-        dict set parameters info cached $key
-        puts "note: model parameters read from build/model_cache/$key.tcl, written by an earlier run of the same decks"
-        return $parameters
-    }
-    set results [simulate $directory $first_decks]
+    set results [simulate $directory [first_decks]]
     set cpu 0.0
     dict for {name result} $results {
         set cpu [expr {$cpu + [lindex $result 1]}]

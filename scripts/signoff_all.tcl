@@ -123,25 +123,22 @@ tick
 while {$open_runs > 0} {
     vwait open_runs
 }
-lassign [dict get $statuses $tests_channel] status message
-puts "measurement tests"
-set file [open $tests_log]
-puts -nonewline [read $file]
-close $file
-if {$status} {
-    puts "the measurement tests failed: $message"
-    set failed 1
-}
-foreach {configuration name log channel} $running {
+# prints a finished run's title and log, and a line when it failed
+proc print_run {title log channel failure} {
+    global statuses failed
     lassign [dict get $statuses $channel] status message
-    puts "signoff run $configuration"
+    puts $title
     set file [open $log]
     puts -nonewline [read $file]
     close $file
     if {$status} {
-        puts "signoff run $configuration exited with an error: $message"
+        puts "$failure: $message"
         set failed 1
     }
+}
+print_run "measurement tests" $tests_log $tests_channel "the measurement tests failed"
+foreach {configuration name log channel} $running {
+    print_run "signoff run $configuration" $log $channel "signoff run $configuration exited with an error"
     set totals [bench_times $name]
     puts "\nCPU time of each bench's ngspice runs, signoff/$name.toml (sampled every 2 s)"
     set sum 0.0
