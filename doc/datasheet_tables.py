@@ -25,6 +25,7 @@ ROWS = [
     ("lv_swing", "sg13_lv terminal-pair voltage", "codes 0 and 15, both tuning ends", "whole macro, extracted core and divider"),
     ("core_swing", "sg13_lv terminal-pair voltage, 1.25 V rail", "codes 0 and 15, both tuning ends", "extracted core alone"),
     ("code_step", "Count error after a code step", "code 7 to 8, first window", "extracted core alone"),
+    ("bank_dnl", "Largest departure of a band step from the mean step", "codes 0 to 15, 0.6 V tuning, .ac at 900 MHz", "extracted core alone"),
     ("rail", "Rail, untrimmed", "full load", "schematic"),
     ("rail_mismatch", "Rail under mismatch", "30 samples a corner", "schematic"),
     ("regulator_noise", "Rail noise density", "1 MHz, full load", "schematic, .noise"),

@@ -106,6 +106,27 @@ Measured later on an idle machine, two runs side by side (``signoff sim`` of a s
 
 The count bench's first note above put its long run on the div_clk edges that cross the d_cosim bridges. Cut to 250 ns at a 9 ps step, the deck took 204 s with 37.8 k time points (6.0 k rejected); with the bridges and the logic taken out and fast_start and the code held by sources, 163 s with 28.0 k (32 rejected). With div_clk replaced by a constant at the bridge's input, with the bridge and logic delays at 1 ps or 100 ps, with the logic's outputs left unconnected, and with one adc_bridge on a constant node as the only event-driven instance, it took the same 37.7 k time points within 0.2%. So in ngspice 45 any event-driven instance in a deck costs about a third more time points and a quarter more CPU time, whatever its inputs do, and the div_clk edges add nothing measurable. No option was found that removes it, so it stays in the count and cal benches, which need the logic.
 
+
+.ci/run at commit d8bf0ad (fresh clone, empty HOME, a ``make warm`` run beside it at nice 19, which got 14.8 CPU minutes in that time) took 38.3 min on 8 cores and 246.7 CPU minutes of user time, and its sign-off runs 35.1 min: the rows of signoff/gaurix.toml 27.4 min and its six faults 7.7 min after them. It ended SIGNOFF PASS for signoff/vco_core.toml and signoff/div2.toml and SIGNOFF OPEN for signoff/gaurix.toml with sleep_lv alone unmet. The whole-macro ngspice runs used 190.4 CPU minutes (count 2209 s in 4 runs, edges 1223, model 904 in 28, cal 838 in 52, push 833, the bank_ratio fault 774 in 21, drift 771, divider_lock 455 in 10, pn 439, quad_copied_input 393, toggle 381, quad 379, core 377, quad_no_dummy 354, sleep 351, bandgap_follower_awake 279), the core-alone runs 21.1 and the divider-alone runs 8.4, so both the 30 minute and the 200 CPU minute budgets were missed. Two things set the wall time: the ngspice work spread over 8 cores (220 CPU minutes need 27.5 min), and the fault phase, where signoff runs each fault with one job, so each fault's bench runs its four corners one after another (the bank_ratio fault's four model runs took 7.7 min, each quad fault 6.1 to 6.8 min).
+
+A profile of a 40 ns core run at typ (``perf record`` of ngspice) puts 53% of the samples in the evaluation of the PSP 103 model (psp103.osdi) and 18% more in the libm calls it makes, so a whole-macro run costs the number of its MOS devices (209 PSP instances) times its Newton iterations (3.3 a time point, every time point at the 9 ps maximum step). reltol 1e-3 in place of 1e-4 cut a 200 ns core run at typ only from 72.9 k to 69.1 k iterations (92.2 s against 96.7 s), so the option stays. A count deck cut to 250 ns, with the 26 MHz reference made by a tanh of a sine in place of the pulse source and its breakpoints at every edge, took 37.5 k time points (5.9 k rejected) against 37.8 k (6.0 k), so the cost of the event-driven instances does not come from the reference's breakpoints.
+
+The runs were then made cheaper, with no row dropped:
+
+- The bank_ratio fault is aimed at an own row of signoff/vco_core.toml, bank_dnl (Drawn core, "Bank steps"), whose .ac bench of the extracted core alone takes about 4 s a corner, in place of the band overlap row, whose model bench it ran at four corners in a row. With the patch applied the bank_dnl row read 2.69 LSB at typ against 0.5, and the overlap row had read -30.5% (run at d8bf0ad).
+- The divider row reads the phase-noise bench's transient, the same whole-macro circuit at code 8 and 0.6 V, over 80 to 160 ns, so the core bench runs only at typical, where its locked rows are: three 94 s runs fewer. Over that span the core runs of d8bf0ad give 0.0004%, 0.0006%, 0.0003% and 0.000005% at typ, slow_hot, slow_cold and fast_cold, against 0.0001% to 0.0003% from 120 to 200 ns. The pn bench at slow_hot read 0.00056% and its phase noise -132.745 dBc/Hz as before (``signoff sim``).
+- The model and cal benches both derive the model's parameters at each corner from the same block runs, about 90 CPU seconds a corner. model::parameters keeps them in build/model_cache under a key made of the decks' content (comments and blank lines dropped, every include from the project replaced by the file's own content, the kit's includes kept as lines) and of the scripts that read the runs, and a run with the same key reads them instead of simulating. The cal bench at typ, reading what the model bench had written, printed every figure equal to the sign-off run at d8bf0ad. A patched copy of the project changes the content and so the key; tests/model.test holds the key's cases. In the sign-off run at commit 350c873 the cal runs started while the model runs of the same corner were still deriving the parameters on the crowded machine, so each corner derived them twice; a run now waits while a live run holds the key's lock file, and runs the decks itself only after 600 polls 2 s apart or when the holder has ended. A cal run at slow_hot started 5 s after a model run waited for it, read its parameters and printed every figure equal to that sign-off run (``signoff sim`` of each side by side).
+- tb/edges.spice holds one macro, and scripts/edges.tcl runs it at the three codes and tunings side by side. At slow_cold every figure equals the three-macro deck's (976.26, 773.08 and 934.76 MHz, 99 devices scanned, 1.211 V), in 265.8 CPU s against 284.9 s and 1.6 min against 4.8 min of wall time. Cut to 40 ns, three macros in one deck took 71.6 s against 19.3 s for one: 6% more Newton iterations and 17% more matrix load time an iteration in the larger circuit.
+- The measurement tests run beside the sign-off runs in scripts/signoff_all.tcl, which prints their log first. Most of their 2.5 min is the Verilator build of the logic bench.
+- The sleep rows stand before the quadrature rows in signoff/gaurix.toml, so their runs (up to 2.3 min at fast_cold) start before the short runs that fill the end.
+- pn keeps the default solver: with KLU its .noise wrote no file, as regnoise's had stopped (above), although its transient took 78 s against 116 s at typ.
+
+.ci/run at commit 350c873 (fresh clone, empty HOME, the ``make warm`` run beside it at nice 19) took 34.3 min on 8 cores and 234.7 CPU minutes of user time, and its sign-off runs 33.7 min: the rows of signoff/gaurix.toml 27.1 min and its five faults 6.6 min. The layout, cosim and model builds before them took 41 s, and the 138 measurement tests passed beside them. The whole-macro ngspice runs used 176.9 CPU minutes (count 2355 s in 4 runs, edges 1076 in 12, model 930 in 28, cal 915 in 55, push 900, drift 795, divider_lock 469 in 10, pn 454, toggle 396, quad_copied_input 384, quad 371, quad_no_dummy 356, sleep 348, bandgap_follower_awake 267, core 115 in 1), the core-alone runs 22.0 (step 699 s, alone 614, bank 2 and the bank_ratio fault 5) and the divider-alone runs 8.8. The same benches read more CPU time than at d8bf0ad where nothing changed in them (count 2355 s against 2209, push 900 against 833), on a machine that ran up to 27 processes at once while the edges, model and cal runs started together.
+
+.ci/run at commit 8537155 (fresh clone, empty HOME, the ``make warm`` run beside it at nice 19, which got about 12 CPU minutes in that time) took 36.4 min on 8 cores and 250.9 CPU minutes of user time, and its sign-off runs 35.9 min: the rows of signoff/gaurix.toml 29.2 min and its five faults 6.7 min. It ended SIGNOFF PASS for signoff/vco_core.toml and signoff/div2.toml and SIGNOFF OPEN for signoff/gaurix.toml with sleep_lv alone unmet, every fault caught and the 138 measurement tests passed. The cal bench read the model's parameters from the cache at every corner and used 502 CPU seconds against 915. Every bench that did not change read 10 to 23% more CPU time than half an hour before (count 2715 s against 2355, push 1087 against 900, drift 895 against 795, the core-alone step bench 779 against 699), so the spread from run to run on this machine is as large as the savings above. The whole-macro runs used 189.2 CPU minutes, the core-alone runs 24.6 and the divider-alone runs 9.5.
+
+Both budgets stay missed. What is left is set by the rows: four count runs of 0.93 us of the whole macro with the logic (37 to 45 CPU minutes), the whole-macro oscillator runs at four corners each (edges, push, drift, pn, model, quad, toggle and the divider's mismatch samples, about 100 CPU minutes), and a fault phase of at least 6.3 min, since each quadrature fault runs four 95 s quad runs one after another. On 8 cores the ngspice work of the rows alone needs about 26 min before the fault phase. A machine with 2 cores would need about 125 min at this CPU time, past CI's 120 minute limit, so those runs, or the benches they rest on, are the next to make cheaper, never by dropping a row or a corner.
+
 Benches
 -------
 
@@ -631,6 +652,9 @@ Coupling cap open
 
 Area and notch rules
    The kit's deck then found 50 Metal2 to Metal4 areas below 0.144 um2: the pads between two cuts of a via stack, the rhigh heads of 0.5 um width and the strips of the 1 um wide devices. Stack pads are at least 0.4 um square, resistor heads get a 0.6 um Metal2 pad, and the 1 um strips are widened to 0.3 um. Widening the hv NMOS strips upward came within 0.135 um of the gate pad, which is 0.39 um high where only one gate contact is drawn, so they are widened downward only. Two via2 on a dummy's 1.02 um gate bar broke V2.b (one cut is placed on a bar under 1.2 um), the bit-0 gate jog left a 0.155 um notch at the bar's via pad (the jog now runs along the whole bar), and the tail row's vreg line ended 0.2 um from the well tap riser on Metal4 (the line now overlaps it).
+
+Bank steps
+   The band overlap row of the whole macro caught a bank drawn off its binary ratio (tests/faults/bank_ratio.patch, bit 2 at the size of bit 1) only through the model bench, about 13 CPU minutes a fault run. The bank's own figure is its step: tb/bank.spice runs the extracted core alone from a 1.2 V rail at 0.6 V tuning, takes the tank capacitance from an .ac at 900 MHz at code 0 and with each bit alone, and scripts/post_bank.tcl adds the bits up into the 15 code steps and reports the largest departure from the mean step, in steps (bank_dnl_lsb). A step below zero puts two bands out of order, and the own row bank_dnl of signoff/vco_core.toml holds the departure at 0.5 LSB, so every step is at least half the mean step. At typ the bits read 165.93, 334.61, 670.77 and 1339.4 fF, equal to the model bench's to 0.02 fF, and the departure 0.017 LSB; with the fault patch applied, 309.56 fF for bit 2 and 2.69 LSB, in the step from code 7 to 8 (the step from 3 to 4 falls 2.33 LSB below its mean) (``signoff sim`` of each, about 4 s). The fault now names that row, and runs with the drawn core's configuration.
 
 LO buffer
 ---------

@@ -31,7 +31,7 @@ With pd high the macro sleeps: the bandgap and regulator are off, the rail is di
 
 ## Results
 
-Figures from the sign-off run of .ci/run at commit bcd1ef6 (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-26, fresh clone, empty HOME). signoff/vco_core.toml and signoff/div2.toml ended SIGNOFF PASS. signoff/gaurix.toml ended SIGNOFF OPEN: every row is met except sleep_lv, which stands in signoff/pending as unmet after three recorded attempts. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing and phase noise are read from 80 to 160 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table at each corner, the quadrature rows at each corner, the power modes and the calibration and wake timelines from the same run.
+Figures from the sign-off run of .ci/run at commit 8537155 (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-26, fresh clone, empty HOME). signoff/vco_core.toml and signoff/div2.toml ended SIGNOFF PASS. signoff/gaurix.toml ended SIGNOFF OPEN: every row is met except sleep_lv, which stands in signoff/pending as unmet after three recorded attempts. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing, phase noise and the divider ratio are read from 80 to 160 ns, the divider's mismatch samples from 40 to 100 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table, the calibration and the quadrature rows at each corner from the same run, and its power modes table and plots name the runs that made them.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Figures from the sign-off run of .ci/run at commit bcd1ef6 (`signoff run` on sig
 | Reach of the chosen band, 915 and 868.3 MHz | at least 0 MHz | 8.1 MHz | slow_cold, 868.3 MHz | model with logic | met |
 | sg13_lv terminal-pair voltage in the core | at most 1.32 V | 1.231 V | fast_cold | whole macro, extracted core and divider | met |
 | The same, core alone from a 1.25 V rail (core_swing) | at most 1.32 V | 1.265 V | slow_hot, code 0, 0.2 V | extracted core alone | met |
-| Calibration window count error | at most 2 counts | 0.78 | fast_cold | whole macro, extracted core and divider, with the logic | met |
+| Calibration window count error | at most 2 counts | 0.76 | fast_cold | whole macro, extracted core and divider, with the logic | met |
 | Pushing, 3.0 to 3.6 V | at most 400 kHz/V | 4.49 kHz/V | slow_hot | whole macro, extracted core and divider | met |
 | Rail, untrimmed, full load | 1.15 to 1.25 V | 1.192 V | fast_cold | schematic | met |
 | Rail under mismatch | 1.15 to 1.25 V | 1.174 to 1.227 V | fast_cold, slow_hot | schematic, 30 samples a corner | met |
@@ -84,14 +84,15 @@ Figures from the sign-off run of .ci/run at commit bcd1ef6 (`signoff run` on sig
 | Rail peak during the ramp (own row) | at most 1.32 V | 1.207 V | slow_hot, 1 ms | schematic | met |
 | Rail line rejection (own row) | at most 1 mV/V | 0.094 mV/V | slow_hot | schematic | met |
 | Bias current line sensitivity (own row) | at most 0.1 %/V | 0.020 %/V | slow_hot | schematic | met |
-| Divider ratio (own row) | at most 0.1% | 0.0003% | slow_cold | whole macro, extracted core and divider | met |
-| Divider ratio, 10 mismatch samples at typ (own row) | at most 0.1% | 0.0002% | typ | whole macro, extracted core and divider | met |
+| Divider ratio (own row) | at most 0.1% | 0.0006% | slow_hot | whole macro, extracted core and divider, phase-noise run | met |
+| Divider ratio, 10 mismatch samples at typ (own row) | at most 0.1% | 0.0029% | typ, sample 10 | whole macro, extracted core and divider, 100 ns runs | met |
 | Count error after a code step (own row code_step) | at most 0.25 counts | 0.043 | slow_cold | extracted core alone | met |
+| Largest departure of a band step from the mean step (own row bank_dnl) | at most 0.5 LSB | 0.018 LSB | fast_cold | extracted core alone, .ac | met |
 | Pushing bench, both macros at 3.3 V (own row) | at most 20 kHz/V | 0 kHz/V | typ | whole macro, extracted core and divider | met |
 | Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -132.7 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
 | Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.43 MHz | fast_cold | whole macro, extracted core and divider | met |
 
-The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill. The six planted faults of signoff/gaurix.toml and the layout fault of signoff/vco_core.toml were each caught, the dummy converter left off the master latch among them, which the systematic image rejection row now catches. .ci/run took 60.9 min on 8 cores, of which the sign-off runs took 57.1 min with the three configurations side by side, against 25.6 min at commit 9c2ab01, so CI is over its 30 minute budget. The machine was shared for most of that time: a ``make crossings BENCHES=sleep`` run for the first 18 min and a ``make warm`` run from the 21st minute to the end each held one core. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 292.7 CPU minutes (count 61.4, core with its ten samples 32.9, edges 27.5, push 22.0, drift 20.9, model 20.2, cal 17.2, the bank_ratio fault 17.1, pn 11.5, toggle 10.0, quad 9.8, quad_copied_input 9.0, quad_no_dummy 8.0, sleep 7.1, bandgap_follower_awake 6.1), the core-alone runs 28.4 and the divider-alone runs 10.9, against 143.2, 17.9 and 6.1 at commit 9c2ab01 (design notes, Run time). Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds sleep_lv and the two rows of the drawn bandgap and regulator, which are not built yet.
+The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill. The five planted faults of signoff/gaurix.toml and the two of signoff/vco_core.toml were each caught: the dummy converter left off the master latch by the systematic image rejection row, the swapped plate resistors by LVS and the bank drawn off its binary ratio by the bank_dnl row. .ci/run took 36.4 min on 8 cores and 250.9 CPU minutes of user time, and its sign-off runs 35.9 min with the three configurations and the measurement tests side by side: the rows of signoff/gaurix.toml 29.2 min and its faults 6.7 min after them. So CI is over both its 30 minute and its 200 CPU minute budgets (design notes, Run time). A ``make warm`` run at nice 19 shared the machine throughout. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 189.2 CPU minutes (count 45.3, edges 19.9, push 18.1, model 17.1, drift 14.9, divider_lock 8.8, pn 8.7, cal 8.4, quad 6.9, toggle 6.9, quad_copied_input 6.5, sleep 6.5, quad_no_dummy 5.9, bandgap_follower_awake 4.5), the core-alone runs 24.6 and the divider-alone runs 9.5. The same benches, unchanged, read up to 23% more CPU time than in the run at commit 350c873 half an hour before (count 2715 s against 2355 s), so the figures of one run on this machine carry that spread. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds sleep_lv and the two rows of the drawn bandgap and regulator, which are not built yet.
 
 ## Blocks
 
@@ -124,7 +125,7 @@ make flow        # calibration logic through the OpenROAD flow: setup and hold s
 make cal CORNER=slow TEMP=125   # supply ramp, transistor start-up, model with the logic: chosen code, frequency, done time, reach
 make model       # Verilog-A model from the block runs, band overlap and agreement at every corner
 make warm        # the whole macro through a sleep and a warm wake at typ against an awake macro (about an hour of CPU time)
-make test        # measurement tests, the layout, then signoff run on each configuration in signoff/
+make test        # the layout, then the measurement tests beside a signoff run of each configuration in signoff/
 python3 doc/make_plots.py build/signoff/gaurix LABEL   # datasheet plots from a sign-off run
 python3 doc/datasheet_tables.py build/signoff/gaurix build/signoff/vco_core build/signoff/div2 LABEL > doc/datasheet_tables.rst
 ```
