@@ -45,7 +45,7 @@ pn: $(EXTRACTED)
 crossings: $(EXTRACTED)
 	$(TCLSH) scripts/crossings.tcl $(BENCHES)
 
-# one sleep and warm wake of the whole macro at typical, about an hour of CPU time
+# one sleep and warm wake of the whole macro at typical, about 95 CPU minutes
 warm: $(EXTRACTED)
 	$(TCLSH) scripts/bench.tcl warm --config tb/warm.toml
 

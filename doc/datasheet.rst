@@ -241,7 +241,7 @@ The vdd_dig current of the macro is that of the converter and its dummy, with th
      - done after 3.80 us, rail within 0.62 mV and vbg within 0.0001 mV of their awake levels
      - 5 us, 2 mV and 1 mV
 
-A warm wake serves every poll in which temperature and supply have not moved. Where pd rose inside the search, the wake runs the whole search as a cold wake does. The rail's peak after pd falls is at most 1.206 V (slow_hot). The plot shows a warm wake at typ: the rail and vbg of the transistor run at full load, and the code, fast_start and done of the model with the logic, each from pd falling.
+A warm wake serves every poll in which temperature and supply have not moved. Where pd rose inside the search, the wake runs the whole search as a cold wake does. The rail's peak after pd falls is at most 1.206 V (slow_hot). On transistors, the whole macro woken at typ ran 0.98 kHz above an awake macro in the same deck over the 200 ns after the ready time, its rail 0.5 mV lower (``make warm`` at commit d8bf0ad). The plot shows a warm wake at typ: the rail and vbg of the transistor run at full load, and the code, fast_start and done of the model with the logic, each from pd falling.
 
 .. image:: plot_wake.png
 

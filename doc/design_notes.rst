@@ -1089,7 +1089,7 @@ Wake
    The cal bench adds the wake. Two runs of the bandgap and regulator at full and light load start awake from their operating point, raise pd a quarter reference period after an edge, hold it for 4 us with fast_start high and lower it again, with fast_start falling at the 67th reference edge after pd falls, as the logic drives it. The bench fails where the rail or vbg is not below 20 mV before the wake. The rail's settling time after pd falls plus the oscillator's build-up from the core run is the transistor start-up of the wake. The model then runs with the logic twice. In the cold wake, rst_n and pd are held from time zero and released together, and div_clk starts at the start-up time. In the warm wake, the logic calibrates from the supply ramp, sleeps from 0.5 us after done for 52 reference cycles with div_clk stopped, and wakes. The bench checks that done fell with pd, that the code was kept and that fast_start fell within half a period of the rail runs' edge. At the four corners the cold wake's done came 7.26 us after pd fell, the warm wake's 3.80 us, the rail lay within 0.62 mV and vbg within 0.0001 mV of their awake levels from then on, and the rail's peak after the wake was at most 1.206 V (slow_hot). The wake adds about 50 s of CPU time a corner to the cal bench.
 
 Warm wake of the whole macro
-   ``make warm`` runs tb/warm.spice through ``signoff sim tb/warm.toml warm --corner typ``: two whole macros in one deck, one awake and one raised into sleep at 300 ns and woken at 1.3 us with fast_start as the logic drives it and a second tank kick 0.8 us after the wake, to 200 ns past the warm wake's ready time (5.35 us at a 9 ps step). scripts/post_warm.tcl prints the frequency of both in 100 ns slices after the kick and their difference over the 200 ns after ready. The first run was stopped by its 90 minute limit after 49 CPU minutes, at a lowered priority beside a sign-off run, and a second run with a 200 minute limit had not finished when these notes were written, so the frequency difference after ready is not recorded yet and stands in signoff/pending.
+   ``make warm`` runs tb/warm.spice through ``signoff sim tb/warm.toml warm --corner typ``: two whole macros in one deck, one awake and one raised into sleep at 300 ns and woken at 1.3 us with fast_start as the logic drives it and a second tank kick 0.8 us after the wake, to 200 ns past the warm wake's ready time (5.35 us at a 9 ps step). scripts/post_warm.tcl prints the frequency of both in 100 ns slices after the kick and their difference over the 200 ns after ready. The first run was stopped by its 90 minute limit after 49 CPU minutes, at a lowered priority beside a sign-off run, and a second run with a 200 minute limit was cut off with the machine it ran on. The third, at commit d8bf0ad with a 300 minute limit, ran 594 k time points, every one at the 9 ps step, in about 95 CPU minutes and 2 h 52 min of wall time, much of it at nice 19 beside sign-off runs. Over the 200 ns after the ready time the woken macro ran at 880.896 MHz against 880.895 MHz for the awake one, 0.98 kHz higher, with its rail at 1.1967 V against 1.1972 V and 88 div_clk edges. In the 100 ns slices it lay 417 kHz high from 0.9 us after pd fell, within 0.6 kHz from 1.9 to 2.5 us, 10.3 kHz high at 2.65 to 2.75 us, just after fast_start fell at 2.57 us, and then 1.9 kHz high at 2.9 us and 0.9 kHz at 3.9 us.
 
    The logic's synchronisers now release the sequencer on the third reference edge after reset or pd falls, so fast_start falls at edge 3 + settle - 32 and the first window opens at edge 3 + settle, one edge later than before. done rises 38 ns later, 7.25 us after the supply reaches 3.0 V at typ.
 

@@ -1,5 +1,3 @@
-# band edges and device stress of the whole macro: tb/edges.spice at three codes and tunings,
-# one macro a run and the three runs side by side
 source [file join [file dirname [info script]] model_params.tcl]
 
 set directory [model::environment SIGNOFF_DIR]

@@ -92,7 +92,7 @@ Figures from the sign-off run of .ci/run at commit 8537155 (`signoff run` on sig
 | Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -132.7 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
 | Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.43 MHz | fast_cold | whole macro, extracted core and divider | met |
 
-The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill. The five planted faults of signoff/gaurix.toml and the two of signoff/vco_core.toml were each caught: the dummy converter left off the master latch by the systematic image rejection row, the swapped plate resistors by LVS and the bank drawn off its binary ratio by the bank_dnl row. .ci/run took 36.4 min on 8 cores and 250.9 CPU minutes of user time, and its sign-off runs 35.9 min with the three configurations and the measurement tests side by side: the rows of signoff/gaurix.toml 29.2 min and its faults 6.7 min after them. So CI is over both its 30 minute and its 200 CPU minute budgets (design notes, Run time). A ``make warm`` run at nice 19 shared the machine throughout. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 189.2 CPU minutes (count 45.3, edges 19.9, push 18.1, model 17.1, drift 14.9, divider_lock 8.8, pn 8.7, cal 8.4, quad 6.9, toggle 6.9, quad_copied_input 6.5, sleep 6.5, quad_no_dummy 5.9, bandgap_follower_awake 4.5), the core-alone runs 24.6 and the divider-alone runs 9.5. The same benches, unchanged, read up to 23% more CPU time than in the run at commit 350c873 half an hour before (count 2715 s against 2355 s), so the figures of one run on this machine carry that spread. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds sleep_lv and the two rows of the drawn bandgap and regulator, which are not built yet.
+The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill. The five planted faults of signoff/gaurix.toml and the two of signoff/vco_core.toml were each caught: the dummy converter left off the master latch by the systematic image rejection row, the swapped plate resistors by LVS and the bank drawn off its binary ratio by the bank_dnl row. .ci/run took 36.4 min on 8 cores and 250.9 CPU minutes of user time, and its sign-off runs 35.9 min with the three configurations and the measurement tests side by side: the rows of signoff/gaurix.toml 29.2 min and its faults 6.7 min after them. So CI is over both its 30 minute and its 200 CPU minute budgets (design notes, Run time). A ``make warm`` run at nice 19 shared the machine throughout. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 189.2 CPU minutes (count 45.3, edges 19.9, push 18.1, model 17.1, drift 14.9, divider_lock 8.8, pn 8.7, cal 8.4, quad 6.9, toggle 6.9, quad_copied_input 6.5, sleep 6.5, quad_no_dummy 5.9, bandgap_follower_awake 4.5), the core-alone runs 24.6 and the divider-alone runs 9.5. The same benches, unchanged, read up to 23% more CPU time than in the run at commit 350c873 half an hour before (count 2715 s against 2355 s), so the figures of one run on this machine carry that spread. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds sleep_lv, the CI budget and the two rows of the drawn bandgap and regulator, which are not built yet. ``make warm`` (outside CI, at commit d8bf0ad) woke the whole macro at typ to 0.98 kHz above an awake macro in the same deck over the 200 ns after the warm wake's ready time (design notes, Power-down).
 
 ## Blocks
 
@@ -124,7 +124,7 @@ make reset       # Icarus reset test of the calibration logic (unknown_outputs)
 make flow        # calibration logic through the OpenROAD flow: setup and hold slack, routing violations
 make cal CORNER=slow TEMP=125   # supply ramp, transistor start-up, model with the logic: chosen code, frequency, done time, reach
 make model       # Verilog-A model from the block runs, band overlap and agreement at every corner
-make warm        # the whole macro through a sleep and a warm wake at typ against an awake macro (about an hour of CPU time)
+make warm        # the whole macro through a sleep and a warm wake at typ against an awake macro (about 95 CPU minutes)
 make test        # the layout, then the measurement tests beside a signoff run of each configuration in signoff/
 python3 doc/make_plots.py build/signoff/gaurix LABEL   # datasheet plots from a sign-off run
 python3 doc/datasheet_tables.py build/signoff/gaurix build/signoff/vco_core build/signoff/div2 LABEL > doc/datasheet_tables.rst
