@@ -31,7 +31,7 @@ With pd high the macro sleeps: the bandgap and regulator are off, the rail is di
 
 ## Results
 
-Figures from the sign-off run of .ci/run at commit 8537155 (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-26, fresh clone, empty HOME). signoff/vco_core.toml and signoff/div2.toml ended SIGNOFF PASS. signoff/gaurix.toml ended SIGNOFF OPEN: every row is met except sleep_lv, which stands in signoff/pending as unmet after three recorded attempts. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing, phase noise and the divider ratio are read from 80 to 160 ns, the divider's mismatch samples from 40 to 100 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table, the calibration and the quadrature rows at each corner from the same run, and its power modes table and plots name the runs that made them.
+Figures from the sign-off run of .ci/run at commit 1c97106 (`signoff run` on signoff/gaurix.toml, signoff/vco_core.toml and signoff/div2.toml, 2026-12-26, fresh clone, empty HOME). signoff/vco_core.toml and signoff/div2.toml ended SIGNOFF PASS. signoff/gaurix.toml ended SIGNOFF OPEN: every row is met except sleep_lv, which stands in signoff/pending as unmet after three recorded attempts. The frequency at code 8, the quadrature rows, the model's agreement and the drift are read from 120 to 200 ns of 200 ns runs, after the varactor bias at code 8 has settled (doc/design_notes.rst, "Settling at code 8" and "Quadrature mode"). The band edges, device stress, pushing, phase noise and the divider ratio are read from 80 to 160 ns, the divider's mismatch samples from 40 to 100 ns, and the divider alone from 20 to 40 ns. Every whole-macro bench simulates the VCO core and the divider from their extracted layouts, and the other blocks from their schematics with estimated wire loads. Worst is the worst value over the four corners (typ, slow_hot, slow_cold, fast_cold) and over the mismatch samples where a row has them. The quadrature rows of the whole macro run at code 8 and 0.6 V tuning, where I and Q lie near 440 MHz at typ. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum, the band table, the calibration and the quadrature rows at each corner from the same run, and its power modes table and plots name the runs that made them.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ Figures from the sign-off run of .ci/run at commit 8537155 (`signoff run` on sig
 | Phase noise at 1 MHz (stretch) | at most -120 dBc/Hz | -132.7 dBc/Hz | slow_hot | Leeson estimate built from .noise | met |
 | Drift, -40 to 125 C (stretch) | at most 1.5 MHz | 1.43 MHz | fast_cold | whole macro, extracted core and divider | met |
 
-The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill. The five planted faults of signoff/gaurix.toml and the two of signoff/vco_core.toml were each caught: the dummy converter left off the master latch by the systematic image rejection row, the swapped plate resistors by LVS and the bank drawn off its binary ratio by the bank_dnl row. .ci/run took 36.4 min on 8 cores and 250.9 CPU minutes of user time, and its sign-off runs 35.9 min with the three configurations and the measurement tests side by side: the rows of signoff/gaurix.toml 29.2 min and its faults 6.7 min after them. So CI is over both its 30 minute and its 200 CPU minute budgets (design notes, Run time). A ``make warm`` run at nice 19 shared the machine throughout. CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 189.2 CPU minutes (count 45.3, edges 19.9, push 18.1, model 17.1, drift 14.9, divider_lock 8.8, pn 8.7, cal 8.4, quad 6.9, toggle 6.9, quad_copied_input 6.5, sleep 6.5, quad_no_dummy 5.9, bandgap_follower_awake 4.5), the core-alone runs 24.6 and the divider-alone runs 9.5. The same benches, unchanged, read up to 23% more CPU time than in the run at commit 350c873 half an hour before (count 2715 s against 2355 s), so the figures of one run on this machine carry that spread. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds sleep_lv, the CI budget and the two rows of the drawn bandgap and regulator, which are not built yet. ``make warm`` (outside CI, at commit d8bf0ad) woke the whole macro at typ to 0.98 kHz above an awake macro in the same deck over the 200 ns after the warm wake's ready time (design notes, Power-down).
+The drawn core and the drawn divider have zero DRC errors in the kit's deck and match their schematics in netgen. The routing violations count the router's last DRC count, antenna violations and the kit's minimal deck except its density rules, which are judged over the whole chip or an 800 um window and are left to the chip's fill. The five planted faults of signoff/gaurix.toml and the two of signoff/vco_core.toml were each caught: the dummy converter left off the master latch by the systematic image rejection row, the swapped plate resistors by LVS and the bank drawn off its binary ratio by the bank_dnl row. .ci/run took 35.3 min on 8 cores and 241.5 CPU minutes of user time with nothing else running, and its sign-off runs 34.8 min with the three configurations and the measurement tests side by side: the rows of signoff/gaurix.toml 27.8 min and its faults 7.1 min after them. So CI is over both its 30 minute and its 200 CPU minute budgets, which stand in signoff/pending (design notes, Run time). CI prints the CPU time of each bench's ngspice runs, sampled every 2 s: the whole-macro runs used 182.2 CPU minutes (count 42.8, edges 19.1, push 17.1, model 15.9, drift 14.1, divider_lock 8.9, pn 8.3, quad 7.4, cal 7.0, quad_copied_input 6.9, toggle 6.9, sleep 6.4, quad_no_dummy 6.3, bandgap_follower_awake 4.5), the core-alone runs 23.4 and the divider-alone runs 8.9. Unchanged benches differ by up to 23% in CPU time from one run to the next on this machine (count 2209 s to 2715 s over four runs), so the figures of one run carry that spread. Where no shared lock folder lies beside the clone, the lock check is not applicable and compares nothing. signoff/pending holds sleep_lv, the CI budget and the two rows of the drawn bandgap and regulator, which are not built yet. ``make warm`` (outside CI, at commit d8bf0ad) woke the whole macro at typ to 0.98 kHz above an awake macro in the same deck over the 200 ns after the warm wake's ready time (design notes, Power-down).
 
 ## Blocks
 
