@@ -20,23 +20,14 @@ proc edge_deck {code tune} {
 
 proc main {} {
     global directory settled macros
-    set runs {}
+    set decks {}
     dict for {name point} $macros {
         lassign $point code tune
-        lappend runs $name [model::start $directory edges_$name [edge_deck $code $tune]]
+        lappend decks edges_$name [edge_deck $code $tune]
     }
-    set results {}
-    set failed {}
-    foreach {name run} $runs {
-        if {[catch {model::finish $run} result]} {
-            lappend failed $result
-        } else {
-            dict set results $name $result
-        }
-    }
-    if {[llength $failed]} {
-        error "edge runs failed: [join $failed {, }]"
-    }
+    # all three side by side
+    set model::jobs 2
+    set results [model::simulate $directory $decks]
 
     # device stress, over the whole of each run, on the netlist that each simulated
     set models {sg13_lv_nmos sg13_lv_pmos}
@@ -58,7 +49,7 @@ proc main {} {
         if {[dict get $scan worst] > $worst} {
             set worst [dict get $scan worst]
         }
-        set cpu [expr {$cpu + [lindex [dict get $results $name] 1]}]
+        set cpu [expr {$cpu + [lindex [dict get $results edges_$name] 1]}]
     }
     foreach name {high low swing} {
         measure::report f_${name}_mhz [expr {$frequency($name) / 1e6}]

@@ -643,7 +643,8 @@ proc model::first_decks {} {
 # this one waits for it, up to lock_polls polls 2 s apart, and then runs the decks itself
 proc model::parameters {directory} {
     variable lock_polls
-    set key [cache_key [first_decks]]
+    set decks [first_decks]
+    set key [cache_key $decks]
     set cached [cache_file $key]
     set lock $cached.lock
     file mkdir [file dirname $cached]
@@ -681,15 +682,15 @@ proc model::parameters {directory} {
             after 2000
         }
     }
-    set status [catch {derive $directory $cached} parameters options]
+    catch {derive $directory $decks $cached} parameters options
     if {$locked} {
         file delete -force $lock
     }
     return -options $options $parameters
 }
 
-# the model's parameters from the block runs, written to cached as well
-proc model::derive {directory cached} {
+# the model's parameters from the block runs, the first of them given as decks, written to cached as well
+proc model::derive {directory decks cached} {
     variable ac_frequency
     variable bit_tune
     variable sweep_tunes
@@ -704,7 +705,7 @@ proc model::derive {directory cached} {
     file mkdir $directory
 
     # small-signal runs
-    set results [simulate $directory [first_decks]]
+    set results [simulate $directory $decks]
     set cpu 0.0
     dict for {name result} $results {
         set cpu [expr {$cpu + [lindex $result 1]}]
@@ -825,7 +826,6 @@ proc model::derive {directory cached} {
         amplitude $amplitude gate_amplitude $gate_amplitude driven $driven]
 
     # written whole under a temporary name, then renamed, so a reader never sees half a file
-    file mkdir [file dirname $cached]
     set temporary $cached.[pid]
     set channel [open $temporary w]
     puts -nonewline $channel $parameters

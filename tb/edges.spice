@@ -6,7 +6,7 @@ gaurix band edges and device stress, one macro a run
 
 * scripts/edges.tcl runs this deck three times, replacing this line: code 0 at 0.2 V for the
 * highest frequency, code 15 at 1.0 V for the lowest, code 0 at 1.0 V for the largest
-* varactor drive; one macro a deck costs about a fifth less CPU time than three in one
+* varactor drive; one macro a deck costs less CPU time than three in one (design notes, Run time)
 .param code=0 tune=0.2
 xedge edge_p edge_n macro_bench code={code} tune={tune} supply={vdd} digital={vdig}
 
