@@ -127,6 +127,8 @@ The runs were then made cheaper, with no row dropped:
 
 .ci/run at commit 1c97106, which changed only documents and comments, with nothing else running on the machine, took 35.3 min on 8 cores and 241.5 CPU minutes of user time, and its sign-off runs 34.8 min: the rows of signoff/gaurix.toml 27.8 min and its five faults 7.1 min. Every figure equals the run at 8537155. The whole-macro ngspice runs used 182.2 CPU minutes (count 2570 s, edges 1148, push 1027, model 955, drift 845, divider_lock 533, pn 500, quad 441, cal 421, quad_copied_input 413, toggle 412, sleep 383, quad_no_dummy 376), the core-alone runs 23.4 and the divider-alone runs 8.9.
 
+.ci/run at commit d4e59d9, where the edges bench runs its three decks through model::simulate, again with nothing else running, took 34.5 min and 236.1 CPU minutes, its sign-off runs 33.9 min (rows of signoff/gaurix.toml 27.0 min, faults 6.9 min), with the same verdicts and sleep_lv alone unmet.
+
 Both budgets stay missed. What is left is set by the rows: four count runs of 0.93 us of the whole macro with the logic (37 to 45 CPU minutes), the whole-macro oscillator runs at four corners each (edges, push, drift, pn, model, quad, toggle and the divider's mismatch samples, about 100 CPU minutes), and a fault phase of at least 6.3 min, since each quadrature fault runs four 95 s quad runs one after another. On 8 cores the ngspice work of the rows alone needs about 26 min before the fault phase. A machine with 2 cores would need about 120 to 125 min at these CPU times, at or past CI's 120 minute limit, so those runs, or the benches they rest on, are the next to make cheaper, never by dropping a row or a corner.
 
 Benches
