@@ -175,6 +175,13 @@ Operating conditions
      - 26
      -
      - MHz
+   * - vdd rise time from 0 V
+     - 1
+     -
+     -
+     - us
+
+A faster rise is not supported: on a 10 ns rise the rail follows vdd above 1.32 V before the regulator holds it.
 
 The four verification corners are typ (tt, 3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, resistors, capacitors and HBTs wcs), slow_cold (the same at -40 C) and fast_cold (ff, 3.6 V, -40 C, bcs), with vdd_dig at 1.20, 1.08, 1.08 and 1.32 V.
 
@@ -265,7 +272,7 @@ Image rejection is computed from the fundamentals of the differential I and Q ou
 Layout
 ------
 
-The VCO core with its bank is drawn by layout/vco_core.tcl in Magic, 154 x 367 um, with the cross-coupled pair interdigitated with dummies, the tank halves mirrored about the vertical axis, the tail legs beside the pair, a substrate ring and ties within 20 um of every N+ area, and tank_p, ct and tank_n brought out on TopMetal2 at the north edge toward the coil. It has no DRC error in the kit's deck and matches its schematic in netgen. The whole-macro benches simulate its extracted netlist (capacitance only). The divide-by-two is drawn by layout/div2.tcl, 82 x 65 um, with its master and slave latches mirrored about the cell axis so that the I and Q outputs carry equal wiring (37.1 fF each, within 0.05 fF), the clock pairs and loads of both latches alike, a guard ring and a tie row under the tails. It has no DRC error and matches its schematic, and every whole-macro bench and the divider's own bench simulate its extracted netlist. The bandgap, regulator, LO buffer, iq_buffers and converter are judged on their schematics with estimated wire loads, and gaurix_cal goes through the OpenROAD flow on sg13g2_stdcell as its own routed block.
+The VCO core with its bank is drawn by layout/vco_core.tcl in Magic, 154 x 367 um, with the cross-coupled pair interdigitated with dummies, the tank halves mirrored about the vertical axis, the tail legs beside the pair, a substrate ring and ties within 20 um of every N+ area, and tank_p, ct and tank_n brought out on TopMetal2 at the north edge toward the coil. It has no DRC error in the kit's deck and matches its schematic in netgen. The whole-macro benches simulate its extracted netlist (capacitance only) with the fingers of each multi-finger transistor merged into one device with its finger count (ng), as the kit's model describes a multi-finger gate. Simulated finger by finger, the kit's model gives every finger its own fringe capacitance, and the highest frequency at code 0 falls below 960 MHz at slow_hot and slow_cold. The divide-by-two is drawn by layout/div2.tcl, 82 x 65 um, with its master and slave latches mirrored about the cell axis so that the I and Q outputs carry equal wiring (37.1 fF each, within 0.05 fF), the clock pairs and loads of both latches alike, a guard ring and a tie row under the tails. It has no DRC error and matches its schematic, and every whole-macro bench and the divider's own bench simulate its extracted netlist. The bandgap, regulator, LO buffer, iq_buffers and converter are judged on their schematics with estimated wire loads, and gaurix_cal goes through the OpenROAD flow on sg13g2_stdcell as its own routed block.
 
 .. image:: vco_core_layout.png
 

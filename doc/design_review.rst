@@ -247,5 +247,10 @@ The plan was broken against concrete cases before any circuit was drawn, and fix
      - low
      - Own row quad_image_systematic, image rejection without mismatch at least 51.6 dB (20 log10(cot 0.15 deg)).
      - That row at every corner, at least 76.3 dB. quad_no_dummy reads 42.4 to 45.9 dB and runs as a [[fault]] of signoff/gaurix.toml.
+   * - R44
+     - A 10 ns vdd rise lifts the rail above 1.32 V, and a finger-by-finger core misses the code 0 edge. The datasheet stated neither.
+     - low
+     - Datasheet rise time row and merge sentence.
+     - startup_peak, 1 us and 1 ms ramps.
 
 The reading of the quadrature mode as built took the netlists and rows of the mode against the specification and the plan, with hand-check decks of the divider, LO buffer, iq_buffers, converters and loads and a sine for the tank. Besides R30 to R35 it worked through these cases and found no fault in them: the level shift at vdig 1.08 and 1.32 V against a 1.15 and 1.25 V rail at ss and ff, -40 and 125 C; the iq_buffer tail current (0.85 mA at slow_cold to 1.16 mA at ff and 125 C) and its tail node (at least 0.19 V); the single-ended amplitude at the mixer (0.349 V at slow_hot to 0.402 V at slow_cold, and 0.305 V at the fast-and-hot crossing with a 1.15 V rail); image rejection without mismatch (47.6 to 49.8 dB on the schematic's wire estimates); the LO buffer's offset term (0.19 degrees at 3 sigma); sg13_lv terminal pairs (at most 1.25 V); the LO buffer's tail headroom (at least 0.24 V); division at 1.05 GHz at slow_hot and 0.8 GHz at fast_cold; and a falling quad_en (8 mV on the reference line, no lost edge). It did not run the rail's transient when quad_en switches, pushing, band edges or drift in quadrature mode, start-up with quad_en high, or the supply current at the code that calibration picks for 867.84 MHz.
